@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -44,6 +45,9 @@ class Corner:
             self.header = (f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
                            f".temp 27\n.param vdd={self.vdd}\n")
             self.netlist = "".join(f".include {ROOT}/cells/{cell}.spice\n" for cell in LEAF_CELLS)
+            # the sign-off's start-up settings: hsa parameter handling parses the kit 10x faster
+            (self.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+                                                    "set numdgt=10\nset ngbehavior=hsa\n")
         self.parents = "".join(f".include {ROOT}/cells/{cell}.spice\n" for cell in PARENTS)
         self.vcm = 0.55 * self.vdd
         self.full = 0.1755 * self.vdd  # differential peak of full scale
@@ -75,6 +79,16 @@ def values(text, names):
     return found
 
 
+def run_statistics(corner, name):
+    """Accepted time points and seconds of a deck's transient, from its rusage report."""
+    text = (corner.folder / f"{name}.log").read_text(errors="replace")
+    points = re.search(r"Accepted timepoints\s*=\s*(\d+)", text)
+    seconds = re.search(r"Total elapsed time \(seconds\)\s*=\s*(\S+)", text)
+    if not points or not seconds:
+        raise SystemExit(f"adc_bench: {name}.log has no rusage report")
+    return int(points[1]), float(seconds[1])
+
+
 def clock_source(corner, period, name="vclk", node="clk"):
     edge = 100e-12
     high = period / 2 - edge
@@ -82,79 +96,111 @@ def clock_source(corner, period, name="vclk", node="clk"):
             f"r{name} {node}_src {node} 50\n")
 
 
-# ---- stage characterisation: gain, DAC steps, offset and hold common mode of every stage ----
+# ---- stage characterisation: gain, DAC steps, offset and hold common mode, in the chain ----
 
-CONDITIONS = [("minus", -1, 0), ("plus", 1, 0), ("zero", 0, 0), ("up", 0, 1), ("down", 0, -1)]
-WARM = 10
-PER = 3
+CALIBRATION = 20
+WARM = 4
 
 
-def characterise(corner, period):
-    """Each stage alone from a stiff bench input, its code forced through its own encoder, loaded
-    by a copy of the next stage; five conditions of PER cycles each after WARM cycles.
-    Odd stages sample in p1 (clk high, ending 1 ns after clk falls) and hold in p2 (ending 1 ns
-    after clk rises); inputs and codes change in the middle of the stage's sampling phase."""
-    lines = [clock_source(corner, period),
-             "vdda vdda 0 {vdd}",
-             "xclk clk p1 p2 p1r p2r s1 so se vdda 0 clock_gen",
-             "xlad vdda 0 vcm r1p r1n r2p r2n r3p r3n r4p r4n r5p r5n r6p r6n r7p r7n fp1 fp2 fp3 fn1 fn2 fn3 ladder",
-             "xbias vdda 0 vcm vg vbp vbn vb bias_gen"]
-    t0 = WARM * period
-    measures = []
-    pwl = lambda points: " ".join(f"{t:.5e} {v:.6g}" for t, v in points)
+def adc_instance(inputs=("vinp", "vinn")):
+    bits = " ".join(f"dp{k}" for k in range(1, 8)) + " " + " ".join(f"dm{k}" for k in range(1, 8))
+    return f"xadc {inputs[0]} {inputs[1]} clk vdda 0 vcm {bits} " + " ".join(f"f{i}" for i in range(1, 8)) + " adc"
+
+
+BITS = [f"dp{k}" for k in range(1, 8)] + [f"dm{k}" for k in range(1, 8)] + [f"f{i}" for i in range(1, 8)]
+RESIDUES = [f"xadc.a{k}{side}" for k in range(1, 8) for side in "pn"]
+
+
+def read_table(path, names):
+    """wrdata with one time column and vector names: returns time and one array a node."""
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    columns = [name.lower() for name in header]
+    data = np.array(rows, dtype=float)
+    found = {}
+    for name in names:
+        key = f"v({name})".lower()
+        if key not in columns:
+            raise SystemExit(f"adc_bench: {path.name} has no column {key}")
+        found[name] = data[:, columns.index(key)]
+    return data[:, 0], found
+
+
+def sample(time, trace, when):
+    if when < time[0] or when > time[-1]:
+        raise SystemExit(f"adc_bench: {when:.4e} s lies outside the run")
+    return float(np.interp(when, time, trace))
+
+
+def calibrate(corner, period):
+    """A shuffled staircase of CALIBRATION levels over +-0.9 of full scale through the whole
+    converter. Stage k's residue is read at the end of its hold phase, its input is the previous
+    stage's residue (or the bench input), its code its latched decision pair; a least-squares
+    fit of r = G v - D+ [d = +1] + D- [d = -1] + o gives each stage's parameters."""
+    order = np.random.default_rng(7).permutation(CALIBRATION)
+    levels = (order / (CALIBRATION - 1) * 2 - 1) * 0.9 * corner.full
+    points = [(0.0, 0.0)]
+    for m, level in enumerate(levels):
+        change = (WARM + m) * period + 0.12 * period  # in the middle of p1, before stage 1 samples
+        points += [(change, points[-1][1]), (change + 100e-12, level)]
+    pwl = lambda sign: " ".join(f"{time:.5e} {corner.vcm + sign * value / 2:.6f}" for time, value in points)
+    stop = (WARM + CALIBRATION + 5) * period
+    lines = [clock_source(corner, period), "vdda vdda_src 0 {vdd}", "rdda vdda_src vdda 0.1",
+             f"vsp sp 0 PWL({pwl(1)})", f"vsn sn 0 PWL({pwl(-1)})",
+             "rsp sp vinp 500", "rsn sn vinn 500", "cpp vinp 0 100f", "cpn vinn 0 100f",
+             adc_instance(), *[f"cl{b} {b} 0 10f" for b in BITS],
+             ".save " + " ".join(f"v({node})" for node in ["vinp", "vinn", *RESIDUES, *BITS]),
+             ".options klu", f".tran 100p {stop:.5e}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "run", "rusage everything", "wrdata calibration.txt " + " ".join(f"v({node})" for node in ["vinp", "vinn", *RESIDUES, *BITS]),
+             ".endc"]
+    ngspice(corner, "calibrate", "\n".join(lines))
+    time, trace = read_table(corner.folder / "calibration.txt", ["vinp", "vinn", *RESIDUES, *BITS])
+    half = corner.vdd / 2
+    stages, previous = [], None
     for k in range(1, 8):
-        odd = k % 2 == 1
-        ps, ph, pr = ("p1", "p2", "p1r") if odd else ("p2", "p1", "p2r")
-        amplitude = 0.1755 * corner.vdd * SCALES[k - 1] / 8
-        shift = period / 4 if odd else 3 * period / 4
-        vp, cp, cm = [], [], []
-        for index, (_, sign, code) in enumerate(CONDITIONS):
-            levels = ((vp, sign * amplitude / 2), (cp, corner.vdd * (code == 1)), (cm, corner.vdd * (code == -1)))
-            for points, value in levels:
-                if not points:
-                    points.append((0.0, value))
-                else:
-                    change = t0 + index * PER * period + shift
-                    points += [(change, points[-1][1]), (change + 100e-12, value)]
-        lines += [f"vip{k} ip{k}s 0 PWL({pwl([(t, corner.vcm + v) for t, v in vp])})",
-                  f"vin{k} in{k}s 0 PWL({pwl([(t, corner.vcm - v) for t, v in vp])})",
-                  f"rip{k} ip{k}s ip{k} 500", f"rin{k} in{k}s in{k} 500",
-                  f"cip{k} ip{k} 0 100f", f"cin{k} in{k} 0 100f",
-                  f"vcp{k} cp{k} 0 PWL({pwl(cp)})", f"vcm{k} cm{k} 0 PWL({pwl(cm)})",
-                  f"xenc{k} cp{k} cm{k} cp{k} cm{k} {ph} dp{k} dm{k} dap{k} dan{k} vdda 0 stage_encoder",
-                  f"cdp{k} dp{k} 0 10f", f"cdm{k} dm{k} 0 10f"]
-        residue = "stage1_residue" if k == 1 else f"residue_stage scale={SCALES[k - 1]:.6f}"
-        lines.append(f"xres{k} ip{k} in{k} op{k} on{k} dap{k} dan{k} {ps} {ph} {pr} vg vbp vbn vb vdda 0 {residue}")
-        # load: a copy of the next stage, its own residue on a stage-input-like load
-        nxt = min(k + 1, 7)
-        lines += [f"xload{k} op{k} on{k} lp{k} ln{k} {ph} {ps} {'p2r' if odd else 'p1r'} {'se' if odd else 'so'} "
-                  f"r{nxt}p r{nxt}n ldp{k} ldm{k} vg vbp vbn vb vdda 0 stage scale={SCALES[nxt - 1]:.6f}",
-                  f"clp{k} lp{k} 0 400f", f"cln{k} ln{k} 0 400f", f"cldp{k} ldp{k} 0 10f", f"cldm{k} ldm{k} 0 10f"]
-        for index, (label, _, _) in enumerate(CONDITIONS):
-            # 0.35 ns before the end of the block's last hold phase
-            end = t0 + (index + 1) * PER * period + (1e-9 if odd else 1e-9 - period / 2)
-            for side in "pn":
-                measures.append(f"meas tran s{k}{side}_{label} find v(o{side}{k}) at={end - 0.35e-9:.5e}")
-    stop = t0 + (len(CONDITIONS) * PER + 1) * period
-    lines += [".option method=gear", f".tran 20p {stop:.5e}",
-              ".control", "set num_threads=1", "run", *measures, ".endc"]
-    text = ngspice(corner, "characterise", "\n".join(lines))
-    names = [f"s{k}{side}_{label}" for k in range(1, 8) for label, _, _ in CONDITIONS for side in "pn"]
-    found = values(text, names)
-    stages = []
-    for k in range(1, 8):
-        amplitude = 0.1755 * corner.vdd * SCALES[k - 1] / 8
-        diff = lambda label: found[f"s{k}p_{label}"] - found[f"s{k}n_{label}"]
-        stage = weights.stage_parameters(diff("minus"), diff("plus"), diff("zero"), diff("up"), diff("down"), amplitude)
-        stage["hold_cm"] = (found[f"s{k}p_zero"] + found[f"s{k}n_zero"]) / 2
+        inputs, residues, codes = [], [], []
+        for m in range(CALIBRATION):
+            base = (WARM + m) * period
+            read = base + (k + 1) * period / 2 + 0.6e-9
+            decided = base + (k + 1) * period / 2 - 0.2e-9
+            if k == 1:
+                v = sample(time, trace["vinp"], base + period / 2 + 1.3e-9) - sample(time, trace["vinn"], base + period / 2 + 1.3e-9)
+            else:
+                v = previous[m]
+            r = sample(time, trace[f"xadc.a{k}p"], read) - sample(time, trace[f"xadc.a{k}n"], read)
+            up = sample(time, trace[f"dp{k}"], decided) > half
+            down = sample(time, trace[f"dm{k}"], decided) > half
+            if up and down:
+                raise SystemExit(f"adc_bench: stage {k} gave both codes in conversion {m}")
+            inputs.append(v)
+            residues.append(r)
+            codes.append(1 if up else -1 if down else 0)
+        stage = fit_stage(np.array(inputs), np.array(residues), np.array(codes), k)
+        cms = [(sample(time, trace[f"xadc.a{k}p"], (WARM + m) * period + (k + 1) * period / 2 + 0.6e-9)
+                + sample(time, trace[f"xadc.a{k}n"], (WARM + m) * period + (k + 1) * period / 2 + 0.6e-9)) / 2
+               for m in range(CALIBRATION)]
+        stage["hold_cm"] = float(np.mean(cms))
         stages.append(stage)
+        previous = residues
     return stages
+
+
+def fit_stage(inputs, residues, codes, k):
+    counts = {code: int(np.sum(codes == code)) for code in (-1, 0, 1)}
+    if min(counts.values()) < 3:
+        raise SystemExit(f"adc_bench: stage {k} saw too few of some code in the calibration: {counts}")
+    matrix = np.column_stack([inputs, -(codes == 1), (codes == -1), np.ones_like(inputs)]).astype(float)
+    solution, *_ = np.linalg.lstsq(matrix, residues, rcond=None)
+    gain, dplus, dminus, offset = map(float, solution)
+    misfit = float(np.max(np.abs(matrix @ solution - residues)))
+    return {"gain": gain, "dplus": dplus, "dminus": dminus, "offset": offset, "misfit": misfit}
 
 
 # ---- comparator trip points: all 21 together, a staircase of strobes ----
 
-def trip_points(corner, steps=160, window=0.05):
-    period = 3e-9
+def trip_points(corner, steps=100, window=0.05):
+    period = 2.5e-9
     lines = ["vdda vdda 0 {vdd}",
              "xlad vdda 0 vcm r1p r1n r2p r2n r3p r3n r4p r4n r5p r5n r6p r6n r7p r7n fp1 fp2 fp3 fn1 fn2 fn3 ladder",
              f"vstb stb_src 0 PULSE(0 {{vdd}} {period / 2} 50p 50p {period / 2 - 50e-12} {period})",
@@ -177,16 +223,16 @@ def trip_points(corner, steps=160, window=0.05):
     for i in range(1, 8):
         name = f"f{i}"
         expected[name] = (i - 4) * range8 / 4
-    lo, hi = -range8, range8
+    lo, hi = -1.6 * range8, 1.6 * range8
     lines += [f"vfp ffps 0 PWL(0 {corner.vcm + lo / 2:.6f} {stop:.4e} {corner.vcm + hi / 2:.6f})",
               f"vfn ffns 0 PWL(0 {corner.vcm - lo / 2:.6f} {stop:.4e} {corner.vcm - hi / 2:.6f})",
               "rfp ffps ffi 1.5k", "rfn ffns ffj 1.5k",
               "xfl ffi ffj vcm fp1 fp2 fp3 fn1 fn2 fn3 stb f1 f2 f3 f4 f5 f6 f7 vdda 0 flash3"]
-    lines += [f".tran 20p {stop:.4e}", ".control", "set num_threads=1", "run"]
+    lines += [".option method=gear", ".options klu", f".tran 100p {stop:.4e}", ".control", "set num_threads=1", "run", "rusage everything"]
     # each trip point: the input at the first strobe whose latched decision is positive
     for name in expected:
         node = f"{name}q" if name.startswith("t") else name
-        lines.append(f"meas tran x_{name} when v({node})={{vdd/2}} rise=1")
+        lines.append(f"meas tran x_{name} when v({node})={corner.vdd / 2:.4f} rise=1")
     lines.append(".endc")
     text = ngspice(corner, "trip_points", "\n".join(lines))
     found = values(text, [f"x_{name}" for name in expected])
@@ -195,7 +241,7 @@ def trip_points(corner, steps=160, window=0.05):
         if name.startswith("t"):
             lo, hi = centre - window, centre + window
         else:
-            lo, hi = -range8, range8
+            lo, hi = -1.6 * range8, 1.6 * range8
         # the decision that flipped was taken at the strobe before the latch moved
         strobe = math.floor((found[f"x_{name}"] - start) / period) * period + start
         trips[name] = lo + (hi - lo) * strobe / stop
@@ -209,56 +255,84 @@ CYCLES = 31
 LATENCY = 6
 
 
-def convert(corner, period, table, warm=8):
+def decisions_of(time, trace, period, first, count, half):
+    """Each conversion's decision pairs and flash count, read just before the logic captures them:
+    stage k's pair for the sample of cycle m at m T + (k + 1) T / 2, the flash's at m T + 4.5 T."""
+    codes, counts = [], []
+    for m in range(first, first + count):
+        row = []
+        for k in range(1, 8):
+            when = m * period + (k + 1) * period / 2 - 0.2e-9
+            up = sample(time, trace[f"dp{k}"], when) > half
+            down = sample(time, trace[f"dm{k}"], when) > half
+            row.append(1 if up else -1 if down else 0)
+        codes.append(row)
+        when = m * period + 4.5 * period - 0.2e-9
+        counts.append(sum(sample(time, trace[f"f{i}"], when) > half for i in range(1, 8)))
+    return np.array(codes), np.array(counts)
+
+
+def rtl_words(codes, counts, table):
+    """The correction logic's arithmetic on the Q7.9 words: integer sum, Q8.9 saturation, rounding."""
+    word = {name: weights.to_q79(value) for name, value in table.items()}
+    signed = {name: value - 65536 if value & 0x8000 else value for name, value in word.items()}
+    result = []
+    for row, count in zip(codes, counts):
+        total = signed["w0"] + (signed["wF"] * (2 * int(count) - 7) + 1) // 2
+        for k, d in enumerate(row, 1):
+            total += signed[f"w{k}p"] if d == 1 else -signed[f"w{k}m"] if d == -1 else 0
+        total = max(-(1 << 17), min((1 << 17) - 1, total))
+        result.append(max(0, min(127, (total + 256) // 512 + 64)))
+    return result
+
+
+def convert(corner, period, table, warm=WARM):
     (corner.folder / "coeffs.hex").unlink(missing_ok=True)
     weights.write_hex(table, corner.folder / "coeffs.hex")
     subprocess.run(["iverilog", "-g2012", "-o", str(corner.folder / "adc_cosim.vvp"),
                     str(ROOT / "tb/adc_cosim.sv"), str(ROOT / "rtl/adc_correct.sv")], check=True)
     amplitude = 10 ** (-1 / 20) * corner.full  # differential peak, -1 dBFS
     f_in = CYCLES / SAMPLES / period
-    # phase offset: no sample sits on a zero crossing or a threshold of the flash's middle
+    # phase offset: no sample sits on a zero crossing or the flash's middle threshold
     phase = 360.0 * 0.37 / SAMPLES
-    total = warm + SAMPLES + LATENCY + 2
+    total = warm + SAMPLES + LATENCY + 1
     stop = total * period
+    outputs = [f"o{i}" for i in range(6, -1, -1)]
     bits = [f"dp{k}" for k in range(7, 0, -1)] + [f"dm{k}" for k in range(7, 0, -1)] + [f"f{i}" for i in range(7, 0, -1)]
     lines = [clock_source(corner, period),
              "vdda vdda_src 0 {vdd}", "rdda vdda_src vdda 0.1",
              f"vsp sp 0 SIN({corner.vcm:.5f} {amplitude / 2:.6f} {f_in:.6e} 0 0 {phase:.4f})",
              f"vsn sn 0 SIN({corner.vcm:.5f} {-amplitude / 2:.6f} {f_in:.6e} 0 0 {phase:.4f})",
              "rsp sp vinp 500", "rsn sn vinn 500", "cpp vinp 0 100f", "cpn vinn 0 100f",
-             "xadc vinp vinn clk vdda 0 vcm " + " ".join(f"dp{k}" for k in range(1, 8)) + " "
-             + " ".join(f"dm{k}" for k in range(1, 8)) + " " + " ".join(f"f{i}" for i in range(1, 8)) + " adc",
-             *[f"cl{b} {b} 0 10f" for b in bits],
+             adc_instance(), *[f"cl{b} {b} 0 10f" for b in BITS],
              f"vrst rst 0 PWL(0 0 {2 * period:.4e} 0 {2 * period + 1e-10:.4e} {{vdd}})",
              "abridge [clk rst " + " ".join(bits) + "] [dclk drst " + " ".join(f"d_{b}" for b in bits) + "] tobits",
              ".model tobits adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)",
              "alogic [dclk drst " + " ".join(f"d_{b}" for b in bits) + "] [" + " ".join(f"q{i}" for i in range(6, -1, -1)) + "] logic",
              '.model logic d_cosim simulation="ivlng" sim_args=["./adc_cosim.vvp"]',
-             "adout [" + " ".join(f"q{i}" for i in range(6, -1, -1)) + "] [" + " ".join(f"o{i}" for i in range(6, -1, -1)) + "] toanalog",
+             "adout [" + " ".join(f"q{i}" for i in range(6, -1, -1)) + "] [" + " ".join(outputs) + "] toanalog",
              ".model toanalog dac_bridge(out_low=0 out_high=1 t_rise=20p t_fall=20p)",
              *[f"ro{i} o{i} 0 1meg" for i in range(7)],
-             f".save i(vdda) v(clk) " + " ".join(f"v(o{i})" for i in range(7)),
-             ".option method=gear",
-             f".tran 20p {stop:.5e}",
-             ".control", "set num_threads=1", "run"]
-    first = warm
-    last = warm + SAMPLES + LATENCY
-    lines.append(f"meas tran ivdd avg i(vdda) from={first * period:.5e} to={last * period:.5e}")
-    for n in range(warm, total):
-        when = n * period + 0.75 * period  # mid of the low clock, DOUT settled since the rising edge
-        for i in range(7):
-            lines.append(f"meas tran w{n}_{i} find v(o{i}) at={when:.5e}")
-    lines.append(".endc")
+             ".save i(vdda) " + " ".join(f"v({node})" for node in outputs + BITS),
+             ".options klu", f".tran 100p {stop:.5e}",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run", "rusage everything",
+             f"meas tran ivdd avg i(vdda) from={warm * period:.5e} to={(warm + SAMPLES) * period:.5e}",
+             "wrdata words.txt " + " ".join(f"v({node})" for node in outputs + BITS),
+             ".endc"]
     text = ngspice(corner, "convert", "\n".join(lines))
-    names = [f"w{n}_{i}" for n in range(warm, total) for i in range(7)]
-    found = values(text, names + ["ivdd"])
-    words = [sum((found[f"w{n}_{i}"] > 0.5) << i for i in range(7)) for n in range(warm, total)]
-    power_mw = -found["ivdd"] * corner.vdd * 1e3
-    # the sample taken in cycle n leaves after the rising edge LATENCY cycles later
-    times = [(n - LATENCY) * period + period / 2 + 1.2e-9 for n in range(warm, total)]
-    ideal = [int(min(127, max(0, round(amplitude / corner.lsb * math.sin(2 * math.pi * f_in * t + math.radians(phase))) + 64)))
-             for t in times]
-    return words, ideal, power_mw
+    power_mw = -values(text, ["ivdd"])["ivdd"] * corner.vdd * 1e3
+    time, trace = read_table(corner.folder / "words.txt", outputs + BITS)
+    # the word of the sample taken in cycle m leaves with the rising edge of cycle m + LATENCY
+    first, count = warm, SAMPLES
+    words = [sum((sample(time, trace[f"o{i}"], (m + LATENCY) * period + 0.75 * period) > 0.5) << i for i in range(7))
+             for m in range(first, first + count)]
+    codes, counts = decisions_of(time, trace, period, first, count, corner.vdd / 2)
+    expected = rtl_words(codes, counts, table)
+    mismatches = sum(a != b for a, b in zip(words, expected))
+    ideal = [int(min(127, max(0, round(amplitude / corner.lsb * math.sin(2 * math.pi * f_in * (m * period + period / 2 + 1.5e-9)
+                                                                          + math.radians(phase))) + 64)))
+             for m in range(first, first + count)]
+    return words, ideal, power_mw, mismatches
 
 
 def main():
@@ -268,13 +342,18 @@ def main():
     args = parser.parse_args()
     corner = Corner()
     period = 1 / args.rate
-    stages = characterise(corner, period)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        stages_job = pool.submit(calibrate, corner, period)
+        trips_job = pool.submit(trip_points, corner)
+        stages = stages_job.result()
+        trips, expected = trips_job.result()
     for k, stage in enumerate(stages, 1):
         print(f"gain{k} = {stage['gain']:.4f}")
         print(f"dplus{k}_mv = {stage['dplus'] * 1e3:.3f}")
         print(f"dminus{k}_mv = {stage['dminus'] * 1e3:.3f}")
+        print(f"offset{k}_mv = {stage['offset'] * 1e3:.3f}")
+        print(f"misfit{k}_mv = {stage['misfit'] * 1e3:.3f}")
         print(f"holdcm{k}_mv = {(stage['hold_cm'] - corner.vcm) * 1e3:.2f}")
-    trips, expected = trip_points(corner)
     for name in trips:
         print(f"trip_{name}_mv = {trips[name] * 1e3:.2f}")
     flash = [trips[f"f{i}"] for i in range(1, 8)]
@@ -283,10 +362,14 @@ def main():
     table = weights.weights(stages, flash_step, flash_centre, corner.lsb)
     for name, value in table.items():
         print(f"coef_{name} = {value:.4f}")
-    words, ideal, power_mw = convert(corner, period, table)
-    record = words[:SAMPLES]
-    print(f"sndr_db = {spectrum.sndr_db(record, CYCLES):.3f}")
+    words, ideal, power_mw, mismatches = convert(corner, period, table)
+    print(f"logic_mismatches = {mismatches}")
+    print(f"sndr_db = {spectrum.sndr_db(words, CYCLES):.3f}")
     print(f"power_mw = {power_mw:.4f}")
+    for name in ("calibrate", "trip_points", "convert"):
+        points, seconds = run_statistics(corner, name)
+        print(f"{name}_points = {points}")
+        print(f"{name}_seconds = {seconds:.1f}")
     if args.words:
         with open(args.words, "w") as handle:
             handle.write("# sample word ideal\n")

@@ -34,37 +34,37 @@ XPR pr 0 sky130_fd_pr__cap_mim_m3_1 W=8.4 L=8.4
 
 .control
 set num_threads=1
-save c8 a1 a2 a1r a2r as1 aso ase c10 b1 b2 b1r b2r bs1 bso bse i(vdd8) i(vdd10) i(vpr)
+save vdd8 vdd10 c8 a1 a2 a1r a2r as1 aso ase c10 b1 b2 b1r b2r bs1 bso bse i(vdd8) i(vdd10) i(vpr)
 tran 5p 42n
-let hv = v(vdd8)/2
+let hv = mean(v(vdd8))/2
 meas tran load_ff integ i(vpr) from=0.9n to=2.1n
 let load_ff = -load_ff*1e15
 echo "load150_ff = $&load_ff"
 * 80 MS/s: clk falls at 18.75 ns, rises at 25 ns
-meas tran g80a trig v(a1) val=hv td=18.7n fall=1 targ v(a2) val=hv td=18.7n rise=1
-meas tran g80b trig v(a2) val=hv td=24.95n fall=1 targ v(a1) val=hv td=24.95n rise=1
-meas tran w80p1 trig v(a1) val=hv td=24.95n rise=1 targ v(a1) val=hv td=24.95n fall=1
-meas tran w80p2 trig v(a2) val=hv td=18.7n rise=1 targ v(a2) val=hv td=18.7n fall=1
-meas tran w80r1 trig v(a1r) val=hv td=24.95n rise=1 targ v(a1r) val=hv td=24.95n fall=1
-meas tran w80r2 trig v(a2r) val=hv td=18.7n rise=1 targ v(a2r) val=hv td=18.7n fall=1
-meas tran k80s1 trig v(a1) val=hv td=18.7n fall=1 targ v(as1) val=hv td=18.7n rise=1
-meas tran d80p1 trig v(c8) val=hv td=18.7n fall=1 targ v(a1) val=hv td=18.7n fall=1
-meas tran d80p2 trig v(c8) val=hv td=24.95n rise=1 targ v(a2) val=hv td=24.95n fall=1
-meas tran d80so trig v(c8) val=hv td=18.7n fall=1 targ v(aso) val=hv td=18.7n rise=1
-meas tran d80se trig v(c8) val=hv td=24.95n rise=1 targ v(ase) val=hv td=24.95n rise=1
-meas tran e80so trig v(a1) val=hv td=24.95n rise=1 targ v(aso) val=hv td=24.95n fall=1
-meas tran e80se trig v(a2) val=hv td=18.7n rise=1 targ v(ase) val=hv td=18.7n fall=1
+meas tran g80a trig v(a1) val=$&hv td=18.7n fall=1 targ v(a2) val=$&hv td=18.7n rise=1
+meas tran g80b trig v(a2) val=$&hv td=24.95n fall=1 targ v(a1) val=$&hv td=24.95n rise=1
+meas tran w80p1 trig v(a1) val=$&hv td=24.95n rise=1 targ v(a1) val=$&hv td=24.95n fall=1
+meas tran w80p2 trig v(a2) val=$&hv td=18.7n rise=1 targ v(a2) val=$&hv td=18.7n fall=1
+meas tran w80r1 trig v(a1r) val=$&hv td=24.95n rise=1 targ v(a1r) val=$&hv td=24.95n fall=1
+meas tran w80r2 trig v(a2r) val=$&hv td=18.7n rise=1 targ v(a2r) val=$&hv td=18.7n fall=1
+meas tran k80s1 trig v(a1) val=$&hv td=18.7n fall=1 targ v(as1) val=$&hv td=18.7n rise=1
+meas tran d80p1 trig v(c8) val=$&hv td=18.7n fall=1 targ v(a1) val=$&hv td=18.7n fall=1
+meas tran d80p2 trig v(c8) val=$&hv td=24.95n rise=1 targ v(a2) val=$&hv td=24.95n fall=1
+meas tran d80so trig v(c8) val=$&hv td=18.7n fall=1 targ v(aso) val=$&hv td=18.7n rise=1
+meas tran d80se trig v(c8) val=$&hv td=24.95n rise=1 targ v(ase) val=$&hv td=24.95n rise=1
+meas tran e80so trig v(a1) val=$&hv td=24.95n rise=1 targ v(aso) val=$&hv td=24.95n fall=1
+meas tran e80se trig v(a2) val=$&hv td=18.7n rise=1 targ v(ase) val=$&hv td=18.7n fall=1
 meas tran q80 avg i(vdd8) from=12.5n to=37.5n
 * 100 MS/s: clk falls at 15 ns, rises at 20 ns
-meas tran g10a trig v(b1) val=hv td=14.95n fall=1 targ v(b2) val=hv td=14.95n rise=1
-meas tran g10b trig v(b2) val=hv td=19.95n fall=1 targ v(b1) val=hv td=19.95n rise=1
-meas tran w10p1 trig v(b1) val=hv td=19.95n rise=1 targ v(b1) val=hv td=19.95n fall=1
-meas tran w10p2 trig v(b2) val=hv td=14.95n rise=1 targ v(b2) val=hv td=14.95n fall=1
-meas tran w10r1 trig v(b1r) val=hv td=19.95n rise=1 targ v(b1r) val=hv td=19.95n fall=1
-meas tran w10r2 trig v(b2r) val=hv td=14.95n rise=1 targ v(b2r) val=hv td=14.95n fall=1
-meas tran k10s1 trig v(b1) val=hv td=14.95n fall=1 targ v(bs1) val=hv td=14.95n rise=1
-meas tran d10p1 trig v(c10) val=hv td=14.95n fall=1 targ v(b1) val=hv td=14.95n fall=1
-meas tran d10p2 trig v(c10) val=hv td=19.95n rise=1 targ v(b2) val=hv td=19.95n fall=1
+meas tran g10a trig v(b1) val=$&hv td=14.95n fall=1 targ v(b2) val=$&hv td=14.95n rise=1
+meas tran g10b trig v(b2) val=$&hv td=19.95n fall=1 targ v(b1) val=$&hv td=19.95n rise=1
+meas tran w10p1 trig v(b1) val=$&hv td=19.95n rise=1 targ v(b1) val=$&hv td=19.95n fall=1
+meas tran w10p2 trig v(b2) val=$&hv td=14.95n rise=1 targ v(b2) val=$&hv td=14.95n fall=1
+meas tran w10r1 trig v(b1r) val=$&hv td=19.95n rise=1 targ v(b1r) val=$&hv td=19.95n fall=1
+meas tran w10r2 trig v(b2r) val=$&hv td=14.95n rise=1 targ v(b2r) val=$&hv td=14.95n fall=1
+meas tran k10s1 trig v(b1) val=$&hv td=14.95n fall=1 targ v(bs1) val=$&hv td=14.95n rise=1
+meas tran d10p1 trig v(c10) val=$&hv td=14.95n fall=1 targ v(b1) val=$&hv td=14.95n fall=1
+meas tran d10p2 trig v(c10) val=$&hv td=19.95n rise=1 targ v(b2) val=$&hv td=19.95n fall=1
 meas tran q10 avg i(vdd10) from=10n to=40n
 
 let gap80_p1p2_ns = g80a*1e9
@@ -127,8 +127,8 @@ if abs(s1_skew100_ns) > s1_skew_ns
 end
 echo "gap_min_ns = $&gap_min_ns"
 echo "s1_skew_ns = $&s1_skew_ns"
-let power80_uw = -q80*v(vdd8)*1e6
-let power100_uw = -q10*v(vdd10)*1e6
+let power80_uw = -q80*mean(v(vdd8))*1e6
+let power100_uw = -q10*mean(v(vdd10))*1e6
 echo "power80_uw = $&power80_uw"
 echo "power100_uw = $&power100_uw"
 .endc

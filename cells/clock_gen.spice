@@ -6,7 +6,7 @@ XMNI1 ckf ckb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58
 XMPI1 ckf ckb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * 1 ns edge delay: poly RC, then two inverters
-XRD ckf nd vss sky130_fd_pr__res_high_po_0p35 l=15.0 $ 15k ohm: tau about 0.75 ns with 50 fF
+XRD ckf nd vss sky130_fd_pr__res_high_po_0p35 l=7.0 $ 7k ohm: tau about 0.75 ns with 50 fF
 XCD nd vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 50 fF, larger than the inverter gate
 XMNI3 ndb nd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ minimum: slow input edge, keep crowbar small
 XMPI3 ndb nd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -24,18 +24,20 @@ XMPNR2A nr2s cd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.
 XMPNR2B p2i p1 nr2s vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * phase buffers, 150 fF each
-XMNB1A p1m p1i vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPB1A p1m p1i vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMNB1A p1m p1i vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XMPB1A p1m p1i vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XMNB1B p1 p1m vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 3 um: 0.1 ns edge into 150 fF
 XMPB1B p1 p1m vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMNB2A p2m p2i vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPB2A p2m p2i vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMNB2A p2m p2i vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XMPB2A p2m p2i vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XMNB2B p2 p2m vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 3 um: 0.1 ns edge into 150 fF
 XMPB2B p2 p2m vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
-* stage-1 strobe, one inverter after p1 for low skew
-XMNS1 s1 p1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ 0.1 ns rise into 40 fF
-XMPS1 s1 p1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* stage-1 strobe: two light stages from p1m track the one heavy stage to p1
+XMNS1A s1m p1m vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMPS1A s1m p1m vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMNS1B s1 s1m vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ 1.5 um: 40 fF at the fanout of the p1 driver
+XMPS1B s1 s1m vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * strobes: so = not(p1 and clk), se = not(p2 and not clk)
 XMNNAOA soi p1 naos vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -99,6 +101,7 @@ CWSEI sei vss 2f
 CWSEM sem vss 2f
 CWP1DL p1dl vss 2f
 CWP2DL p2dl vss 2f
+CWS1M s1m vss 2f
 CWP1RI p1ri vss 2f
 CWP2RI p2ri vss 2f
 CWP1RM p1rm vss 2f

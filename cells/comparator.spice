@@ -1,16 +1,16 @@
 .subckt comparator inp inn rp rn clk outp outn q qb vdd vss
 
 * signal pair
-XM1 dl inp tails vss sky130_fd_pr__nfet_01v8 L=0.3 W=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ wl 1.8 um2: sigma vt 2.8 mv, four devices give ~6 mv
-XM2 dr inn tails vss sky130_fd_pr__nfet_01v8 L=0.3 W=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ matched to xm1
+XM1 dl inp tails vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ lvt for overdrive: trip moves less with input cm; wl 3 um2 for sigma 6 mv over four devices
+XM2 dr inn tails vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ matched to xm1
 
 * threshold pair, crossed
-XM3 dl rn tailr vss sky130_fd_pr__nfet_01v8 L=0.3 W=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ equal to the signal pair: unit threshold gain
-XM4 dr rp tailr vss sky130_fd_pr__nfet_01v8 L=0.3 W=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ matched to xm3
+XM3 dl rn tailr vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ equal to the signal pair: unit threshold gain
+XM4 dr rp tailr vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ matched to xm3
 
 * clocked tails, one a pair
-XMT1 tails clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 3 um: own tail keeps each pair's gm set by its own cm
-XMT2 tailr clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ equal to xmt1
+XMT1 tails clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: 0.6 ns at ss_hot; 1 um was slower and no better in cm shift
+XMT2 tailr clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ equal to xmt1
 
 * cross-coupled inverters
 XM5 xl xr dl vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: regeneration gm against offset

@@ -1,0 +1,79 @@
+Design review
+=============
+
+Cases found by reviewing the architecture before design (R1-R12) and by a second reading of the
+plan and the specification (S1-S4). Each row names the run or test that covers it; a case whose
+part is not built yet says so and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - case
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R1
+     - Stage gain below 1.65 when the DAC capacitors and gate parasitics carry no signal:
+       the flash step refers to 0.6-0.9 LSB at the input, missing codes.
+     - blocks DNL
+     - DAC slices inside C_b of the stack, gates precharged, C_u = 150 fF, C_x <= C_u/18.
+     - ``adc`` prints gain1-gain7 at every corner, rows ``stage1_gain_low`` and ``stage7_gain``;
+       ``stage_gain`` deck for stages 1, 2 and 7.
+   * - R2
+     - Residue common mode sinks stage by stage and moves the dual-pair thresholds.
+     - breaks function
+     - Gates precharged to vg, stack code-0 level at vg, every threshold pair centred on VCM.
+     - ``residue_settling`` row ``hold_common_mode`` (+-25 mV); ``adc`` prints holdcm1-holdcm7.
+   * - R3
+     - Follower memory: trapped gate-source charge adds eps times the previous residue.
+     - blocks conversion
+     - Follower idles at its quiescent point through sampling.
+     - ``memory`` deck, row ``memory_eps`` (<= 0.2%).
+   * - R4
+     - Follower current starved by charge sharing on C_L.
+     - blocks settling
+     - C_L permanently between the gates, refreshed by a flying capacitor.
+     - ``residue_settling`` row ``follower_current`` (within 10%).
+   * - R5
+     - Follower headroom at ss_cold: the PMOS gate bias would need to be below 0 V.
+     - blocks ss_cold
+     - VCM = 0.55 VDDA, single-type switches on each gate node, V_batt from replicas.
+     - ``residue_settling`` and ``residue_hd3`` at ss_cold print gate voltages and
+       V_DS - V_DSAT of both followers.
+   * - R6
+     - LMS update of the minus weights has the wrong sign.
+     - breaks trim
+     - Signed regressors in the engine.
+     - not built yet: logic step (pending ``adc_lms``).
+   * - R7
+     - One monotonic trim ramp confounds w_0 with w_1-.
+     - blocks DNL
+     - At least 16 up/down passes, step halved after the fourth.
+     - not built yet: logic step (pending ``adc_lms``).
+   * - R8
+     - Trim ramp over-ranges at low supply.
+     - blocks DNL
+     - FS = 0.351 VDDA, triangle within +-0.95 FS, updates frozen at end codes.
+     - not built yet: model step (pending ``model``).
+   * - R9
+     - Stage-1 thresholds move with the input common mode.
+     - breaks function
+     - Input common mode VCM +- 50 mV, VCM as a pin, 10 mV in the threshold budget.
+     - ``comparator_cm`` deck at ss_cold and ff_hot, row ``threshold_cm``.
+   * - R10
+     - The whole-ADC run does not fit the CI time.
+     - plan not feasible
+     - All 21 trip points in one deck, ``minutes = 75`` on the long benches.
+     - Bench times recorded in ``doc/bench_times.md``.
+   * - R11
+     - The corrected sum wraps at full scale.
+     - breaks function
+     - Q8.9 accumulation, then saturation.
+     - not built yet: logic bench (pending ``logic``); the sum saturates in ``rtl/adc_correct.sv``.
+   * - R12
+     - A sine at phase 0 balances a comparator exactly.
+     - risk
+     - Phase offset of 0.37 sample periods of the input's phase grid.
+     - ``adc`` stimulus.
