@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import spectrum, weights  # noqa: E402
+from measure.chain import fit_stage, read_table, rtl_words  # noqa: E402
 
 R = 0.975
 SCALES = [R ** k for k in range(7)]
@@ -111,22 +112,6 @@ BITS = [f"dp{k}" for k in range(1, 8)] + [f"dm{k}" for k in range(1, 8)] + [f"f{
 RESIDUES = [f"xadc.a{k}{side}" for k in range(1, 8) for side in "pn"]
 
 
-def read_table(path, names):
-    """wrdata with one time column and vector names: returns time and one array a node."""
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = [line.split() for line in handle if line.strip()]
-    columns = [name.lower() for name in header]
-    data = np.array(rows, dtype=float)
-    found = {}
-    for name in names:
-        key = f"v({name})".lower()
-        if key not in columns:
-            raise SystemExit(f"adc_bench: {path.name} has no column {key}")
-        found[name] = data[:, columns.index(key)]
-    return data[:, 0], found
-
-
 def sample(time, trace, when):
     if when < time[0] or when > time[-1]:
         raise SystemExit(f"adc_bench: {when:.4e} s lies outside the run")
@@ -184,17 +169,6 @@ def calibrate(corner, period):
         stages.append(stage)
         previous = residues
     return stages
-
-
-def fit_stage(inputs, residues, codes, k):
-    counts = {code: int(np.sum(codes == code)) for code in (-1, 0, 1)}
-    if min(counts.values()) < 3:
-        raise SystemExit(f"adc_bench: stage {k} saw too few of some code in the calibration: {counts}")
-    matrix = np.column_stack([inputs, -(codes == 1), (codes == -1), np.ones_like(inputs)]).astype(float)
-    solution, *_ = np.linalg.lstsq(matrix, residues, rcond=None)
-    gain, dplus, dminus, offset = map(float, solution)
-    misfit = float(np.max(np.abs(matrix @ solution - residues)))
-    return {"gain": gain, "dplus": dplus, "dminus": dminus, "offset": offset, "misfit": misfit}
 
 
 # ---- comparator trip points: all 21 together, a staircase of strobes ----
@@ -270,20 +244,6 @@ def decisions_of(time, trace, period, first, count, half):
         when = m * period + 4.5 * period - 0.2e-9
         counts.append(sum(sample(time, trace[f"f{i}"], when) > half for i in range(1, 8)))
     return np.array(codes), np.array(counts)
-
-
-def rtl_words(codes, counts, table):
-    """The correction logic's arithmetic on the Q7.9 words: integer sum, Q8.9 saturation, rounding."""
-    word = {name: weights.to_q79(value) for name, value in table.items()}
-    signed = {name: value - 65536 if value & 0x8000 else value for name, value in word.items()}
-    result = []
-    for row, count in zip(codes, counts):
-        total = signed["w0"] + (signed["wF"] * (2 * int(count) - 7) + 1) // 2
-        for k, d in enumerate(row, 1):
-            total += signed[f"w{k}p"] if d == 1 else -signed[f"w{k}m"] if d == -1 else 0
-        total = max(-(1 << 17), min((1 << 17) - 1, total))
-        result.append(max(0, min(127, (total + 256) // 512 + 64)))
-    return result
 
 
 def convert(corner, period, table, warm=WARM):

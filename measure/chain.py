@@ -1,0 +1,57 @@
+"""Measurements on whole-converter runs: stage fits from a calibration record, the correction
+logic's arithmetic, and ngspice's wrdata tables."""
+
+import numpy as np
+
+from measure import weights
+
+
+def read_table(path, names):
+    """wrdata with one time column and vector names: returns time and one array a node."""
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    if not rows:
+        raise ValueError(f"{path}: no rows")
+    if any(len(row) != len(header) for row in rows):
+        raise ValueError(f"{path}: a row has not {len(header)} columns")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise ValueError(f"{path}: a value is not a number") from None
+    columns = [name.lower() for name in header]
+    found = {}
+    for name in names:
+        key = f"v({name})".lower()
+        if key not in columns:
+            raise ValueError(f"{path}: no column {key}")
+        found[name] = data[:, columns.index(key)]
+    return data[:, 0], found
+
+
+def fit_stage(inputs, residues, codes, k):
+    """Least squares of r = G v - D+ [d = +1] + D- [d = -1] + o over a calibration record."""
+    counts = {code: int(np.sum(codes == code)) for code in (-1, 0, 1)}
+    if min(counts.values()) < 3:
+        raise ValueError(f"stage {k} saw too few of some code in the calibration: {counts}")
+    up, down = (codes == 1).astype(float), (codes == -1).astype(float)
+    matrix = np.column_stack([inputs, -up, down, np.ones_like(inputs)]).astype(float)
+    solution, *_ = np.linalg.lstsq(matrix, residues, rcond=None)
+    gain, dplus, dminus, offset = map(float, solution)
+    misfit = float(np.max(np.abs(matrix @ solution - residues)))
+    return {"gain": gain, "dplus": dplus, "dminus": dminus, "offset": offset, "misfit": misfit}
+
+
+
+def rtl_words(codes, counts, table):
+    """The correction logic's arithmetic on the Q7.9 words: integer sum, Q8.9 saturation, rounding."""
+    word = {name: weights.to_q79(value) for name, value in table.items()}
+    signed = {name: value - 65536 if value & 0x8000 else value for name, value in word.items()}
+    result = []
+    for row, count in zip(codes, counts):
+        total = signed["w0"] + (signed["wF"] * (2 * int(count) - 7) + 1) // 2
+        for k, d in enumerate(row, 1):
+            total += signed[f"w{k}p"] if d == 1 else -signed[f"w{k}m"] if d == -1 else 0
+        total = max(-(1 << 17), min((1 << 17) - 1, total))
+        result.append(max(0, min(127, (total + 256) // 512 + 64)))
+    return result

@@ -1,0 +1,78 @@
+import numpy as np
+import pytest
+
+from measure import chain, weights
+
+
+def record(gain=1.8, dplus=0.30, dminus=0.28, offset=0.004, n=24):
+    v = np.linspace(-0.3, 0.3, n)
+    codes = np.where(v > 0.08, 1, np.where(v < -0.08, -1, 0))
+    r = gain * v - dplus * (codes == 1) + dminus * (codes == -1) + offset
+    return v, r, codes
+
+
+def test_fit_stage_known_answer():
+    v, r, codes = record()
+    fit = chain.fit_stage(v, r, codes, 1)
+    assert fit["gain"] == pytest.approx(1.8)
+    assert fit["dplus"] == pytest.approx(0.30)
+    assert fit["dminus"] == pytest.approx(0.28)
+    assert fit["offset"] == pytest.approx(0.004)
+    assert fit["misfit"] < 1e-9
+
+
+def test_fit_stage_keeps_the_steps_apart_in_both_orders():
+    for dplus, dminus in ((0.31, 0.27), (0.27, 0.31)):
+        v, r, codes = record(dplus=dplus, dminus=dminus)
+        fit = chain.fit_stage(v, r, codes, 2)
+        assert (fit["dplus"], fit["dminus"]) == pytest.approx((dplus, dminus))
+
+
+def test_fit_stage_needs_every_code():
+    v, r, codes = record()
+    codes = np.where(codes == -1, 0, codes)
+    with pytest.raises(ValueError, match="stage 3"):
+        chain.fit_stage(v, r, codes, 3)
+
+
+def test_rtl_words_match_the_floating_sum():
+    table = {name: 0.0 for name in weights.ORDER}
+    table.update(w0=0.3, w1p=32.1, w1m=31.7, w2p=16.4, w2m=16.2, wF=1.37)
+    codes = np.zeros((1, 7), int)
+    codes[0, 0], codes[0, 1] = 1, -1
+    assert chain.rtl_words(codes, [6], table) == [84]
+    assert round(weights.correct(codes, [6], table)[0]) + 64 == 84
+
+
+def test_rtl_words_saturate_both_ways():
+    table = {name: 0.0 for name in weights.ORDER}
+    table.update(w0=60.0, w1p=40.0, w1m=40.0)
+    high = np.zeros((1, 7), int)
+    high[0, 0] = 1
+    low = np.zeros((1, 7), int)
+    low[0, 0] = -1
+    assert chain.rtl_words(high, [7], table) == [127]
+    table["w0"] = -60.0
+    assert chain.rtl_words(low, [0], table) == [0]
+
+
+def test_read_table(tmp_path):
+    good = tmp_path / "t.txt"
+    good.write_text("time v(a) v(b)\n0 1 2\n1e-9 3 4\n")
+    time, trace = chain.read_table(good, ["a", "b"])
+    assert list(time) == [0, 1e-9]
+    assert list(trace["b"]) == [2, 4]
+    with pytest.raises(ValueError, match="no column"):
+        chain.read_table(good, ["c"])
+    bad = tmp_path / "bad.txt"
+    bad.write_text("time v(a)\n0 x\n")
+    with pytest.raises(ValueError, match="not a number"):
+        chain.read_table(bad, ["a"])
+    short = tmp_path / "short.txt"
+    short.write_text("time v(a)\n0\n")
+    with pytest.raises(ValueError, match="columns"):
+        chain.read_table(short, ["a"])
+    empty = tmp_path / "empty.txt"
+    empty.write_text("time v(a)\n")
+    with pytest.raises(ValueError, match="no rows"):
+        chain.read_table(empty, ["a"])
