@@ -18,11 +18,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import spectrum, weights  # noqa: E402
-from measure.chain import fit_stage, read_table, rtl_words  # noqa: E402
+from measure.chain import crossings, fit_stage, nearest, read_table, rtl_words  # noqa: E402
 
 R = 0.975
 SCALES = [R ** k for k in range(7)]
-LEAF_CELLS = ["comparator", "stage_encoder", "flash3", "bootstrap_switch", "stage1_residue",
+LEAF_CELLS = ["comparator", "stage_encoder", "flash3", "stage1_residue",
               "residue_stage", "ladder", "bias_gen", "clock_gen"]
 PARENTS = ["stage1", "stage", "adc"]
 
@@ -99,7 +99,7 @@ def clock_source(corner, period, name="vclk", node="clk"):
 
 # ---- stage characterisation: gain, DAC steps, offset and hold common mode, in the chain ----
 
-CALIBRATION = 20
+CALIBRATION = 32
 WARM = 4
 
 
@@ -110,6 +110,7 @@ def adc_instance(inputs=("vinp", "vinn")):
 
 BITS = [f"dp{k}" for k in range(1, 8)] + [f"dm{k}" for k in range(1, 8)] + [f"f{i}" for i in range(1, 8)]
 RESIDUES = [f"xadc.a{k}{side}" for k in range(1, 8) for side in "pn"]
+NODES = ["vinp", "vinn", "xadc.p1", "xadc.p2", "xadc.se", *RESIDUES, *BITS]
 
 
 def sample(time, trace, when):
@@ -135,36 +136,43 @@ def calibrate(corner, period):
              f"vsp sp 0 PWL({pwl(1)})", f"vsn sn 0 PWL({pwl(-1)})",
              "rsp sp vinp 500", "rsn sn vinn 500", "cpp vinp 0 100f", "cpn vinn 0 100f",
              adc_instance(), *[f"cl{b} {b} 0 10f" for b in BITS],
-             ".save " + " ".join(f"v({node})" for node in ["vinp", "vinn", *RESIDUES, *BITS]),
+             ".save " + " ".join(f"v({node})" for node in NODES),
              ".options klu", f".tran 100p {stop:.5e}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             "run", "rusage everything", "wrdata calibration.txt " + " ".join(f"v({node})" for node in ["vinp", "vinn", *RESIDUES, *BITS]),
+             "run", "rusage everything", "wrdata calibration.txt " + " ".join(f"v({node})" for node in NODES),
              ".endc"]
     ngspice(corner, "calibrate", "\n".join(lines))
-    time, trace = read_table(corner.folder / "calibration.txt", ["vinp", "vinn", *RESIDUES, *BITS])
+    time, trace = read_table(corner.folder / "calibration.txt", NODES)
     half = corner.vdd / 2
+    # each stage hands on its residue as its hold phase falls; the flash decides as se rises
+    falls = {phase: crossings(time, trace[f"xadc.{phase}"], half, rising=False) for phase in ("p1", "p2")}
+    flash_strobes = crossings(time, trace["xadc.se"], half, rising=True)
     stages, previous = [], None
     for k in range(1, 8):
-        inputs, residues, codes = [], [], []
+        inputs, residues, codes, cms = [], [], [], []
+        hold = "p2" if k % 2 else "p1"
         for m in range(CALIBRATION):
             base = (WARM + m) * period
-            read = base + (k + 1) * period / 2 + 0.6e-9
+            guess = base + (k + 1) * period / 2 + 1e-9
+            if k < 7:
+                read = nearest(falls[hold], guess, period / 4) - 30e-12
+            else:
+                read = nearest(flash_strobes, guess - 1e-9, period / 4) - 30e-12
             decided = base + (k + 1) * period / 2 - 0.2e-9
             if k == 1:
-                v = sample(time, trace["vinp"], base + period / 2 + 1.3e-9) - sample(time, trace["vinn"], base + period / 2 + 1.3e-9)
+                sampled = nearest(falls["p1"], base + period / 2 + 1e-9, period / 4)
+                v = sample(time, trace["vinp"], sampled) - sample(time, trace["vinn"], sampled)
             else:
                 v = previous[m]
-            r = sample(time, trace[f"xadc.a{k}p"], read) - sample(time, trace[f"xadc.a{k}n"], read)
+            p, n = sample(time, trace[f"xadc.a{k}p"], read), sample(time, trace[f"xadc.a{k}n"], read)
             up = sample(time, trace[f"dp{k}"], decided) > half
             down = sample(time, trace[f"dm{k}"], decided) > half
             if up and down:
                 raise SystemExit(f"adc_bench: stage {k} gave both codes in conversion {m}")
             inputs.append(v)
-            residues.append(r)
+            residues.append(p - n)
+            cms.append((p + n) / 2)
             codes.append(1 if up else -1 if down else 0)
         stage = fit_stage(np.array(inputs), np.array(residues), np.array(codes), k)
-        cms = [(sample(time, trace[f"xadc.a{k}p"], (WARM + m) * period + (k + 1) * period / 2 + 0.6e-9)
-                + sample(time, trace[f"xadc.a{k}n"], (WARM + m) * period + (k + 1) * period / 2 + 0.6e-9)) / 2
-               for m in range(CALIBRATION)]
         stage["hold_cm"] = float(np.mean(cms))
         stages.append(stage)
         previous = residues
@@ -189,7 +197,8 @@ def trip_points(corner, steps=100, window=0.05):
             lo, hi = sign * quarter - window, sign * quarter + window
             lines += [f"v{name}p {name}ps 0 PWL(0 {corner.vcm + lo / 2:.6f} {stop:.4e} {corner.vcm + hi / 2:.6f})",
                       f"v{name}n {name}ns 0 PWL(0 {corner.vcm - lo / 2:.6f} {stop:.4e} {corner.vcm - hi / 2:.6f})",
-                      f"r{name}p {name}ps {name}i 1.5k", f"r{name}n {name}ns {name}j 1.5k",
+                      f"r{name}p {name}ps {name}i 800", f"r{name}n {name}ns {name}j 800",
+                      f"c{name}i {name}i 0 400f", f"c{name}j {name}j 0 400f",
                       f"x{name} {name}i {name}j {taps[0]} {taps[1]} stb {name}op {name}on {name}q {name}qb vdda 0 comparator",
                       f"c{name}q {name}q 0 10f", f"c{name}qb {name}qb 0 10f"]
     range8 = 0.1755 * corner.vdd * R ** 7
@@ -200,13 +209,14 @@ def trip_points(corner, steps=100, window=0.05):
     lo, hi = -1.6 * range8, 1.6 * range8
     lines += [f"vfp ffps 0 PWL(0 {corner.vcm + lo / 2:.6f} {stop:.4e} {corner.vcm + hi / 2:.6f})",
               f"vfn ffns 0 PWL(0 {corner.vcm - lo / 2:.6f} {stop:.4e} {corner.vcm - hi / 2:.6f})",
-              "rfp ffps ffi 1.5k", "rfn ffns ffj 1.5k",
+              "rfp ffps ffi 800", "rfn ffns ffj 800", "cffi ffi 0 400f", "cffj ffj 0 400f",
               "xfl ffi ffj vcm fp1 fp2 fp3 fn1 fn2 fn3 stb f1 f2 f3 f4 f5 f6 f7 vdda 0 flash3"]
     lines += [".option method=gear", ".options klu", f".tran 100p {stop:.4e}", ".control", "set num_threads=1", "run", "rusage everything"]
-    # each trip point: the input at the first strobe whose latched decision is positive
+    # each trip point: the input at the first strobe whose latched decision is positive; the latch
+    # starts undecided, so the search begins once the first strobe has set it low
     for name in expected:
         node = f"{name}q" if name.startswith("t") else name
-        lines.append(f"meas tran x_{name} when v({node})={corner.vdd / 2:.4f} rise=1")
+        lines.append(f"meas tran x_{name} when v({node})={corner.vdd / 2:.4f} rise=1 td={period:.4e}")
     lines.append(".endc")
     text = ngspice(corner, "trip_points", "\n".join(lines))
     found = values(text, [f"x_{name}" for name in expected])

@@ -8,22 +8,24 @@ XL vdd 0 vcm r1p r1n r2p r2n r3p r3n r4p r4n r5p r5n r6p r6n r7p r7n fp1 fp2 fp3
 VDDB vdds vddb 0
 XB vddb 0 vcm vg vbp vbn vb bias_gen
 
-* vb load from 36 us: 250 fF of stack bottom swapped in every 12.5 ns (about 30 uA average, 1 ns current peaks)
+* vb load from 36 us, as the stacks give it: 2 pF charged to vdd in ps and shared with vb in ph pushes about
+* 35 uA into vb, the charge that the fourteen C_b0 bottoms of the seven stages return each hold
 VPH ph 0 PULSE(0 {vdd} 36u 100p 100p 5.9n 12.5n)
-VPS ps 0 PULSE(0 {vdd} 36.00625u 100p 100p 5.9n 12.5n)
-XSW1 vb ph cl 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XSW2 cl ps 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XCL cl 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+VPSB psb 0 PULSE({vdd} 0 36.00625u 100p 100p 5.9n 12.5n)
+XSW1 vb ph cl 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XSW2 cl psb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XCL cl 0 sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 
-* second copy: vcm steps by 20 mV at 30 us through 1 kohm, for the loops' step response
-VDD2 vdd2 0 PWL(0 0 {tramp} {vdd})
-VCM2 vcm2s 0 PWL(0 0 {tramp} {0.55*vdd} 30u {0.55*vdd} 30.1n {0.55*vdd} 30.0001u {0.55*vdd+0.02})
+* second copy for the loops' step response: vcm steps by 20 mV at 26 us through 1 kohm (vg, vb loops),
+* then vdd by 20 mV at 33.5 us (vbn loop, which follows vdd through vbp)
+VDD2 vdd2 0 PWL(0 0 {tramp} {vdd} 33.5u {vdd} 33.5001u {vdd+0.02})
+VCM2 vcm2s 0 PWL(0 0 {tramp} {0.55*vdd} 26u {0.55*vdd} 26.0001u {0.55*vdd+0.02})
 RCM2 vcm2s vcm2 1k
 XB2 vdd2 0 vcm2 vg2 vbp2 vbn2 vb2 bias_gen
 
 .control
 set num_threads=1
-save vdd vcm vg vbp vbn vb vg2 vbn2 vb2 i(vddb) xb.sn xb.sp
+save vdd vcm vg vbp vbn vb vg2 vbn2 vb2 i(vddb) xb.sn xb.sp xb.sm
 tran 1n 40u
 meas tran vgfin avg v(vg) from=38u to=40u
 let bad = abs(v(vg) - vgfin) > 0.01*vgfin
@@ -44,10 +46,11 @@ meas tran sp_v avg v(xb.sp) from=38u to=40u
 meas tran ib avg i(vddb) from=38u to=40u
 meas tran vbmin min v(vb) from=38u to=40u
 let vbatt_v = vbp_v - vbn_v
-let vb_target = (vg_v - 0.09*vdd_v - 0.18*vcm_v)/0.82
+let vb_target = (1.0234*vg_v - 0.105*vdd_v - 0.21*vcm_v)/0.79
 let vb_error_mv = (vb_v - vb_target)*1e3
 let replica_n_error_mv = (sn_v - vcm_v)*1e3
-let replica_p_error_mv = (sp_v - vcm_v)*1e3
+meas tran sm_v avg v(xb.sm) from=38u to=40u
+let replica_p_error_mv = (sp_v - sm_v)*1e3
 let vb_ripple_mv = (vb_v - vbmin)*1e3
 let current_ua = ib*1e6
 let power_uw = current_ua*vdd_v
@@ -62,20 +65,22 @@ echo "replica_n_error_mv = $&replica_n_error_mv"
 echo "replica_p_error_mv = $&replica_p_error_mv"
 echo "current_ua = $&current_ua"
 echo "power_uw = $&power_uw"
-meas tran g0 avg v(vg2) from=29u to=30u
-meas tran g1 avg v(vg2) from=39u to=40u
-meas tran gpk max v(vg2) from=30u to=40u
-meas tran n0 avg v(vbn2) from=29u to=30u
+meas tran g0 avg v(vg2) from=25u to=26u
+meas tran g1 avg v(vg2) from=32.5u to=33.5u
+meas tran gpk max v(vg2) from=26u to=33.5u
+meas tran n0 avg v(vbn2) from=32.5u to=33.5u
 meas tran n1 avg v(vbn2) from=39u to=40u
-meas tran npk max v(vbn2) from=30u to=40u
-meas tran b0 avg v(vb2) from=29u to=30u
-meas tran b1 avg v(vb2) from=39u to=40u
-meas tran bpk max v(vb2) from=30u to=40u
+meas tran npk max v(vbn2) from=33.5u to=40u
+meas tran b0 avg v(vb2) from=25u to=26u
+meas tran b1 avg v(vb2) from=32.5u to=33.5u
+meas tran bpk max v(vb2) from=26u to=33.5u
 let overshoot_vg_pct = 100*(gpk - g1)/(g1 - g0)
 let overshoot_vbn_pct = 100*(npk - n1)/(n1 - n0)
 let overshoot_vb_pct = 100*(bpk - b1)/(b1 - b0)
 let step_vg_mv = (g1 - g0)*1e3
+let step_vbn_mv = (n1 - n0)*1e3
 echo "step_vg_mv = $&step_vg_mv"
+echo "step_vbn_mv = $&step_vbn_mv"
 echo "overshoot_vg_pct = $&overshoot_vg_pct"
 echo "overshoot_vbn_pct = $&overshoot_vbn_pct"
 echo "overshoot_vb_pct = $&overshoot_vb_pct"

@@ -1,35 +1,18 @@
-residue_hd3: stage 1 residue linearity, code 0, +-0.15 V a side at the residue, 64-point coherent sine
+residue_hd3: stage 1 residue linearity with the real bias generator, code 0, +-0.15 V a side at the residue, 64-point coherent sine, stage-2 copy as load
 .param vcm={0.55*vdd} r1={0.1755*vdd}
-.param iq=50u dvb=-0.105
 .param ain=0.17 fin={3/64/12.5n} phi=20
 
 VDD vdd 0 {vdd}
 
-* bias: ideal replica loop of the follower at iq, output forced to vcm
-VCMR vcmr 0 {vcm}
-XRN vdd gr srn srn sky130_fd_pr__nfet_01v8_lvt L=0.25 W=8 as=1.16 ad=1.16 ps=9.16 pd=9.16
-IRN srn 0 {iq}
-ERN gr 0 vcmr srn 1000
-XRP 0 gpr srp srp sky130_fd_pr__pfet_01v8 L=0.18 W=32 as=4.64 ad=4.64 ps=34.6 pd=34.6
-IRP vdd srp {iq}
-ERP gpr 0 vcmr srp 1000
-EVG vgs 0 gr 0 1
-EBP vbps 0 vol='(vdd + v(gr) - v(gpr))/2'
-EBN vbns 0 vol='(vdd - v(gr) + v(gpr))/2'
-EVB vbs 0 vol='(v(gr) - 0.09*vdd - 0.18*vcm)/0.82 + dvb'
-RVG vgs vg 50
-RBP vbps vbp 50
-RBN vbns vbn 50
-RVB vbs vb 20
-CVG vg 0 2p
-CBP vbp 0 2p
-CBN vbn 0 2p
-CVB vb 0 5p
+* bias from the real ladder and bias generator
+XLAD vdd 0 vcm r1p r1n r2p r2n r3p r3n r4p r4n r5p r5n r6p r6n r7p r7n fp1 fp2 fp3 fn1 fn2 fn3 ladder
+XBIAS vdd 0 vcm vg vbp vbn vb bias_gen
 
-* clocks, 80 MS/s, 50 ps edges
+* clocks, 80 MS/s, 50 ps edges; the stage under test samples in ps, its load stage in ph
 VPS ps 0 PULSE(0 {vdd} 0 50p 50p 5.95n 12.5n)
 VPH ph 0 PULSE(0 {vdd} 6.25n 50p 50p 5.95n 12.5n)
 VPR pr 0 PULSE(0 {vdd} 0 50p 50p 0.45n 12.5n)
+VPR2 pr2 0 PULSE(0 {vdd} 6.25n 50p 50p 0.45n 12.5n)
 
 * input: differential sine, 0.17 V peak (0.3 V residue), 500 ohm a side, 100 fF pin
 VIP vips 0 SIN({vcm} {ain/2} {fin} 0 0 {phi})
@@ -45,17 +28,15 @@ VDAN dan 0 0
 
 XDUT vip vin vop von dap dan ps ph pr vg vbp vbn vb vdd 0 stage1_residue
 
-* stage-2 load: 2 C_u MIM a side plus 10 fF
-XL1P vop 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
-XL2P vop 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
-XL1N von 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
-XL2N von 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
-CLP vop 0 10f
-CLN von 0 10f
+* load: a copy of the next stage at code 0 with its own load, and two comparator inputs
+XS2 vop von l2p l2n 0 0 ph ps pr2 vg vbp vbn vb vdd 0 residue_stage scale=0.975
+CC2P vop 0 10f $ two comparator inputs
+CC2N von 0 10f
+XL2P l2p 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 $ 2 C_u
+XL2N l2n 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
 
-.ic v(xdut.gp)={0.55*vdd+0.64} v(xdut.gn)={0.55*vdd+0.64} v(xdut.pgp)={0.127+(vdd-1.8)*2.9} v(xdut.pgn)={0.127+(vdd-1.8)*2.9}
 
-.tran 20p 850n
+.tran 40p 850n
 .save v(vop) v(von)
 
 .control

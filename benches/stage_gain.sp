@@ -1,44 +1,27 @@
-stage_gain: gain of stage 1, 2 and 7 between +-R/8 at code 0, and stage 1 DAC steps
+stage_gain: gain of stage 1, 2 and 7 between +-R/8 at code 0, and DAC steps, real bias generator, next stages as loads
 .param vcm={0.55*vdd} r1={0.1755*vdd} r2={r1*0.975} r7={r1*pow(0.975,6)}
-.param iq=50u dvb=-0.105
 
 VDD vdd 0 {vdd}
 
-* bias: ideal replica loop of the follower at iq, output forced to vcm
-VCMR vcmr 0 {vcm}
-XRN vdd gr srn srn sky130_fd_pr__nfet_01v8_lvt L=0.25 W=8 as=1.16 ad=1.16 ps=9.16 pd=9.16
-IRN srn 0 {iq}
-ERN gr 0 vcmr srn 1000
-XRP 0 gpr srp srp sky130_fd_pr__pfet_01v8 L=0.18 W=32 as=4.64 ad=4.64 ps=34.6 pd=34.6
-IRP vdd srp {iq}
-ERP gpr 0 vcmr srp 1000
-EVG vgs 0 gr 0 1
-EBP vbps 0 vol='(vdd + v(gr) - v(gpr))/2'
-EBN vbns 0 vol='(vdd - v(gr) + v(gpr))/2'
-EVB vbs 0 vol='(v(gr) - 0.09*vdd - 0.18*vcm)/0.82 + dvb'
-RVG vgs vg 50
-RBP vbps vbp 50
-RBN vbns vbn 50
-RVB vbs vb 20
-CVG vg 0 2p
-CBP vbp 0 2p
-CBN vbn 0 2p
-CVB vb 0 5p
+* bias from the real ladder and bias generator
+XLAD vdd 0 vcm r1p r1n r2p r2n r3p r3n r4p r4n r5p r5n r6p r6n r7p r7n fp1 fp2 fp3 fn1 fn2 fn3 ladder
+XBIAS vdd 0 vcm vg vbp vbn vb bias_gen
 
-* clocks, 80 MS/s, 50 ps edges
+* clocks, 80 MS/s, 50 ps edges; the stage under test samples in ps, its load stage in ph
 VPS ps 0 PULSE(0 {vdd} 0 50p 50p 5.95n 12.5n)
 VPH ph 0 PULSE(0 {vdd} 6.25n 50p 50p 5.95n 12.5n)
 VPR pr 0 PULSE(0 {vdd} 0 50p 50p 0.45n 12.5n)
+VPR2 pr2 0 PULSE(0 {vdd} 6.25n 50p 50p 0.45n 12.5n)
 
-* inputs: +-R/8 at conversions 4 and 5, DAC codes at 7 and 8
-VIP1 vips1 0 PWL(0 {vcm} 0.2n {vcm} 0.3n {vcm} 12.7n {vcm} 12.8n {vcm} 25.2n {vcm} 25.3n {vcm} 37.7n {vcm} 37.8n {vcm} 50.2n {vcm} 50.3n {vcm+1*r1/16} 62.7n {vcm+1*r1/16} 62.8n {vcm+-1*r1/16} 75.2n {vcm+-1*r1/16} 75.3n {vcm} 87.7n {vcm} 87.8n {vcm} 100.2n {vcm} 100.3n {vcm})
-VIN1 vins1 0 PWL(0 {vcm} 0.2n {vcm} 0.3n {vcm} 12.7n {vcm} 12.8n {vcm} 25.2n {vcm} 25.3n {vcm} 37.7n {vcm} 37.8n {vcm} 50.2n {vcm} 50.3n {vcm-1*r1/16} 62.7n {vcm-1*r1/16} 62.8n {vcm--1*r1/16} 75.2n {vcm--1*r1/16} 75.3n {vcm} 87.7n {vcm} 87.8n {vcm} 100.2n {vcm} 100.3n {vcm})
-VIP2 vips2 0 PWL(0 {vcm} 0.2n {vcm} 0.3n {vcm} 12.7n {vcm} 12.8n {vcm} 25.2n {vcm} 25.3n {vcm} 37.7n {vcm} 37.8n {vcm} 50.2n {vcm} 50.3n {vcm+1*r2/16} 62.7n {vcm+1*r2/16} 62.8n {vcm+-1*r2/16} 75.2n {vcm+-1*r2/16} 75.3n {vcm} 87.7n {vcm} 87.8n {vcm} 100.2n {vcm} 100.3n {vcm})
-VIN2 vins2 0 PWL(0 {vcm} 0.2n {vcm} 0.3n {vcm} 12.7n {vcm} 12.8n {vcm} 25.2n {vcm} 25.3n {vcm} 37.7n {vcm} 37.8n {vcm} 50.2n {vcm} 50.3n {vcm-1*r2/16} 62.7n {vcm-1*r2/16} 62.8n {vcm--1*r2/16} 75.2n {vcm--1*r2/16} 75.3n {vcm} 87.7n {vcm} 87.8n {vcm} 100.2n {vcm} 100.3n {vcm})
-VIP7 vips7 0 PWL(0 {vcm} 0.2n {vcm} 0.3n {vcm} 12.7n {vcm} 12.8n {vcm} 25.2n {vcm} 25.3n {vcm} 37.7n {vcm} 37.8n {vcm} 50.2n {vcm} 50.3n {vcm+1*r7/16} 62.7n {vcm+1*r7/16} 62.8n {vcm+-1*r7/16} 75.2n {vcm+-1*r7/16} 75.3n {vcm} 87.7n {vcm} 87.8n {vcm} 100.2n {vcm} 100.3n {vcm})
-VIN7 vins7 0 PWL(0 {vcm} 0.2n {vcm} 0.3n {vcm} 12.7n {vcm} 12.8n {vcm} 25.2n {vcm} 25.3n {vcm} 37.7n {vcm} 37.8n {vcm} 50.2n {vcm} 50.3n {vcm-1*r7/16} 62.7n {vcm-1*r7/16} 62.8n {vcm--1*r7/16} 75.2n {vcm--1*r7/16} 75.3n {vcm} 87.7n {vcm} 87.8n {vcm} 100.2n {vcm} 100.3n {vcm})
-VDAP dap 0 PWL(0 0 95.25n 0 95.3n {vdd} 99.75n {vdd} 99.8n 0)
-VDAN dan 0 PWL(0 0 107.75n 0 107.8n {vdd} 112.25n {vdd} 112.3n 0)
+* inputs: +-R/8 at conversions 10 and 11, DAC codes at 13 and 14 (ten conversions for the flying capacitors and bias lines to settle)
+VIP1 vips1 0 PWL(0 {vcm} 75.2n {vcm} 75.3n {vcm} 87.7n {vcm} 87.8n {vcm} 100.2n {vcm} 100.3n {vcm} 112.7n {vcm} 112.8n {vcm} 125.2n {vcm} 125.3n {vcm+1*r1/16} 137.7n {vcm+1*r1/16} 137.8n {vcm+-1*r1/16} 150.2n {vcm+-1*r1/16} 150.3n {vcm} 162.7n {vcm} 162.8n {vcm} 175.2n {vcm} 175.3n {vcm})
+VIN1 vins1 0 PWL(0 {vcm} 75.2n {vcm} 75.3n {vcm} 87.7n {vcm} 87.8n {vcm} 100.2n {vcm} 100.3n {vcm} 112.7n {vcm} 112.8n {vcm} 125.2n {vcm} 125.3n {vcm-1*r1/16} 137.7n {vcm-1*r1/16} 137.8n {vcm--1*r1/16} 150.2n {vcm--1*r1/16} 150.3n {vcm} 162.7n {vcm} 162.8n {vcm} 175.2n {vcm} 175.3n {vcm})
+VIP2 vips2 0 PWL(0 {vcm} 75.2n {vcm} 75.3n {vcm} 87.7n {vcm} 87.8n {vcm} 100.2n {vcm} 100.3n {vcm} 112.7n {vcm} 112.8n {vcm} 125.2n {vcm} 125.3n {vcm+1*r2/16} 137.7n {vcm+1*r2/16} 137.8n {vcm+-1*r2/16} 150.2n {vcm+-1*r2/16} 150.3n {vcm} 162.7n {vcm} 162.8n {vcm} 175.2n {vcm} 175.3n {vcm})
+VIN2 vins2 0 PWL(0 {vcm} 75.2n {vcm} 75.3n {vcm} 87.7n {vcm} 87.8n {vcm} 100.2n {vcm} 100.3n {vcm} 112.7n {vcm} 112.8n {vcm} 125.2n {vcm} 125.3n {vcm-1*r2/16} 137.7n {vcm-1*r2/16} 137.8n {vcm--1*r2/16} 150.2n {vcm--1*r2/16} 150.3n {vcm} 162.7n {vcm} 162.8n {vcm} 175.2n {vcm} 175.3n {vcm})
+VIP7 vips7 0 PWL(0 {vcm} 75.2n {vcm} 75.3n {vcm} 87.7n {vcm} 87.8n {vcm} 100.2n {vcm} 100.3n {vcm} 112.7n {vcm} 112.8n {vcm} 125.2n {vcm} 125.3n {vcm+1*r7/16} 137.7n {vcm+1*r7/16} 137.8n {vcm+-1*r7/16} 150.2n {vcm+-1*r7/16} 150.3n {vcm} 162.7n {vcm} 162.8n {vcm} 175.2n {vcm} 175.3n {vcm})
+VIN7 vins7 0 PWL(0 {vcm} 75.2n {vcm} 75.3n {vcm} 87.7n {vcm} 87.8n {vcm} 100.2n {vcm} 100.3n {vcm} 112.7n {vcm} 112.8n {vcm} 125.2n {vcm} 125.3n {vcm-1*r7/16} 137.7n {vcm-1*r7/16} 137.8n {vcm--1*r7/16} 150.2n {vcm--1*r7/16} 150.3n {vcm} 162.7n {vcm} 162.8n {vcm} 175.2n {vcm} 175.3n {vcm})
+VDAP dap 0 PWL(0 0 170.25n 0 170.3n {vdd} 174.75n {vdd} 174.8n 0)
+VDAN dan 0 PWL(0 0 182.75n 0 182.8n {vdd} 187.25n {vdd} 187.3n 0)
 
 * stage 1 from the pin: 500 ohm a side, 100 fF pin
 RS1P vips1 vip1 500
@@ -55,33 +38,34 @@ RS7P vips7 vip7 800
 RS7N vins7 vin7 800
 X7 vip7 vin7 vop7 von7 dap dan ps ph pr vg vbp vbn vb vdd 0 residue_stage scale={pow(0.975,6)}
 
-* each stage loaded by 2 C_u MIM a side plus 10 fF
-XL1P vop1 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
-XL2P vop1 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
-XL1N von1 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
-XL2N von1 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
-XL3P vop2 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
-XL4P vop2 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
-XL3N von2 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
-XL4N von2 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
-XL5P vop7 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
-XL6P vop7 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
-XL5N von7 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
-XL6N von7 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
-CL1P vop1 0 10f
-CL1N von1 0 10f
-CL2P vop2 0 10f
-CL2N von2 0 10f
-CL7P vop7 0 10f
-CL7N von7 0 10f
+* load: a copy of the next stage at code 0 with its own load, and two comparator inputs
+XS1 vop1 von1 l1p l1n 0 0 ph ps pr2 vg vbp vbn vb vdd 0 residue_stage scale=0.975
+CC1P vop1 0 10f $ two comparator inputs
+CC1N von1 0 10f
+XL1P l1p 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 $ 2 C_u
+XL1N l1n 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
 
-* level-shift capacitors start near their final charge
-.ic v(x1.gp)={0.55*vdd+0.64} v(x1.gn)={0.55*vdd+0.64} v(x1.pgp)={0.127+(vdd-1.8)*2.9} v(x1.pgn)={0.127+(vdd-1.8)*2.9}
-.ic v(x2.gp)={0.55*vdd+0.64} v(x2.gn)={0.55*vdd+0.64} v(x2.pgp)={0.127+(vdd-1.8)*2.9} v(x2.pgn)={0.127+(vdd-1.8)*2.9}
-.ic v(x7.gp)={0.55*vdd+0.64} v(x7.gn)={0.55*vdd+0.64} v(x7.pgp)={0.127+(vdd-1.8)*2.9} v(x7.pgn)={0.127+(vdd-1.8)*2.9}
+* load: a copy of the next stage at code 0 with its own load, and two comparator inputs
+XS2 vop2 von2 l2p l2n 0 0 ph ps pr2 vg vbp vbn vb vdd 0 residue_stage scale=0.950625
+CC2P vop2 0 10f $ two comparator inputs
+CC2N von2 0 10f
+XL2P l2p 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 $ 2 C_u
+XL2N l2n 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
 
-.tran 20p 112.5n
-.save v(vop1) v(von1) v(vop2) v(von2) v(vop7) v(von7) v(vdd)
+* stage 7 drives the flash: seven comparator inputs, estimate
+CF7P vop7 0 40f
+CF7N von7 0 40f
+
+* level-shift and flying capacitors start near their final charge (V_batt fitted to vdd from bias_startup)
+.param vgi=1.645 vbi={1.502-(vdd-1.8)*2.2}
+.ic v(x1.gp)={vgi} v(x1.gn)={vgi} v(x1.pgp)={vgi-vbi} v(x1.pgn)={vgi-vbi} v(x1.fpp)={vdd} v(x1.fpn)={vdd} v(x1.fnp)={vdd-vbi} v(x1.fnn)={vdd-vbi}
+.ic v(x2.gp)={vgi} v(x2.gn)={vgi} v(x2.pgp)={vgi-vbi} v(x2.pgn)={vgi-vbi} v(x2.fpp)={vdd} v(x2.fpn)={vdd} v(x2.fnp)={vdd-vbi} v(x2.fnn)={vdd-vbi}
+.ic v(x7.gp)={vgi} v(x7.gn)={vgi} v(x7.pgp)={vgi-vbi} v(x7.pgn)={vgi-vbi} v(x7.fpp)={vdd} v(x7.fpn)={vdd} v(x7.fnp)={vdd-vbi} v(x7.fnn)={vdd-vbi}
+.ic v(xs1.gp)={vgi} v(xs1.gn)={vgi} v(xs1.pgp)={vgi-vbi} v(xs1.pgn)={vgi-vbi} v(xs1.fpp)={vdd} v(xs1.fpn)={vdd} v(xs1.fnp)={vdd-vbi} v(xs1.fnn)={vdd-vbi}
+.ic v(xs2.gp)={vgi} v(xs2.gn)={vgi} v(xs2.pgp)={vgi-vbi} v(xs2.pgn)={vgi-vbi} v(xs2.fpp)={vdd} v(xs2.fpn)={vdd} v(xs2.fnp)={vdd-vbi} v(xs2.fnn)={vdd-vbi}
+
+.tran 20p 187.5n
+.save v(vop1) v(von1) v(vop2) v(von2) v(vop7) v(von7) v(vdd) v(vcm)
 
 .control
 set num_threads=1
@@ -90,24 +74,24 @@ let r1v = 0.1755*v(vdd)[0]
 let d1 = v(vop1) - v(von1)
 let d2 = v(vop2) - v(von2)
 let d7 = v(vop7) - v(von7)
-meas tran a1 find d1 at=62.2n
-meas tran b1 find d1 at=74.7n
-meas tran a2 find d2 at=62.2n
-meas tran b2 find d2 at=74.7n
-meas tran a7 find d7 at=62.2n
-meas tran b7 find d7 at=74.7n
+meas tran a1 find d1 at=137.2n
+meas tran b1 find d1 at=149.7n
+meas tran a2 find d2 at=137.2n
+meas tran b2 find d2 at=149.7n
+meas tran a7 find d7 at=137.2n
+meas tran b7 find d7 at=149.7n
 let gain1 = (a1 - b1)/(r1v/4)
 let gain2 = (a2 - b2)/(r1v*0.975/4)
 let gain7 = (a7 - b7)/(r1v*0.975^6/4)
 echo gain1 = $&gain1
 echo gain2 = $&gain2
 echo gain7 = $&gain7
-meas tran z1 find d1 at=87.2n
-meas tran p1 find d1 at=99.7n
-meas tran m1 find d1 at=112.2n
-meas tran z7 find d7 at=87.2n
-meas tran p7 find d7 at=99.7n
-meas tran m7 find d7 at=112.2n
+meas tran z1 find d1 at=162.2n
+meas tran p1 find d1 at=174.7n
+meas tran m1 find d1 at=187.2n
+meas tran z7 find d7 at=162.2n
+meas tran p7 find d7 at=174.7n
+meas tran m7 find d7 at=187.2n
 let dstep_p = z1 - p1
 let dstep_m = m1 - z1
 let dstep7_p = z7 - p7
@@ -117,6 +101,19 @@ echo dstep_m = $&dstep_m
 echo dstep7_p = $&dstep7_p
 echo dstep7_m = $&dstep7_m
 let dstep_ratio = dstep_p/(0.975*r1v)
+meas tran vcmv avg v(vcm) from=155n to=162n
+meas tran c1p find v(vop1) at=162.2n
+meas tran c1n find v(von1) at=162.2n
+meas tran c2p find v(vop2) at=162.2n
+meas tran c2n find v(von2) at=162.2n
+meas tran c7p find v(vop7) at=162.2n
+meas tran c7n find v(von7) at=162.2n
+let hold_cm1_mv = ((c1p + c1n)/2 - vcmv)*1e3
+let hold_cm2_mv = ((c2p + c2n)/2 - vcmv)*1e3
+let hold_cm7_mv = ((c7p + c7n)/2 - vcmv)*1e3
+echo hold_cm1_mv = $&hold_cm1_mv
+echo hold_cm2_mv = $&hold_cm2_mv
+echo hold_cm7_mv = $&hold_cm7_mv
 echo dstep_over_rr1 = $&dstep_ratio
 .endc
 .end

@@ -20,9 +20,12 @@ XMRNSA sn vn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=
 XMRNSB sn vn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMRPSA sp vpd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ two 6.25 uA sources
 XMRPSB sp vpd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMRP vss vbn sp sp sky130_fd_pr__pfet_01v8 L=0.15 W=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ one follower finger, 2.08 uA/um, body on source
+XMRP vss vbn sp sp sky130_fd_pr__pfet_01v8 L=0.18 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ one follower finger, 1.56 uA/um, body on source
+XMRM vdd vbp sm sm sky130_fd_pr__nfet_01v8_lvt L=0.25 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ second NMOS replica, gate on vbp: sm = vbp - V_GSn
+XMRMSA sm vn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ two 6.25 uA sinks
+XMRMSB sm vn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* {tag}: {inm} is held at {inp}
+* OA: sn is held at vcm
 XMOAT oat vn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ tail 5 uA
 XMOA1 oad sn oat vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMOA2 oao vcm oat vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -33,33 +36,36 @@ XMOA6 vg vn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4
 XCOAC oaz oao sky130_fd_pr__cap_mim_m3_1 W=39 L=39 $ 3 pF miller: unity gain well under the output pole
 XROAZ vg oaz vss sky130_fd_pr__res_high_po_0p35 l=20 $ 20 kohm: moves the miller zero into the left half plane
 XCVG vg vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pF
-XRVBP vg vbp vss sky130_fd_pr__res_high_po_5p73 l=4 $ 0.3 kohm: vbp is vg with its own decoupling
+
+* vbp is a quiet vdd: both gate levels cannot keep 0.15 V from the rails at ss_cold, and vbp only reaches pmos switches
+XRVBP vdd vbp vss sky130_fd_pr__res_high_po_0p35 l=4 $ 4 kohm: 40 ns with 2 pF, 1 mV at the flying capacitors' 0.2 uA
 XCVBP vbp vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pF
 
-* {tag}: {inm} is held at {inp}
+* OB: sp is held at sm
 XMOBT obt vn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ tail 5 uA
 XMOB1 obd sp obt vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMOB2 obo vcm obt vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMOB2 obo sm obt vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMOB3 obd obd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMOB4 obo obd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMOB5 vbn obo vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sinks to near vss at ss_cold
+XMOB5 vbn obo vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 8 um at L 0.5: sinks 5 uA at 40 mV from vss, ss_cold
 XMOB6 vbn vpd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 5 uA source
 XCOBC obz obo sky130_fd_pr__cap_mim_m3_1 W=39 L=39 $ 3 pF miller: unity gain well under the output pole
 XROBZ vbn obz vss sky130_fd_pr__res_high_po_0p35 l=20 $ 20 kohm: moves the miller zero into the left half plane
 XCVBN vbn vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pF
 
-* vb replica of the stack ratio: m = (vdd/36 + vcm/18 + vb/4)/(1/36+1/18+1/4+1/5) equals 4/7 vg when vg = 0.091 vdd + 0.182 vcm + 0.82 vb
+* vb replica of the stack: m = (vdd/30 + vcm/15 + vb/4)/(1/30+1/15+1/4+1/8) equals 15/22 vg, so vb = (1.023 vg - 0.105 vdd - 0.21 vcm)/0.79.
+* the stage's lift capacitor and the 2.3% on vg (37 mV) cancel the offset that the parasitics of t and the switches leave
 
-* {tag}: {inm} is held at {inp}
+* OC: mx is held at nx
 XMOCT oct vn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ tail 5 uA
 XMOC1 ocd mx oct vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMOC2 oco nx oct vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMOC3 ocd ocd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMOC4 oco ocd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMOC5 vb oco vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=20 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ 20 um: sources the switched load
-XMOC6 vb vn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA sink
-XCOCC ocz oco sky130_fd_pr__cap_mim_m3_1 W=39 L=39 $ 3 pF miller: unity gain well under the output pole
-XROCZ vb ocz vss sky130_fd_pr__res_high_po_0p35 l=20 $ 20 kohm: moves the miller zero into the left half plane
+XMOC5 vb oco vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=10 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 10 um at L 0.5: sinks the 30-60 uA that the stacks' bottoms push into vb
+XMOC6 vb vpd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 10 uA source: start-up against the 3 uA of the replica string
+XCOCC ocz oco sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF miller: vb recovers from the stacks' kicks in 30 ns
+XROCZ vb ocz vss sky130_fd_pr__res_high_po_0p35 l=60 $ 60 kohm: moves the miller zero into the left half plane
 XCVB vb vss sky130_fd_pr__cap_mim_m3_1 W=70 L=70 $ 10 pF: 100 uA for 1 ns droops 10 mV
 * 38 kohm units (0.35 x 40 um)
 XRA1 vdd a1 vss sky130_fd_pr__res_high_po_0p35 l=40
@@ -91,13 +97,7 @@ XRA26 a25 a26 vss sky130_fd_pr__res_high_po_0p35 l=40
 XRA27 a26 a27 vss sky130_fd_pr__res_high_po_0p35 l=40
 XRA28 a27 a28 vss sky130_fd_pr__res_high_po_0p35 l=40
 XRA29 a28 a29 vss sky130_fd_pr__res_high_po_0p35 l=40
-XRA30 a29 a30 vss sky130_fd_pr__res_high_po_0p35 l=40
-XRA31 a30 a31 vss sky130_fd_pr__res_high_po_0p35 l=40
-XRA32 a31 a32 vss sky130_fd_pr__res_high_po_0p35 l=40
-XRA33 a32 a33 vss sky130_fd_pr__res_high_po_0p35 l=40
-XRA34 a33 a34 vss sky130_fd_pr__res_high_po_0p35 l=40
-XRA35 a34 a35 vss sky130_fd_pr__res_high_po_0p35 l=40
-XRA36 a35 mx vss sky130_fd_pr__res_high_po_0p35 l=40
+XRA30 a29 mx vss sky130_fd_pr__res_high_po_0p35 l=40
 XRB1 vcm b1 vss sky130_fd_pr__res_high_po_0p35 l=40
 XRB2 b1 b2 vss sky130_fd_pr__res_high_po_0p35 l=40
 XRB3 b2 b3 vss sky130_fd_pr__res_high_po_0p35 l=40
@@ -112,10 +112,7 @@ XRB11 b10 b11 vss sky130_fd_pr__res_high_po_0p35 l=40
 XRB12 b11 b12 vss sky130_fd_pr__res_high_po_0p35 l=40
 XRB13 b12 b13 vss sky130_fd_pr__res_high_po_0p35 l=40
 XRB14 b13 b14 vss sky130_fd_pr__res_high_po_0p35 l=40
-XRB15 b14 b15 vss sky130_fd_pr__res_high_po_0p35 l=40
-XRB16 b15 b16 vss sky130_fd_pr__res_high_po_0p35 l=40
-XRB17 b16 b17 vss sky130_fd_pr__res_high_po_0p35 l=40
-XRB18 b17 mx vss sky130_fd_pr__res_high_po_0p35 l=40
+XRB15 b14 mx vss sky130_fd_pr__res_high_po_0p35 l=40
 XRC1 vb c1 vss sky130_fd_pr__res_high_po_0p35 l=40
 XRC2 c1 c2 vss sky130_fd_pr__res_high_po_0p35 l=40
 XRC3 c2 c3 vss sky130_fd_pr__res_high_po_0p35 l=40
@@ -124,15 +121,33 @@ XRD1 mx d1 vss sky130_fd_pr__res_high_po_0p35 l=40
 XRD2 d1 d2 vss sky130_fd_pr__res_high_po_0p35 l=40
 XRD3 d2 d3 vss sky130_fd_pr__res_high_po_0p35 l=40
 XRD4 d3 d4 vss sky130_fd_pr__res_high_po_0p35 l=40
-XRD5 d4 vss vss sky130_fd_pr__res_high_po_0p35 l=40
-* vg divider 4/7
+XRD5 d4 d5 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRD6 d5 d6 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRD7 d6 d7 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRD8 d7 vss vss sky130_fd_pr__res_high_po_0p35 l=40
+* vg divider
 XRE1 vg e1 vss sky130_fd_pr__res_high_po_0p35 l=40
 XRE2 e1 e2 vss sky130_fd_pr__res_high_po_0p35 l=40
-XRE3 e2 nx vss sky130_fd_pr__res_high_po_0p35 l=40
+XRE3 e2 e3 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRE4 e3 e4 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRE5 e4 e5 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRE6 e5 e6 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRE7 e6 nx vss sky130_fd_pr__res_high_po_0p35 l=40
 XRF1 nx f1 vss sky130_fd_pr__res_high_po_0p35 l=40
 XRF2 f1 f2 vss sky130_fd_pr__res_high_po_0p35 l=40
 XRF3 f2 f3 vss sky130_fd_pr__res_high_po_0p35 l=40
-XRF4 f3 vss vss sky130_fd_pr__res_high_po_0p35 l=40
+XRF4 f3 f4 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRF5 f4 f5 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRF6 f5 f6 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRF7 f6 f7 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRF8 f7 f8 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRF9 f8 f9 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRF10 f9 f10 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRF11 f10 f11 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRF12 f11 f12 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRF13 f12 f13 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRF14 f13 f14 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRF15 f14 vss vss sky130_fd_pr__res_high_po_0p35 l=40
 
 * estimated wire loads
 CWVN vn vss 3f

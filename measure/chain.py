@@ -55,3 +55,23 @@ def rtl_words(codes, counts, table):
         total = max(-(1 << 17), min((1 << 17) - 1, total))
         result.append(max(0, min(127, (total + 256) // 512 + 64)))
     return result
+
+
+def crossings(time, trace, level, rising):
+    """Times at which a trace crosses a level in one direction, interpolated between points."""
+    time, trace = np.asarray(time, float), np.asarray(trace, float)
+    above = trace > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    fraction = (level - trace[index]) / (trace[index + 1] - trace[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def nearest(edges, when, spread):
+    """The edge closest to when, which must lie within spread of it."""
+    if len(edges) == 0:
+        raise ValueError("no edge in the record")
+    edge = edges[np.argmin(np.abs(edges - when))]
+    if abs(edge - when) > spread:
+        raise ValueError(f"no edge within {spread:.3g} s of {when:.4g} s")
+    return float(edge)

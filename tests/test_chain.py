@@ -76,3 +76,20 @@ def test_read_table(tmp_path):
     empty.write_text("time v(a)\n")
     with pytest.raises(ValueError, match="no rows"):
         chain.read_table(empty, ["a"])
+
+
+def test_crossings_find_each_edge_and_its_direction():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    trace = np.array([0.0, 2.0, 2.0, 0.0, 2.0])
+    assert list(chain.crossings(time, trace, 1.0, rising=True)) == pytest.approx([0.5, 3.5])
+    assert list(chain.crossings(time, trace, 1.0, rising=False)) == pytest.approx([2.5])
+
+
+def test_nearest_edge_and_its_bound():
+    edges = np.array([1.0, 2.0, 3.0])
+    assert chain.nearest(edges, 2.2, 0.5) == 2.0
+    assert chain.nearest(edges, 2.7, 0.5) == 3.0
+    with pytest.raises(ValueError):
+        chain.nearest(edges, 5.0, 0.5)
+    with pytest.raises(ValueError):
+        chain.nearest(np.array([]), 1.0, 0.5)

@@ -19,15 +19,24 @@ simulations of the named bench at the named corner.
   100 fF) while the threshold taps are decoupled; with equal impedances on both pairs a 198 mV
   threshold trips at 198.5 mV. Not fixed: the 1.5-bit redundancy absorbs it, and the weights and
   the model take trip points from the trip-point deck, never from the ladder.
-- **Flash outer codes off by one.** Seven comparators kick one input node: at 240 mV
-  differential the input dips to 143 mV during the decision. Two 290 fF MIM capacitors in
-  flash3 halve the dip, but the comparators at +-3R_8/4 and +-2R_8/4 still trip half a step past
-  their thresholds. Not fixed in this cut. Referred to the input the flash step is about
-  0.2 LSB, so the error stays below a quarter of an output LSB.
+- **Flash outer codes wrong.** With the flash input driven through 0.8 kOhm and 400 fF a side,
+  trip points sat up to +-38% of R_8/4 out, growing with the threshold (`flash_levels`, tt).
+  When the strobe turns the tails on, each input pair draws charge in proportion to its gate
+  voltages, so the input difference drops about 12% during the decision while the decoupled
+  ladder taps hold. 290 fF reservoirs on the inputs only diluted it and slowed the input's
+  settling to 3.86 ns; 6 kOhm series resistors on the gates did nothing, since the floating
+  gates follow the falling tails. Fix: an lvt dummy transistor (2.5/0.5 um) on each input of each
+  comparator, its source and drain on an inverted strobe copy, gives the charge back; the
+  reservoirs are gone. Result: 1.5-3.5% of R_8/4 over corners, settling 2.6 ns. The dummy size is
+  tuned at the bench's 2.5 ns strobes; from the converter's longer reset the tails recover
+  further, and the outer trip points are expected 10-15% of R_8/4 out there. Referred to the
+  input a flash step is about 0.2 LSB, so this stays under 0.05 LSB.
 - **Bench: `.meas` results not visible in `.control` after `run`, and `<` in `let` taken as a
   redirection.** Fix: measures as `meas` commands in `.control`, comparisons with `lt`/`gt`.
 - **Bench: vectors made after `op` vanish once `tran` makes a new plot.** Fix: the supply is read
   as `@vddc[dc]` before the first analysis.
+- **Bench: ngspice has no `sum()`.** Transitions are counted as (n-1) times the mean over shifted
+  slices.
 
 ## Ladder
 
@@ -67,3 +76,71 @@ simulations of the named bench at the named corner.
 - **Bench run time.** `bias_startup` took 4 min 50 s at tt with the switched vb load on for the
   whole 40 us and a 100 ps step ceiling. Fix: no step ceiling, and the switched load starts at
   36 us; about 65 s a corner.
+
+## Residue stages
+
+- **Follower gain too low for the gain row.** The first follower (pfet_01v8, L = 0.15 um) had
+  A_f = 0.937, because the PMOS output conductance is 82 uS at 50 uA; the stage gain came out
+  1.64 at tt. Fix: PMOS L = 0.18 um, W = 32 um (A_f 0.97) and smaller gate-node switches.
+- **Gain unreachable at C_u = 150 fF.** The follower alone puts 4.5 fF on the gate (NMOS overlap,
+  PMOS gate through C_L), the top switch 2.5 fF, the other switches and wire 3-4 fF: C_x of
+  11-13 fF against the 8 fF budget. Fix: C_u = 200 fF, then 250 fF in the second cut.
+- **Switches at the input common mode do not conduct.** A transmission gate at VCM has
+  870 kOhm um (NMOS) and 170 kOhm um (PMOS) at ss_cold, so the bottom-plate ties and the reset
+  gates left the capacitors half charged (t 150 mV off, hold level 310 mV low). Fix: the ties
+  are bootstrapped, and the reset takes every plate and t to VDDA through PMOS switches.
+- **Bootstrapped switch dragged its input at turn-off.** Pulling the gate down while the
+  top-to-gate PMOS and the bottom-to-input NMOS still conducted discharged the boot capacitor
+  into the input; on the floating node t this threw t to -0.25 V and the stage lost 20% of its
+  signal. Fix: ordered turn-off (top-to-gate PMOS off first, its gate pulled to VDDA at the edge,
+  the gate pull-down cascoded behind it, the bottom released last).
+- **Floating sampling cluster took the top switches' charge injection.** When ties and tops
+  opened together the whole cluster floated on parasitics and moved by 0.6 V (gain 1.06). Fix:
+  bottom-plate sampling: the ties open first, the tops 0.15 ns later.
+- **Hold switches closed before the top switches had opened.** The bootstrap turn-off and the
+  local delays are longer than the 0.25 ns phase gap. Fix: the local hold phase is ph AND NOT
+  (top switches on), made in the cell.
+- **Hold current 15-17% above the quiescent current.** The flying-capacitor NMOS switch on the
+  PMOS gate injects about 0.6 fC as it opens. Fix: a half-size dummy clocked in antiphase.
+- **Settling at ss_cold 5.25 ns** (limit 5): the local clock chain used minimum gates, and the
+  hold switches started 0.6 ns after ph. Fix: 4 um NOR gates and faster inverters.
+- **Simulation cost.** The first cut used eight bootstrapped switches of 21 devices in every
+  stage (295 devices a stage, about 2,700 in the converter); the whole-ADC run took about 3 s a
+  simulated ns. Fix: one boot capacitor per side, referred to its own input, drives that side's
+  two ties and two top switches (109 devices a stage).
+- **Tie driver bootstrapped on t dragged t to 0.4 V.** A boot driver referred to t connected its
+  capacitor's top to the gates before its bottom reached t, and pulled t down once connected
+  (hold level 590 mV low). Fix: no driver on t; each side's boot capacitor sits on its own input.
+- **Floating cluster pushed above VDDA.** Between the end of the reset and the switches turning
+  on, t and the bottom plates floated and the gate edges lifted them to 2.4 V. Fix: the ties stay
+  on for the whole sampling phase; the tops switch on at the end of the reset from a boot
+  capacitor that is already charged.
+- **C_b0 reset incomplete, and C_a never reset.** Two switches in series (2RC = 0.32 ns against a
+  0.45 ns reset) left 0.1 V on C_b0, and C_a carried its hold charge into the next sample, which
+  multiplies an offset of t by 2.3. Fix: 8 um reset switches, and every plate is reset.
+- **Code-0 hold level 190 mV low** once every plate was reset: t sits 90-110 mV above VCM while
+  sampling, which lowers the hold level by (2 - b) times that, and correcting it with vb alone
+  needed vb above VDDA (the case of design review S1). Fix: the DAC slices sample against VSSA,
+  and a lift capacitor (0.19 C_u) on each C_b top plate is driven from VSSA to VDDA as hold
+  starts; the vb replica carries 2.3% more vg. Hold level -21..+16 mV of VCM over corners with
+  the real bias generator.
+- **Residue-stage gain 1.689 at ff_hot** (row 1.70): stages 2-7 sit 1.2% below stage 1 there.
+  Not fixed in this cut; C_u = 300 fF or smaller reset switches on the C_b top plate remain.
+
+## Bias generator, second cut
+
+- **vb pumped upward by the stacks.** Each hold the C_b0 bottoms return about 28 fC a side to vb
+  (35 uA for seven stages); a PMOS-output buffer with a 5 uA sink let vb rise 60 mV in 180 ns.
+  Fix: NMOS output with a 10 uA source, 1 pF Miller capacitor with 60 kOhm.
+- **Follower replicas out of date.** The PMOS replica still had the first follower's L and
+  density: V_batt 1.39 V against 1.51 V needed at tt. Fix: L 0.18 um at 1.56 uA/um.
+- **vbp and vbn cannot both keep 0.15 V from the rails at ss_cold.** Fix: vbp is a filtered VDDA
+  and vbn = vbp - V_GSn - V_SGp. vbp reaches only PMOS switches whose source and body sit at VDDA,
+  and vbn only NMOS switches, so no junction forward-biases (vbn is 59 mV at ss_cold).
+- **vbn loop gain collapses at ff_hot.** A 20 mV VDDA step moves vbn by 12 mV and the PMOS replica
+  sits 29 mV off: the output NMOS needs only 0.5 V of gate there, below what the NMOS input pair's
+  tail allows. Not fixed: a level shift or a folded output stage is needed.
+- **Uncharged flying capacitors pull vbn down at start.** The first cycles of a bench that starts
+  with empty level-shift and flying capacitors pull vbn 160 mV down, and the 5 uA source needs
+  microseconds to recover. The stage-gain deck starts those nodes near their charge; the
+  whole-ADC benches run several warm-up cycles.
