@@ -1,4 +1,4 @@
-residue_settling: stage 1 residue with the real bias generator, DAC decision 1.5 ns into hold, stage-2 copy as load
+residue_settling: stage 1 residue with its comparators, encoder and the real bias generator, stage-2 copy as load
 .param vcmi={0.55*vdd} r1={0.1755*vdd}
 
 VDD vdd 0 {vdd}
@@ -21,9 +21,13 @@ RSN vins vin 500
 CPP vip 0 100f
 CPN vin 0 100f
 
-* decisions at hold start + 1.5 ns, as the comparators and encoder give them
-VDAP dap 0 PWL(0 0 20.25n 0 20.3n {vdd} 24.75n {vdd} 24.8n 0 57.75n 0 57.8n {vdd} 62.25n {vdd} 62.3n 0 95.25n 0 95.3n {vdd} 99.75n {vdd} 99.8n 0 107.75n 0 107.8n {vdd} 112.25n {vdd} 112.3n 0 170.25n 0 170.3n {vdd} 174.75n {vdd} 174.8n 0)
-VDAN dan 0 PWL(0 0 32.75n 0 32.8n {vdd} 37.25n {vdd} 37.3n 0 70.25n 0 70.3n {vdd} 74.75n {vdd} 74.8n 0 82.75n 0 82.8n {vdd} 87.25n {vdd} 87.3n 0 120.25n 0 120.3n {vdd} 124.75n {vdd} 124.8n 0 182.75n 0 182.8n {vdd} 187.25n {vdd} 187.3n 0)
+* stage-1 comparators and encoder: the strobe rises as ps falls, so the decision is counted
+VS1 s1 0 PULSE(0 {vdd} 6.0n 50p 50p 6.4n 12.5n)
+XUP vip vin r1p r1n s1 upp upn upq upqb vdd 0 comparator
+XLO vip vin r1n r1p s1 lop lon loq loqb vdd 0 comparator
+XENC upp lon upq loqb ph dp dm dap dan vdd 0 stage_encoder
+CDP dp 0 10f $ logic bridge
+CDM dm 0 10f
 
 XDUT vip vin vop von dap dan ps ph pr vg vbp vbn vb vdd 0 stage1_residue
 
