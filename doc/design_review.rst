@@ -77,3 +77,31 @@ part is not built yet says so and stands in ``signoff/pending``.
      - risk
      - Phase offset of 0.37 sample periods of the input's phase grid.
      - ``adc`` stimulus.
+   * - S1
+     - At ss_cold the plan's code-0 NMOS gate level (1.60 V) needs vb = 1.76 V, above VDDA,
+       because the parked DAC slices pull the stack below vb.
+     - breaks function at ss_cold
+     - The DAC slices sample the input against VSSA (they carry its common mode), and a lift
+       capacitor on each C_b top plate is driven from VSSA to VDDA as hold starts, so vb stays
+       under VDDA (1.63 V at tt).
+     - ``residue_settling`` prints vb and row ``hold_common_mode`` (+-25 mV) fails the bench
+       when the hold level misses; ``bias_startup`` prints vb at every corner.
+   * - S2
+     - The model applies the follower's cubic term to the stage input instead of the residue,
+       about 2 LSB of distortion that the circuit does not have.
+     - blocks model rows
+     - The model's stage equation puts h3 = g3/G^3 on u = G v - D(d) (``doc/model.md``).
+     - not built yet: model step (pending ``model``).
+   * - S3
+     - Stage 1's DAC first applies the previous sample's decision held by the SR latch.
+     - blocks settling
+     - The encoder gates the DAC drive with the comparators' raw outputs, low until the
+       comparison resolves, so the DAC sits at code 0 until then.
+     - ``residue_settling`` with the real comparators and encoder, including a case 10 mV past
+       each threshold after the opposite code.
+   * - S4
+     - REF_WORD is called the ideal code, but the engine subtracts a zero-centred y from it.
+     - breaks the trim
+     - REF_WORD is unsigned offset binary on the DOUT scale (64.0 for 0 V) and the engine forms
+       e = REF_WORD - 64 - y (``doc/logic.md``).
+     - not built yet: logic step (pending ``adc_lms``); its bench checks known words at the pins.
