@@ -44,3 +44,26 @@ which CI prints.
 Both install their Python packages (`requirements.txt`) themselves. They need ngspice 45 with
 d_cosim and Icarus' libvvp, Icarus Verilog, Yosys with read_slang, the sky130A kit under
 `$PDK_ROOT`, and `signoff`.
+
+## Results
+
+Figures from one `signoff run signoff/adc.toml` (the CI run), every one simulated on the
+schematic (no block is drawn yet); no figure here comes from the model, which is not built yet.
+Worst corner unless a corner is named. The per-corner tables are in `doc/datasheet.md`.
+
+| row | limit | figure | from |
+|---|---|---|---|
+| comparator offset sigma, 30 seeds | <= 12 mV | 10.4 mV (ff_hot) | `comparator_offset`, schematic |
+| comparator decision at 10 mV | <= 1.5 ns | 0.58 ns (ss_hot) | `comparator_decision`, schematic |
+| first-stage settling to 0.5%, decision included | <= 5 ns | 3.88 ns (ss_hot) | `residue_settling`, schematic |
+| first-stage residue HD3 | <= -50 dBc | -57.6 dBc (ff_hot) | `residue_hd3`, schematic |
+| bias start-up after a 10 us ramp | <= 5 us | 0.33 us (ss_cold) | `bias_startup`, schematic |
+| SNDR at tt, 80 MS/s, foreground weights | >= 40 dB | ADC_TT_SNDR | `adc`, schematic |
+| SNDR at every corner | >= 38 dB | ADC_WORST_SNDR | `adc`, schematic |
+| power at tt, 80 MS/s (analog supply) | <= 7 mW | ADC_POWER | `adc`, schematic |
+| SNDR at 100 MS/s (stretch) | >= 40 dB | ADC100_SNDR | `adc100`, schematic |
+| model SNDR, DNL, missing codes, agreement | | not built yet | pending |
+
+The weights of the transistor runs come from a foreground trim: a 32-level calibration record
+through the same converter at the same corner, fitted stage by stage. The production trim
+(sign-data LMS on the model) replaces it once built. Open items are listed in `signoff/pending`.
