@@ -144,3 +144,29 @@ simulations of the named bench at the named corner.
   with empty level-shift and flying capacitors pull vbn 160 mV down, and the 5 uA source needs
   microseconds to recover. The stage-gain deck starts those nodes near their charge; the
   whole-ADC benches run several warm-up cycles.
+
+## Whole converter and its bench
+
+- **Stage bits inconsistent with the residues** in the first whole-ADC calibration (a stage gave
+  both codes in one conversion). The hold common mode of the later stages sat 160-350 mV above
+  VCM with the first bias generator, which moved the dual-pair thresholds. Fix: the second cut of
+  the residue stages and bias generator (hold level of stages 2-7 within 50 mV in the chain).
+- **Residues read during the next stage's kick-back.** The calibration first read each residue
+  0.6 ns after the clock edge, just after the next stage's comparators had strobed: the stage-1
+  fit left 11.5 mV of misfit. Fix: each residue is read 30 ps before its hold phase falls (the
+  next stage's sampling instant), stage 7's as the flash strobes; misfit 6.6 mV.
+- **Too few codes in the calibration record.** With 20 shuffled levels stage 5 saw code +1 only
+  twice, too few to fit its DAC step. Fix: 32 levels.
+- **Trip points off by the search window.** The trip-point deck took the first rise of each
+  latch, but the SR latches start undecided and rose at the first strobe. Fix: the search starts
+  one strobe period in, once a real decision has set each latch low.
+- **Stage-1 comparators kick the input just before it is sampled.** They strobe as p1 falls and
+  the ties open 0.12-0.18 ns later, so the kick lands in the sample: the stage gain seen with the
+  comparators is 2% lower than without (1.71 against 1.74 at tt). Not fixed: the effect is
+  linear and the trim takes it in; delaying the strobe by about 0.2 ns would move it after the
+  sampling instant at the cost of 15 mV of strobe skew near Nyquist.
+- **Whole-ADC run too slow.** ngspice expanded the kit's subcircuits for 217 s without the
+  sign-off's start-up settings, and the default sparse solver took half the transient time.
+  Fix: the bench writes the same start-up file outside the sign-off and uses KLU.
+- **Fit code negated a boolean array** and would have failed at run time; the unit test of the
+  stage fit caught it before the first whole-ADC fit.
