@@ -25,7 +25,8 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: rtl unit signoff pending
+test: rtl unit
+	signoff run signoff/adc.toml; status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 demo: setup
 	mkdir -p $(BUILD)/demo
