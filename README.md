@@ -58,10 +58,10 @@ Worst corner unless a corner is named. The per-corner tables are in `doc/datashe
 | first-stage settling to 0.5%, decision included | <= 5 ns | 3.88 ns (ss_hot) | `residue_settling`, schematic |
 | first-stage residue HD3 | <= -50 dBc | -57.6 dBc (ff_hot) | `residue_hd3`, schematic |
 | bias start-up after a 10 us ramp | <= 5 us | 0.33 us (ss_cold) | `bias_startup`, schematic |
-| SNDR at tt, 80 MS/s, foreground weights | >= 40 dB | ADC_TT_SNDR | `adc`, schematic |
-| SNDR at every corner | >= 38 dB | ADC_WORST_SNDR | `adc`, schematic |
-| power at tt, 80 MS/s (analog supply) | <= 7 mW | ADC_POWER | `adc`, schematic |
-| SNDR at 100 MS/s (stretch) | >= 40 dB | ADC100_SNDR | `adc100`, schematic |
+| SNDR at tt, 80 MS/s, foreground weights | >= 40 dB | 41.89 dB (tt) | `adc`, schematic |
+| SNDR at every corner | >= 38 dB | 41.84 dB (ss_hot) | `adc`, schematic |
+| power at tt, 80 MS/s (analog supply) | <= 7 mW | 3.29 mW (tt) | `adc`, schematic |
+| SNDR at 100 MS/s (stretch) | >= 40 dB | 42.83 dB (tt) | `adc100`, schematic |
 | model SNDR, DNL, missing codes, agreement | | not built yet | pending |
 
 The weights of the transistor runs come from a foreground trim: a 32-level calibration record

@@ -55,20 +55,30 @@ LMS engine and the model are not built yet, so these are figures after a foregro
 The plot shows that run's 64 words beside the ideal ones, computed at the nominal sampling
 instant.
 
-## Stage parameters at tt
+## Stage parameters
 
-From the calibration fit of the same run (`benches/adc_bench.py`, tt, schematic).
+Gains and code-0 hold common mode against VCM (mV) of each stage, from the calibration fit of
+the CI run of the `adc` bench (schematic) at each corner. Row `stage1_gain_low` misses at
+ff_hot (1.686 against 1.70) and stands in `signoff/pending`.
 
-| stage | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+| corner | G1 | G2 | G3 | G4 | G5 | G6 | G7 |
 |---|---|---|---|---|---|---|---|
-| gain | 1.721 | 1.768 | 1.765 | 1.762 | 1.743 | 1.758 | 1.766 |
-| D+ (mV) | 304.4 | 299.7 | 291.6 | 285.7 | 274.1 | 270.3 | 264.3 |
-| D- (mV) | 304.4 | 302.3 | 293.6 | 284.6 | 273.7 | 270.5 | 264.7 |
-| hold CM - VCM (mV) | 1.7 | 16.5 | 37.1 | 31.9 | 43.5 | 33.2 | 49.2 |
+| tt | 1.708 | 1.748 | 1.744 | 1.744 | 1.742 | 1.746 | 1.743 |
+| ss_cold | 1.735 | 1.780 | 1.776 | 1.779 | 1.778 | 1.779 | 1.780 |
+| ss_hot | 1.736 | 1.768 | 1.752 | 1.764 | 1.751 | 1.766 | 1.763 |
+| ff_hot | 1.686 | 1.705 | 1.700 | 1.700 | 1.701 | 1.700 | 1.701 |
 
-The hold common mode of the later stages drifts up by 15-50 mV in the chain: each stage's
-sampled common mode enters its hold level through the DAC slices. Only stage 1's is held to
-+-25 mV by a row so far.
+| corner | CM1 | CM2 | CM3 | CM4 | CM5 | CM6 | CM7 |
+|---|---|---|---|---|---|---|---|
+| tt | -6.6 | 4.9 | 23.5 | 17.8 | 28.4 | 18.4 | 33.3 |
+| ss_cold | 22.2 | 45.0 | 63.0 | 62.6 | 69.0 | 63.3 | 62.1 |
+| ss_hot | 10.1 | 21.9 | 42.5 | 37.1 | 49.6 | 39.5 | 47.9 |
+| ff_hot | -49.9 | -58.2 | -41.4 | -55.4 | -40.7 | -56.4 | -34.9 |
+
+The hold common mode of the later stages drifts by 15-70 mV in the chain: each stage's sampled
+common mode enters its hold level through the DAC slices and the lift capacitor. Only stage 1's
+is held to +-25 mV by a row so far (its own deck), and the thresholds of the later stages move
+with it; the redundancy absorbs it in these runs.
 
 ## Area
 
