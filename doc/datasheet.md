@@ -44,11 +44,19 @@ correction logic in Icarus under ngspice's d_cosim. Its weights come from a fore
 (a 32-level calibration record through the same converter, fitted stage by stage), since the
 LMS engine and the model are not built yet, so these are figures after a foreground trim.
 
-| figure | limit | tt |
-|---|---|---|
-| SNDR (dB), `benches/adc_bench.py` outside the sign-off | >= 40 | 42.94 |
-| analog supply power (mW), same run | <= 7 | 3.29 |
-| RTL words that differ from the same sum in Python | 0 | 0 |
+From the CI run of the `adc` bench (`signoff run`, schematic), and of `adc100` at tt.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| SNDR at 80 MS/s (dB) | >= 40 at tt, >= 38 | 41.89 | 41.92 | 41.84 | 43.61 |
+| analog supply power (mW) | <= 7 at tt | 3.29 | 2.78 | 3.13 | 4.58 |
+| RTL words that differ from the same sum in Python | | 0 | 0 | 0 | 0 |
+| SNDR at 100 MS/s (dB), stretch | >= 40 | 42.83 | | | |
+
+The power is the mean VDDA power over the 64 conversion cycles; the correction logic runs in
+Icarus and is not in it (its figure will come from the flow). An earlier run of the same bench
+outside the sign-off (typical models without the sign-off's gear integration) gave 42.94 dB
+and 3.29 mW at tt; the plot below is from that run.
 
 ![words at tt](words_tt.png)
 
