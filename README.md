@@ -39,7 +39,7 @@ which CI prints.
 | command | what it does |
 |---|---|
 | `make test` | what CI runs: builds the logic, runs the unit tests, `signoff run` on `signoff/adc.toml`, prints `signoff/pending` |
-| `make demo` | runs the whole transistor ADC at tt on a 64-sample sine and prints its words beside the ideal ones, with a plot in `build/demo/words.png` |
+| `make demo` | runs the whole transistor ADC at tt on a 64-sample sine and prints its words beside the ideal ones, with a plot in `build/demo/words.png`; it takes about 45 minutes on one core (calibration and conversion), more than the 15 minutes planned |
 
 Both install their Python packages (`requirements.txt`) themselves. They need ngspice 45 with
 d_cosim and Icarus' libvvp, Icarus Verilog, Yosys with read_slang, the sky130A kit under
