@@ -12,14 +12,6 @@ import numpy as np
 ORDER = ["w0"] + [f"w{k}p" for k in range(1, 8)] + [f"w{k}m" for k in range(1, 8)] + ["wF"]
 
 
-def stage_parameters(r_minus, r_plus, r_zero, r_up, r_down, amplitude):
-    """Gain from code 0 at -amplitude and +amplitude; D+ and D- from code +1 and -1 at zero input."""
-    if amplitude <= 0:
-        raise ValueError("the characterisation amplitude must be positive")
-    gain = (r_plus - r_minus) / (2 * amplitude)
-    return {"gain": gain, "dplus": r_zero - r_up, "dminus": r_down - r_zero, "offset": r_zero}
-
-
 def weights(stages, flash_step, flash_centre, lsb):
     """stages: seven dicts with gain, dplus, dminus, offset (volts). Returns the 16 weights in LSB."""
     if len(stages) != 7:

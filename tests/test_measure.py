@@ -97,16 +97,6 @@ def test_weights_reconstruct_unequal_dac_steps(dplus, dminus):
     assert reconstruction_error(dplus, dminus, swap=True) > 0.5
 
 
-def test_stage_parameters_known_answer():
-    p = weights.stage_parameters(-0.1, 0.3, 0.1, -0.2, 0.35, 0.1)
-    assert p["gain"] == pytest.approx(2.0)
-    assert p["dplus"] == pytest.approx(0.3)
-    assert p["dminus"] == pytest.approx(0.25)
-    assert p["offset"] == pytest.approx(0.1)
-    with pytest.raises(ValueError):
-        weights.stage_parameters(0, 0, 0, 0, 0, 0)
-
-
 def test_weights_refuse_a_swapped_dac_sign():
     stage = {"gain": 1.85, "dplus": 0.3, "dminus": 0.3, "offset": 0.0}
     bad = dict(stage, dplus=-0.3)
