@@ -18,15 +18,18 @@ $(BUILD)/rtl/adc_cosim.vvp: rtl/adc_correct.sv tb/adc_cosim.sv
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
+CONFIGS := signoff/adc.toml signoff/first_stage.toml
+
 signoff:
-	signoff run signoff/adc.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 test: rtl unit
-	signoff run signoff/adc.toml; status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 demo: setup
 	mkdir -p $(BUILD)/demo
