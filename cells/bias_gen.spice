@@ -31,10 +31,11 @@ XMOA1 oad sn oat vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=
 XMOA2 oao vcm oat vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMOA3 oad oad vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMOA4 oao oad vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMOA5 vg oao vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=10 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ weak inversion: stays near saturation 75 mV under the rail
-XMOA6 vg vn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA sink
+XMOA5 vgo oao vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=10 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ weak inversion: stays near saturation 75 mV under the rail
+XMOA6 vgo vn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA sink
 XCOAC oaz oao sky130_fd_pr__cap_mim_m3_1 W=39 L=39 $ 3 pF miller: unity gain well under the output pole
-XROAZ vg oaz vss sky130_fd_pr__res_high_po_0p35 l=20 $ 20 kohm: moves the miller zero into the left half plane
+XROAZ vgo oaz vss sky130_fd_pr__res_high_po_0p35 l=20 $ 20 kohm: moves the miller zero into the left half plane
+Vstbvg vg vgo 0 $ stb probe: a short, loop_stability breaks the vg loop here
 XCVG vg vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pF
 
 * vbp is a quiet vdd: both gate levels cannot keep 0.15 V from the rails at ss_cold, and vbp only reaches pmos switches
@@ -47,10 +48,11 @@ XMOB1 obd sp obt vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=
 XMOB2 obo sm obt vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMOB3 obd obd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMOB4 obo obd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMOB5 vbn obo vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 8 um at L 0.5: sinks 5 uA at 40 mV from vss, ss_cold
-XMOB6 vbn vpd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 5 uA source
+XMOB5 vbno obo vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ weak: at ff_hot the amplifier cannot pull its gate under 0.6 V, and 8/0.5 then sank more than XMOB6 gives; at ss_cold a gate near 0.8 V holds vbn 65 mV off vss
+XMOB6 vbno vpd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 5 uA source
 XCOBC obz obo sky130_fd_pr__cap_mim_m3_1 W=39 L=39 $ 3 pF miller: unity gain well under the output pole
-XROBZ vbn obz vss sky130_fd_pr__res_high_po_0p35 l=20 $ 20 kohm: moves the miller zero into the left half plane
+XROBZ vbno obz vss sky130_fd_pr__res_high_po_0p35 l=20 $ 20 kohm: moves the miller zero into the left half plane
+Vstbvbn vbn vbno 0 $ stb probe
 XCVBN vbn vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pF
 
 * vb replica of the stack: m = (vdd/30 + vcm/15 + vb/4)/(1/30+1/15+1/4+1/8) equals 15/22 vg, so vb = (1.023 vg - 0.105 vdd - 0.21 vcm)/0.79.
@@ -62,10 +64,11 @@ XMOC1 ocd mx oct vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=
 XMOC2 oco nx oct vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMOC3 ocd ocd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMOC4 oco ocd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMOC5 vb oco vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=10 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 10 um at L 0.5: sinks the 30-60 uA that the stacks' bottoms push into vb
-XMOC6 vb vpd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 10 uA source: start-up against the 3 uA of the replica string
+XMOC5 vbo oco vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=10 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 10 um at L 0.5: sinks the 30-60 uA that the stacks' bottoms push into vb
+XMOC6 vbo vpd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 10 uA source: start-up against the 3 uA of the replica string
 XCOCC ocz oco sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF miller: vb recovers from the stacks' kicks in 30 ns
-XROCZ vb ocz vss sky130_fd_pr__res_high_po_0p35 l=60 $ 60 kohm: moves the miller zero into the left half plane
+XROCZ vbo ocz vss sky130_fd_pr__res_high_po_0p35 l=60 $ 60 kohm: moves the miller zero into the left half plane
+Vstbvb vb vbo 0 $ stb probe
 XCVB vb vss sky130_fd_pr__cap_mim_m3_1 W=70 L=70 $ 10 pF: 100 uA for 1 ns droops 10 mV
 * 38 kohm units (0.35 x 40 um)
 XRA1 vdd a1 vss sky130_fd_pr__res_high_po_0p35 l=40

@@ -46,8 +46,8 @@ XRBT14 bt13 fn3 vss sky130_fd_pr__res_high_po_5p73 l=4
 * middle: six equal steps
 XRM1 fn3 fn2 vss sky130_fd_pr__res_high_po_5p73 l=4
 XRM2 fn2 fn1 vss sky130_fd_pr__res_high_po_5p73 l=4
-XRM3 fn1 vcm vss sky130_fd_pr__res_high_po_5p73 l=4
-XRM4 vcm fp1 vss sky130_fd_pr__res_high_po_5p73 l=4
+XRM3 fn1 vcmt vss sky130_fd_pr__res_high_po_5p73 l=4
+XRM4 vcmt fp1 vss sky130_fd_pr__res_high_po_5p73 l=4
 XRM5 fp1 fp2 vss sky130_fd_pr__res_high_po_5p73 l=4
 XRM6 fp2 fp3 vss sky130_fd_pr__res_high_po_5p73 l=4
 
@@ -152,6 +152,28 @@ XRSN34 sn33 sn34 vss sky130_fd_pr__res_high_po_0p35 l=2
 XRSN35 sn34 sn35 vss sky130_fd_pr__res_high_po_0p35 l=2
 XRSN36 sn35 fn2 vss sky130_fd_pr__res_high_po_0p35 l=2
 
+* vcm buffer: the tap is 4 kohm and the pin may draw 10 uA, so a two-stage amplifier in unity gain drives vcm
+XRQ1 vdd q1 vss sky130_fd_pr__res_high_po_0p35 l=40 $ six 38 kohm units: 4-6 uA reference over corners
+XRQ2 q1 q2 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRQ3 q2 q3 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRQ4 q3 q4 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRQ5 q4 q5 vss sky130_fd_pr__res_high_po_0p35 l=40
+XRQ6 q5 qn vss sky130_fd_pr__res_high_po_0p35 l=40
+XMQN qn qn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ reference diode
+XMVT vt qn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ tail as the reference: low gm1 keeps the miller capacitor small
+XMV1 vd vcm vt vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ feedback side
+XMV2 vo vcmt vt vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ gate on the string: no dc load on the tap
+XMV3 vd vd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMV4 vo vd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMV5 vcmo vo vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=16 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 8x XMV4 at 8x its current: no systematic offset
+XMV6A vcmo qn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ four sinks: 20 uA, takes 10 uA pushed into the pin
+XMV6B vcmo qn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMV6C vcmo qn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMV6D vcmo qn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XCVC vz vo sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF miller
+XRVZ vcmo vz vss sky130_fd_pr__res_high_po_0p35 l=20 $ 20 kohm: miller zero into the left half plane
+Vstbvcm vcm vcmo 0 $ stb probe: a short, loop_stability breaks the buffer loop here
+
 * kick-back decoupling: 5 pF holds a 7 fC kick under 2 mV at the cap-low corner
 XCVCM vcm vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 XCR1P r1p vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
@@ -177,6 +199,9 @@ XCFN3 fn3 vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 
 * estimated wire loads, 20 fF a tap
 CWVCM vcm vss 20f
+CWVCMT vcmt vss 20f
+CWVO vo vss 3f
+CWVD vd vss 3f
 CWR1P r1p vss 20f
 CWR1N r1n vss 20f
 CWR2P r2p vss 20f
