@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all setup rtl unit signoff pending test demo clean
+.PHONY: all setup rtl unit signoff pending test demo crossings clean
 
 all: rtl
 
@@ -37,6 +37,15 @@ demo: setup
 	$(PYTHON) doc/plot_words.py $(BUILD)/demo/words.txt $(BUILD)/demo/words.png
 	@echo "words beside the ideal ones: $(BUILD)/demo/words.txt, plot: $(BUILD)/demo/words.png"
 	@cat $(BUILD)/demo/words.txt
+
+CROSSED := ss_hv_cold,ff_lv_hot,ff_hv_cold,ss_rc_low,ff_rc_high,sf_lv_cold,fs_lv_cold
+CROSSING_BENCHES := comparator_decision stage_gain residue_settling bias_startup loop_stability ladder_taps clock_phases
+
+crossings:
+	mkdir -p $(BUILD)
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) -j 2 --corner $(CROSSED) --out $(BUILD)/crossings \
+		2>&1 | tee $(BUILD)/crossings.log
+	@echo "rows: $(BUILD)/crossings/spec/table.md, every figure: $(BUILD)/crossings.log"
 
 clean:
 	rm -rf $(BUILD)

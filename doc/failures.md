@@ -50,7 +50,9 @@ simulations of the named bench at the named corner.
   across each R_8/8 step for r1..r7 (largest tap error 0.31 mV).
 - **VCM pin droop.** The string's source impedance at the VCM tap is about 4 kOhm, so a 10 uA
   external load pulls the pin down by 36-47 mV. The thresholds and the residue common mode move
-  together with it, but the absolute VCM shifts. Not fixed in this cut: a VCM buffer is needed.
+  together with it, but the absolute VCM shifts. Fix (design review L8): a two-stage Miller
+  buffer in the ladder (resistor-biased, 27 uA), its input on the string tap and its output on
+  the 5 pF decoupling; VCM moves under 1 mV with 10 uA drawn or pushed.
 
 ## Clock generator
 
@@ -76,6 +78,22 @@ simulations of the named bench at the named corner.
 - **Bench run time.** `bias_startup` took 4 min 50 s at tt with the switched vb load on for the
   whole 40 us and a 100 ps step ceiling. Fix: no step ceiling, and the switched load starts at
   36 us; about 65 s a corner.
+- **bias_startup measured nothing (design review L1).** `let bad = abs(v(vg) - vgfin) > 0.01*vgfin`
+  wrote to a file named `0.01*vgfin`, so the figure was max(t·|Δvg|) in V·µs, and a dead core read
+  0. Fix: `gt`, vg, V_batt, vb and VCM each against 1% of its own final value, and a final value
+  counts only with the core drawing over 20 µA and every loop within its regulation window;
+  otherwise the bench prints 1000 µs. With the start-up device removed the core stays at 2 µA and
+  the bench prints 1000 µs (planted fault).
+- **vb load in bias_startup never reached vb.** The 2 pF share capacitor went to vb through an
+  nmos whose gate sat 0.17 V over vb, so it carried almost nothing and vb drooped 0.13 mV. With a
+  pmos switch, as in the stages, it carries 25 µA and vb droops 14 mV in each share at tt (the
+  whole 2 pF in one share, a worst case), and sits 3.5 mV higher on average.
+- **vbn loop out of range at ff_hot (design review L6; the second cut's open item).** The
+  loop-gain deck's regulation error read sp − sm = −30 mV at ff_hot, so V_batt was 30 mV low
+  there while the step response showed no overshoot. The vbn amplifier's output cannot fall under about 0.59 V (its tail sits at 0.49 V),
+  and the 8/0.5 µm sink then drew more than the 5 µA source. Fix: sink 2/1 µm; regulation error
+  now −2.9 mV at ff_hot and +3.7 mV at ss_cold (4/1 µm left −9.7 mV at ff_hot). The residual
+  is the first stage's systematic offset, since its output no longer sits at its mirror's level.
 
 ## Residue stages
 
