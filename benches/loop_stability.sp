@@ -39,6 +39,13 @@ echo "reg_error_vcm_mv = $&reg_error_vcm_mv"
 let vcm_v = v(vcm)
 echo "vcm_v = $&vcm_v"
 
+* vb with the stacks idle: its amplifier's output at the other end of its range
+alter @rlvb[resistance]=1e12
+op
+let reg_error_vb_idle_mv = (v(xb.mx) - v(xb.nx))*1e3*0.475/0.25
+echo "reg_error_vb_idle_mv = $&reg_error_vb_idle_mv"
+alter @rlvb[resistance]=6.25k
+
 * two runs a loop: voltage injected through the probe, then current into the node
 * the buffer's loop runs twice, with no load and with 10 uA drawn from the pin
 set insts = ( xb xb xb xl xl )

@@ -48,8 +48,8 @@ XMOB1 obd sp obt vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=
 XMOB2 obo sm obt vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMOB3 obd obd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMOB4 obo obd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMOB5 vbno obo vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ weak: at ff_hot the amplifier cannot pull its gate under 0.6 V, and 8/0.5 then sank more than XMOB6 gives; at ss_cold a gate near 0.8 V holds vbn 65 mV off vss
-XMOB6 vbno vpd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 5 uA source
+XMOB5 vbno obo vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ pmos output at twice the mirror's density: its gate sits at obd, no systematic offset at any corner
+XMOB6 vbno vn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 6 uA sink, in triode at ss_cold (vbn 65 mV) and still sinks 3 uA
 XCOBC obz obo sky130_fd_pr__cap_mim_m3_1 W=39 L=39 $ 3 pF miller: unity gain well under the output pole
 XROBZ vbno obz vss sky130_fd_pr__res_high_po_0p35 l=20 $ 20 kohm: moves the miller zero into the left half plane
 Vstbvbn vbn vbno 0 $ stb probe
@@ -60,12 +60,12 @@ XCVBN vbn vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pF
 
 * OC: mx is held at nx
 XMOCT oct vn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ tail 5 uA
-XMOC1 ocd mx oct vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMOC2 oco nx oct vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMOC1 ocd mx oct vss sky130_fd_pr__nfet_01v8 L=2 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ L 2: first-stage gain, as oco sits up to 0.2 V off ocd
+XMOC2 oco nx oct vss sky130_fd_pr__nfet_01v8 L=2 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMOC3 ocd ocd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMOC4 oco ocd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMOC5 vbo oco vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=10 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 10 um at L 0.5: sinks the 30-60 uA that the stacks' bottoms push into vb
-XMOC6 vbo vpd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 10 uA source: start-up against the 3 uA of the replica string
+XMOC6 vbo vpd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=16 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 25 uA source: keeps XMOC5 conducting at ff_hot with the stacks idle, and starts vb against the replica string
 XCOCC ocz oco sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF miller: vb recovers from the stacks' kicks in 30 ns
 XROCZ vbo ocz vss sky130_fd_pr__res_high_po_0p35 l=60 $ 60 kohm: moves the miller zero into the left half plane
 Vstbvb vb vbo 0 $ stb probe

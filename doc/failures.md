@@ -79,21 +79,30 @@ simulations of the named bench at the named corner.
   whole 40 us and a 100 ps step ceiling. Fix: no step ceiling, and the switched load starts at
   36 us; about 65 s a corner.
 - **bias_startup measured nothing (design review L1).** `let bad = abs(v(vg) - vgfin) > 0.01*vgfin`
-  wrote to a file named `0.01*vgfin`, so the figure was max(t·|Δvg|) in V·µs, and a dead core read
+  wrote to a file named `0.01*vgfin`, so the figure was the largest t |dvg| in V us, and a dead core read
   0. Fix: `gt`, vg, V_batt, vb and VCM each against 1% of its own final value, and a final value
-  counts only with the core drawing over 20 µA and every loop within its regulation window;
-  otherwise the bench prints 1000 µs. With the start-up device removed the core stays at 2 µA and
-  the bench prints 1000 µs (planted fault).
+  counts only with the core drawing over 20 uA and every loop within its regulation window;
+  otherwise the bench prints 1000 us. With the start-up device removed the core stays at 2 uA and
+  the bench prints 1000 us (planted fault).
 - **vb load in bias_startup never reached vb.** The 2 pF share capacitor went to vb through an
   nmos whose gate sat 0.17 V over vb, so it carried almost nothing and vb drooped 0.13 mV. With a
   pmos switch, as in the stages, it carries 25 µA and vb droops 14 mV in each share at tt (the
-  whole 2 pF in one share, a worst case), and sits 3.5 mV higher on average.
+  whole 2 pF in one share, a worst case), and sits 1.6 mV higher on average.
 - **vbn loop out of range at ff_hot (design review L6; the second cut's open item).** The
-  loop-gain deck's regulation error read sp − sm = −30 mV at ff_hot, so V_batt was 30 mV low
-  there while the step response showed no overshoot. The vbn amplifier's output cannot fall under about 0.59 V (its tail sits at 0.49 V),
-  and the 8/0.5 µm sink then drew more than the 5 µA source. Fix: sink 2/1 µm; regulation error
-  now −2.9 mV at ff_hot and +3.7 mV at ss_cold (4/1 µm left −9.7 mV at ff_hot). The residual
-  is the first stage's systematic offset, since its output no longer sits at its mirror's level.
+  loop-gain deck's regulation error read sp - sm = -30 mV at ff_hot, so V_batt was 30 mV low
+  there while the step response showed no overshoot. The amplifier's output cannot fall under
+  about 0.59 V (its tail sits at 0.49 V), and the 8/0.5 um NMOS output then sank more than the
+  5 uA source. A 2/1 um output brought it to -2.9 mV at ff_hot but left +3.7 mV at ss_cold and
+  +9.3 mV at sf, 1.71 V, -10 C (4/1 um: -9.7 mV at ff_hot): the first stage's output sits where
+  the NMOS gate needs it, up to 0.3 V off its mirror's level. Fix: a PMOS output (4/1 um, gate
+  at the mirror's level) with a 6 uA NMOS sink; the error is under 0.7 mV at all eleven corners
+  and the phase margin 60-73 deg.
+- **vb loop offset over corners.** With the stacks idle the vb error read -12 mV at ff_hot and
+  +12 mV at sf, 1.71 V, -10 C, for the same reason (NMOS output, PMOS mirror). L 2 um on both the
+  pair and the mirror lowered the mirror's level at ss_cold and made it worse there (+6.9 mV).
+  Fix: L 2 um on the input pair only and a 25 uA source in place of 12.5 uA, which keeps the
+  NMOS output conducting when idle; -5.0 to +9.4 mV over eleven corners, loaded or idle. The
+  output must stay NMOS to sink the stacks' 30-60 uA, so the rest is left.
 
 ## Residue stages
 
