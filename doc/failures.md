@@ -86,7 +86,7 @@ simulations of the named bench at the named corner.
   the bench prints 1000 us (planted fault).
 - **vb load in bias_startup never reached vb.** The 2 pF share capacitor went to vb through an
   nmos whose gate sat 0.17 V over vb, so it carried almost nothing and vb drooped 0.13 mV. With a
-  pmos switch, as in the stages, it carries 25 µA and vb droops 14 mV in each share at tt (the
+  pmos switch, as in the stages, it carries 25 uA and vb droops 14 mV in each share at tt (the
   whole 2 pF in one share, a worst case), and sits 1.6 mV higher on average.
 - **vbn loop out of range at ff_hot (design review L6; the second cut's open item).** The
   loop-gain deck's regulation error read sp - sm = -30 mV at ff_hot, so V_batt was 30 mV low
