@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import spectrum, weights  # noqa: E402
-from measure.chain import crossings, fit_stage, nearest, read_table, rtl_words  # noqa: E402
+from measure.chain import code0_common_mode, crossings, fit_stage, nearest, read_table, rtl_words  # noqa: E402
 
 R = 0.975
 SCALES = [R ** k for k in range(7)]
@@ -173,7 +173,7 @@ def calibrate(corner, period):
             cms.append((p + n) / 2)
             codes.append(1 if up else -1 if down else 0)
         stage = fit_stage(np.array(inputs), np.array(residues), np.array(codes), k)
-        stage["hold_cm"] = float(np.mean(cms))
+        stage["hold_cm"] = code0_common_mode(cms, codes, k)
         stages.append(stage)
         previous = residues
     return stages

@@ -42,6 +42,16 @@ def fit_stage(inputs, residues, codes, k):
     return {"gain": gain, "dplus": dplus, "dminus": dminus, "offset": offset, "misfit": misfit}
 
 
+def code0_common_mode(common_modes, codes, k):
+    """Mean hold common mode of the conversions that left stage k at code 0."""
+    common_modes, codes = np.asarray(common_modes, float), np.asarray(codes)
+    if common_modes.shape != codes.shape:
+        raise ValueError(f"stage {k}: {common_modes.size} common modes against {codes.size} codes")
+    chosen = common_modes[codes == 0]
+    if chosen.size < 3:
+        raise ValueError(f"stage {k} held code 0 in {chosen.size} conversions, too few for its common mode")
+    return float(np.mean(chosen))
+
 
 def rtl_words(codes, counts, table):
     """The correction logic's arithmetic on the Q7.9 words: integer sum, Q8.9 saturation, rounding."""

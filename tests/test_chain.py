@@ -35,6 +35,21 @@ def test_fit_stage_needs_every_code():
         chain.fit_stage(v, r, codes, 3)
 
 
+def test_code0_common_mode_takes_code_0_only():
+    codes = np.array([1, 0, -1, 0, 0, 1, -1])
+    common_modes = np.array([0.90, 0.97, 0.80, 0.99, 0.98, 0.91, 0.81])
+    assert chain.code0_common_mode(common_modes, codes, 1) == pytest.approx(0.98)
+    # the other codes sit far off: a mean over every conversion reads 0.908
+    assert chain.code0_common_mode(common_modes[::-1], codes[::-1], 1) == pytest.approx(0.98)
+
+
+def test_code0_common_mode_refuses_a_short_or_garbled_record():
+    with pytest.raises(ValueError, match="too few"):
+        chain.code0_common_mode([0.9, 0.95, 0.97], [1, 0, -1], 2)
+    with pytest.raises(ValueError, match="against"):
+        chain.code0_common_mode([0.9, 0.95], [1, 0, 0], 2)
+
+
 def test_rtl_words_match_the_floating_sum():
     table = {name: 0.0 for name in weights.ORDER}
     table.update(w0=0.3, w1p=32.1, w1m=31.7, w2p=16.4, w2m=16.2, wF=1.37)
