@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all setup rtl unit signoff pending test demo clean
+.PHONY: all setup rtl unit signoff pending test demo mismatch clean
 
 all: rtl
 
@@ -37,6 +37,17 @@ demo: setup
 	$(PYTHON) doc/plot_words.py $(BUILD)/demo/words.txt $(BUILD)/demo/words.png
 	@echo "words beside the ideal ones: $(BUILD)/demo/words.txt, plot: $(BUILD)/demo/words.png"
 	@cat $(BUILD)/demo/words.txt
+
+# the whole transistor ADC at tt on three fixed mismatch seeds, side by side; outside CI
+MISMATCH_SEEDS := 11 12 13
+
+mismatch: setup
+	mkdir -p $(BUILD)/mismatch
+	pids=""; for seed in $(MISMATCH_SEEDS); do \
+	    $(PYTHON) benches/adc_bench.py --rate 80e6 --seed $$seed > $(BUILD)/mismatch/seed$$seed.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	grep -H "sndr_db\|holdcm\|gain[0-9] \|adc_bench:" $(BUILD)/mismatch/seed*.log; exit $$status
 
 clean:
 	rm -rf $(BUILD)

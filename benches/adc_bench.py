@@ -28,8 +28,8 @@ PARENTS = ["stage1", "stage", "adc"]
 
 
 class Corner:
-    def __init__(self):
-        self.name = os.environ.get("SIGNOFF_CORNER", "tt")
+    def __init__(self, seed=None):
+        self.name = os.environ.get("SIGNOFF_CORNER", "tt") + (f"_seed{seed}" if seed else "")
         self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
         self.folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "adc_run" / self.name))
         self.folder.mkdir(parents=True, exist_ok=True)
@@ -38,12 +38,16 @@ class Corner:
         if header and netlist:
             self.header = Path(header).read_text()
             self.netlist = f".include {netlist}\n"
+            if seed:
+                raise SystemExit("adc_bench: --seed is for runs outside the sign-off, which sets its own")
         elif header or netlist:
             raise SystemExit("adc_bench: SIGNOFF_HEADER and SIGNOFF_NETLIST come together")
         else:
-            # outside the sign-off (make demo): typical models and the cells as written
+            # outside the sign-off (make demo, make mismatch): typical models, with mismatch on a
+            # fixed seed if one is given, and the cells as written
             pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-            self.header = (f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+            section = f"tt_mm\n.option seed={seed}" if seed else "tt"
+            self.header = (f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {section}\n"
                            f".temp 27\n.param vdd={self.vdd}\n")
             self.netlist = "".join(f".include {ROOT}/cells/{cell}.spice\n" for cell in LEAF_CELLS)
             # the sign-off's start-up settings: hsa parameter handling parses the kit 10x faster
@@ -309,8 +313,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rate", type=float, default=80e6)
     parser.add_argument("--words", help="write the words beside the ideal ones to this file")
+    parser.add_argument("--seed", type=int, help="mismatch on this fixed seed (outside the sign-off only)")
     args = parser.parse_args()
-    corner = Corner()
+    corner = Corner(args.seed)
     period = 1 / args.rate
     with ThreadPoolExecutor(max_workers=2) as pool:
         stages_job = pool.submit(calibrate, corner, period)
