@@ -74,6 +74,7 @@ while $k le 5
   let tmag = mag(t)
   let tph = 180/pi*cph(t)
   let tdc_db = 20*log10(tmag[0])
+  wrdata loop_{$name}.txt tmag tph
   echo "loop {$loop}, load $load, stb probe $probe"
   echo "dc_loop_gain_{$name}_db = $&tdc_db"
   meas ac ugf_{$name} when tmag=1 fall=1

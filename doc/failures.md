@@ -103,6 +103,16 @@ simulations of the named bench at the named corner.
   Fix: L 2 um on the input pair only and a 25 uA source in place of 12.5 uA, which keeps the
   NMOS output conducting when idle; -5.0 to +9.4 mV over eleven corners, loaded or idle. The
   output must stay NMOS to sink the stacks' 30-60 uA, so the rest is left.
+- **Hold common mode moved once the loops held their targets.** In `residue_settling` the old
+  bias generator left vbn 58 mV under its replica's level at ff_hot and vb 20 mV over its target
+  at ss_cold, and the stage's code-0 hold common mode had been set with those errors in place
+  (-9.1 mV at ff_hot, -21.4 mV at ss_cold). With the loops fixed it reads +19.9 mV at ff_hot,
+  -28.1 mV at ss_cold and -31.9 mV at ss_hot (tt +1.6 mV). Of the -6.8 mV at ss_cold, the vbn
+  loop gives -2.4 mV and the vb loop -4.9 mV (vb 10.5 mV lower), the VCM buffer +0.6 mV. vb
+  still sits 9.5 mV over its target at ss_cold under the stage's switched load, against 5 mV
+  in the loop-gain deck's resistive model of that load. Not fixed here: the spread over corners
+  (52 mV) is the stage's, and the vb target's constant (1.0234 on vg) wants setting anew with
+  the stage (design review L2).
 
 ## Residue stages
 
