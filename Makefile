@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all setup rtl unit signoff pending test demo clean
+.PHONY: all setup rtl layout unit signoff pending test demo clean
 
 all: rtl
 
@@ -15,19 +15,24 @@ $(BUILD)/rtl/adc_cosim.vvp: rtl/adc_correct.sv tb/adc_cosim.sv
 	iverilog -g2012 -Wall -o $@ tb/adc_cosim.sv rtl/adc_correct.sv
 	TMPDIR=/tmp yosys -q -p "read_slang rtl/adc_correct.sv; synth -top adc_correct; tee -o $(BUILD)/rtl/adc_correct.stat stat"
 
+layout: $(BUILD)/layout/comparator.gds
+
+$(BUILD)/layout/comparator.gds: layout/first_stage.py
+	$(PYTHON) layout/first_stage.py $@
+
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
 CONFIGS := signoff/adc.toml signoff/first_stage.toml
 
-signoff:
+signoff: layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: rtl unit
+test: rtl unit layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

@@ -137,16 +137,27 @@ def mim_unit(c, x, y, size):
     c.box("m4", x - size / 2 + 0.05, y - size / 2 + 0.05, x + size / 2 - 0.05, y + size / 2 - 0.05)
 
 
-def route(c, pins, channels, order, x_right, ports):
+def route(c, pins, channels, order, ports, quiet):
     """pins of each channel go to their net's metal-2 track; a net in more than one
-    channel gets a metal-3 column at the right; rails are reached by metal 1 directly"""
-    where = {}
+    channel gets a metal-3 column over the middle of its pins; rails are reached by
+    metal 1 directly. tracks follow order in every channel; quiet nets keep 1.4 um
+    between their columns"""
+    where, xs_of = {}, {}
     for ch in channels:
-        for net, *_ in pins[ch["name"]]:
+        for net, x, *_ in pins[ch["name"]]:
             if net not in ("vss", "vdd"):
                 where.setdefault(net, set()).add(ch["name"])
-    columns = [n for n in order if len(where.get(n, ())) > 1]
-    col_x = {n: x_right + 0.5 + i * COL for i, n in enumerate(columns)}
+                xs_of.setdefault(net, []).append(x)
+    columns = sorted((n for n in order if len(where.get(n, ())) > 1),
+                     key=lambda n: sum(xs_of[n]) / len(xs_of[n]))
+    col_x = {}
+    for n in columns:
+        x = sum(xs_of[n]) / len(xs_of[n])
+        for m, xm in col_x.items():
+            gap = 1.4 if n in quiet and m in quiet else COL
+            if abs(x - xm) < gap:
+                x = xm + gap
+        col_x[n] = round(x / 0.005) * 0.005
     track_y = {}
     for ch in channels:
         nets = [n for n in order if ch["name"] in where.get(n, ())]
@@ -156,8 +167,7 @@ def route(c, pins, channels, order, x_right, ports):
         xs = {}
         for net, x, y, _ in pins[ch["name"]]:
             if net in ("vss", "vdd"):
-                ty = ch["rail"]
-                c.box("m1", x - 0.115, y, x + 0.115, ty)
+                c.box("m1", x - 0.115, y, x + 0.115, ch["rail"])
                 continue
             ty = track_y[(ch["name"], net)]
             c.box("m1", x - 0.115, y, x + 0.115, ty)
@@ -167,7 +177,7 @@ def route(c, pins, channels, order, x_right, ports):
             ty = track_y[(ch["name"], net)]
             xa, xb = min(xl) - 0.16, max(xl) + 0.16
             if net in col_x:
-                xb = col_x[net] + 0.185
+                xa, xb = min(xa, col_x[net] - 0.185), max(xb, col_x[net] + 0.185)
                 via2(c, col_x[net], ty)
             c.box("m2", xa, ty - TRACK / 2, xb, ty + TRACK / 2)
             if net in ports and net not in col_x:
@@ -177,14 +187,15 @@ def route(c, pins, channels, order, x_right, ports):
         c.box("m3", x - 0.165, min(ys) - 0.165, x + 0.165, max(ys) + 0.165)
         if net in ports:
             c.label("m3", net, x, (min(ys) + max(ys)) / 2)
-    return max(col_x.values()) + 0.165 if col_x else x_right
+    return max(col_x.values()) + 0.165 if col_x else 0
 
 
 def comparator(layout):
     c = Cell(layout, "comparator")
     ports = "inp inn rp rn clk outp outn q qb vdd vss".split()
-    order = ["q", "qb", "outp", "outn", "xl", "xr", "dl", "dr", "tails", "tailr",
-             "inp", "inn", "rp", "rn", "clk", "q1", "qb1"]
+    # mirror order: each latch node meets its twin's neighbours, never its twin
+    order = ["xl", "q", "dl", "outp", "tails", "inp", "rn", "clk", "q1", "qb1",
+             "rp", "inn", "tailr", "outn", "dr", "qb", "xr"]
     # each island: x, w, l, strips, gates, lvt
     nrow = [
         (0.0, 3.6, 0.6, "vss tails dl tailr dr tails dr tailr dl tails vss",
@@ -242,7 +253,8 @@ def comparator(layout):
         {"name": "Bu", "y0": yBu, "rail": None},
         {"name": "C", "y0": yC, "rail": yt + 0.2},
     ]
-    x_end = route(c, pins, channels, order, x_right, ports) + 0.6
+    quiet = ["xl", "xr", "dl", "dr"]
+    x_end = max(route(c, pins, channels, order, ports, quiet), x_right) + 0.6
     tap(c, 0.0, x_end, y_rail, "p")
     tap(c, 0.0, x_end, yt, "n")
     c.box("nwell", -0.3, yp - wp - 0.9, x_end + 0.3, yt + 0.8)

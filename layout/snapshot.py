@@ -1,0 +1,9 @@
+import os
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 900, 860)

@@ -37,6 +37,28 @@ simulations of the named bench at the named corner.
   as `@vddc[dc]` before the first analysis.
 - **Bench: ngspice has no `sum()`.** Transitions are counted as (n-1) times the mean over shifted
   slices.
+- **Latch pairs at 4/0.3 um (design review L4): metastable steps.** With the cross-coupled pairs at
+  4/0.3 um the offset sigma fell to 7.6 mV at ff_hot, but `comparator_cm` at ss_cold had 8 search
+  steps out of 36 with q and qb both low at the read-out (the last steps, tens of uV from the trip
+  point): L = 0.3 um doubles the gate charge per unit g_m, and the regeneration time constant
+  grows with it. Fix: the same area at L = 0.15 um, 8/0.15 um a side (7.1 mV at ff_hot, no search
+  errors, 0.68 ns at ss_hot).
+- **Latch units split with unequal diffusion: 65 mV systematic offset.** Splitting the 8 um latch
+  NMOS into two units, the first arrangement put m6's two fingers on one shared drain and m5's
+  two units on separate islands, so xl carried twice the drain junction of xr (3.6 against 1.8
+  um2). Offsets ran from +52 to +80 mV at ff_hot and the decision deck at ss_hot decided the wrong
+  way. Fix: four single-finger NMOS islands in the order a b b a, and PMOS units a a b b with one
+  shared drain a side, so every latch node sees the same diffusion.
+- **Input pair dominant once the latch grew.** With 8 um latch pairs and 3/0.5 um input units the
+  sigma was 8.71 mV at ff_hot, inside 9 mV only by the estimate's own spread; a 10 um latch gave
+  8.47 mV, so the input pair dominates. 4/0.5 um units gave 7.72 mV but a 9.41 mV common-mode
+  shift at ss_cold (more W/L, less overdrive). Fix: 3.6/0.6 um units, the same W/L on 44% more
+  area: 7.68 mV and 8.98 mV.
+- **Kick-back up with the larger latch (not fixed).** At 10 mV overdrive the input kick is 17.3 mV
+  at ss_hot and 22.4 mV at ff_hot (`comparator_decision`, schematic) against 5.6 and 8.0 mV with
+  the 2/0.15 um latch. The wider latch NMOS swings dl and dr harder into the input pair's C_gd.
+  A 4 um PMOS latch gave 14.0 mV, a 4 um NMOS latch 14.6 mV but 9.07 mV sigma. Kept at 8/8 um for
+  the offset row; in the deck the kick decays with 1.5 kOhm and 100 fF, a 0.15 ns time constant.
 
 ## Ladder
 
