@@ -12,8 +12,8 @@ LAYERS = {
 }
 
 SD = 0.45      # source/drain strip: licon 0.17 with 0.14 to each gate
-PITCH = 0.5    # routing track pitch
-TRACK = 0.33   # m2 track height: via 0.15 + 0.09 a side
+PITCH = 0.42   # routing track pitch: via2 pad to the next track 0.15
+TRACK = 0.26   # m2 track height: via 0.15 + 0.055 a side
 COL = 0.7      # m3 column pitch (0.33 wide, 0.37 apart)
 
 
@@ -57,7 +57,7 @@ def via1(c, x, y):
 
 def via2(c, x, y):
     square(c, "via2", x, y, 0.2)
-    c.box("m2", x - 0.185, y - TRACK / 2, x + 0.185, y + TRACK / 2)
+    c.box("m2", x - 0.185, y - 0.14, x + 0.185, y + 0.14)
     c.box("m3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
 
 
@@ -137,11 +137,11 @@ def mim_unit(c, x, y, size):
     c.box("m4", x - size / 2 + 0.05, y - size / 2 + 0.05, x + size / 2 - 0.05, y + size / 2 - 0.05)
 
 
-def route(c, pins, channels, order, ports, quiet):
+def route(c, pins, channels, order, ports, quiet, twins=()):
     """pins of each channel go to their net's metal-2 track; a net in more than one
     channel gets a metal-3 column over the middle of its pins; rails are reached by
     metal 1 directly. tracks follow order in every channel; quiet nets keep 1.4 um
-    between their columns"""
+    between their columns; twin nets get tracks of the same span"""
     where, xs_of = {}, {}
     for ch in channels:
         for net, x, *_ in pins[ch["name"]]:
@@ -173,11 +173,19 @@ def route(c, pins, channels, order, ports, quiet):
             c.box("m1", x - 0.115, y, x + 0.115, ty)
             via1(c, x, ty)
             xs.setdefault(net, []).append(x)
+        span = {}
         for net, xl in xs.items():
-            ty = track_y[(ch["name"], net)]
             xa, xb = min(xl) - 0.16, max(xl) + 0.16
             if net in col_x:
                 xa, xb = min(xa, col_x[net] - 0.185), max(xb, col_x[net] + 0.185)
+            span[net] = (xa, xb)
+        for a, b in twins:
+            if a in span and b in span:
+                u = (min(span[a][0], span[b][0]), max(span[a][1], span[b][1]))
+                span[a] = span[b] = u
+        for net, (xa, xb) in span.items():
+            ty = track_y[(ch["name"], net)]
+            if net in col_x:
                 via2(c, col_x[net], ty)
             c.box("m2", xa, ty - TRACK / 2, xb, ty + TRACK / 2)
             if net in ports and net not in col_x:
@@ -254,7 +262,8 @@ def comparator(layout):
         {"name": "C", "y0": yC, "rail": yt + 0.2},
     ]
     quiet = ["xl", "xr", "dl", "dr"]
-    x_end = max(route(c, pins, channels, order, ports, quiet), x_right) + 0.6
+    twins = [("xl", "xr"), ("dl", "dr"), ("outp", "outn"), ("q", "qb")]
+    x_end = max(route(c, pins, channels, order, ports, quiet, twins), x_right) + 0.6
     tap(c, 0.0, x_end, y_rail, "p")
     tap(c, 0.0, x_end, yt, "n")
     c.box("nwell", -0.3, yp - wp - 0.9, x_end + 0.3, yt + 0.8)
