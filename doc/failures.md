@@ -59,6 +59,15 @@ simulations of the named bench at the named corner.
   the 2/0.15 um latch. The wider latch NMOS swings dl and dr harder into the input pair's C_gd.
   A 4 um PMOS latch gave 14.0 mV, a 4 um NMOS latch 14.6 mV but 9.07 mV sigma. Kept at 8/8 um for
   the offset row; in the deck the kick decays with 1.5 kOhm and 100 fF, a 0.15 ns time constant.
+  Extracted: 10.6 to 20.8 mV over the corners.
+- **First drawn comparator decided the wrong way once extracted.** Every net ran on a full-width
+  metal-2 track to a metal-3 column at the right edge, tracks in name order: xl lay beside xr and
+  dl beside dr over 25 um, so the extraction gave 12 fF from xl to xr, 7 fF from dl to dr and 5.9
+  fF from dl to xr against under 0.9 fF from dr to xl. In `comparator_decision` on the extracted
+  cell q never rose at any corner: the 10 mV step did not overcome that imbalance. Fix: each
+  column over the middle of its own pins, quiet nets' columns 1.4 um apart, tracks in mirror order
+  (xl q dl ... dr qb xr) so a latch node never runs beside its twin, and twin tracks of equal
+  span: 4.7 fF xl to xr, mean offset +1.8 mV at ff_hot, 1.07 ns at ss_hot.
 
 ## Ladder
 
