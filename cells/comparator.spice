@@ -1,7 +1,7 @@
 .subckt comparator inp inn rp rn clk outp outn q qb vdd vss
 
 * input row, common centroid: d a c e b b e c a d (a m1, b m2, c m3, e m4)
-XM1A dl inp tails vss sky130_fd_pr__nfet_01v8_lvt L=0.6 W=3.6 as=0.81 ad=0.81 ps=4.05 pd=4.05 $ lvt for overdrive: trip moves less with input cm; 3 um2 a side
+XM1A dl inp tails vss sky130_fd_pr__nfet_01v8_lvt L=0.6 W=3.6 as=0.81 ad=0.81 ps=4.05 pd=4.05 $ lvt for overdrive: trip moves less with input cm; w/l 6 on 4.3 um2 a side, 7.7 mv sigma
 XM1B dl inp tails vss sky130_fd_pr__nfet_01v8_lvt L=0.6 W=3.6 as=0.81 ad=0.81 ps=4.05 pd=4.05 $ second unit of m1
 XM2A dr inn tails vss sky130_fd_pr__nfet_01v8_lvt L=0.6 W=3.6 as=0.81 ad=0.81 ps=4.05 pd=4.05 $ matched to m1
 XM2B dr inn tails vss sky130_fd_pr__nfet_01v8_lvt L=0.6 W=3.6 as=0.81 ad=0.81 ps=4.05 pd=4.05 $ matched to m1
@@ -13,7 +13,7 @@ XMD1 tails vss vss vss sky130_fd_pr__nfet_01v8_lvt L=0.6 W=3.6 as=1.62 ad=0.81 p
 XMD2 tails vss vss vss sky130_fd_pr__nfet_01v8_lvt L=0.6 W=3.6 as=1.62 ad=0.81 ps=8.1 pd=4.05 $ dummy, off: row end
 
 * clocked tails, one a pair
-XMT1 tails clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.45 ad=0.9 ps=2.45 pd=4.9 $ 2 um: 0.6 ns at ss_hot; 1 um was slower and no better in cm shift
+XMT1 tails clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.45 ad=0.9 ps=2.45 pd=4.9 $ 2 um: 0.7 ns at ss_hot; 1 um was slower and no better in cm shift
 XMT2 tailr clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.45 ad=0.9 ps=2.45 pd=4.9 $ equal to xmt1
 
 * cross-coupled inverters: nmos units a b b a, one island each; pmos a a b b
@@ -21,7 +21,7 @@ XM5A xl xr dl vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 as=1.8 ad=1.8 ps=8.9 pd=8.9
 XM5B xl xr dl vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 as=1.8 ad=1.8 ps=8.9 pd=8.9 $ second unit of m5
 XM6A xr xl dr vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 as=1.8 ad=1.8 ps=8.9 pd=8.9 $ matched to m5
 XM6B xr xl dr vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 as=1.8 ad=1.8 ps=8.9 pd=8.9 $ matched to m5
-XM7A xl xr vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.35 ad=0.9 ps=6.675 pd=4.45 $ 8 um in two units, as the nmos: pmos mismatch is half the latch sigma
+XM7A xl xr vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.35 ad=0.9 ps=6.675 pd=4.45 $ 8 um in two units: 4 um gave 9.3 mv of cm shift at ss_cold
 XM7B xl xr vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.35 ad=0.9 ps=6.675 pd=4.45 $ second unit of m7
 XM8A xr xl vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.35 ad=0.9 ps=6.675 pd=4.45 $ matched to m7
 XM8B xr xl vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.35 ad=0.9 ps=6.675 pd=4.45 $ matched to m7
