@@ -68,6 +68,11 @@ simulations of the named bench at the named corner.
   column over the middle of its own pins, quiet nets' columns 1.4 um apart, tracks in mirror order
   (xl q dl ... dr qb xr) so a latch node never runs beside its twin, and twin tracks of equal
   span: 4.7 fF xl to xr, mean offset +1.8 mV at ff_hot, 1.07 ns at ss_hot.
+- **Flash kick-back cancellation mistuned by the larger input pair (not fixed here).** The flash's
+  2.5/0.5 um input dummies were tuned to 3 um2 of input gate a side; at 4.3 um2 the outer trip
+  points sit 20.5% of R_8/4 out (`flash_levels`, tt, extracted comparator). Dummies scaled with
+  the gate area, 3.6/0.5 um, bring them to 2.5% but leave 2 extra transitions near the trip
+  points. Left to the flash: about 0.04 LSB referred to the input either way.
 
 ## Ladder
 
