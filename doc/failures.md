@@ -37,6 +37,42 @@ simulations of the named bench at the named corner.
   as `@vddc[dc]` before the first analysis.
 - **Bench: ngspice has no `sum()`.** Transitions are counted as (n-1) times the mean over shifted
   slices.
+- **Latch pairs at 4/0.3 um (design review L4): metastable steps.** With the cross-coupled pairs at
+  4/0.3 um the offset sigma fell to 7.6 mV at ff_hot, but `comparator_cm` at ss_cold had 8 search
+  steps out of 36 with q and qb both low at the read-out (the last steps, tens of uV from the trip
+  point): L = 0.3 um doubles the gate charge per unit g_m, and the regeneration time constant
+  grows with it. Fix: the same area at L = 0.15 um, 8/0.15 um a side (7.1 mV at ff_hot, no search
+  errors, 0.68 ns at ss_hot).
+- **Latch units split with unequal diffusion: 65 mV systematic offset.** Splitting the 8 um latch
+  NMOS into two units, the first arrangement put m6's two fingers on one shared drain and m5's
+  two units on separate islands, so xl carried twice the drain junction of xr (3.6 against 1.8
+  um2). Offsets ran from +52 to +80 mV at ff_hot and the decision deck at ss_hot decided the wrong
+  way. Fix: four single-finger NMOS islands in the order a b b a, and PMOS units a a b b with one
+  shared drain a side, so every latch node sees the same diffusion.
+- **Input pair dominant once the latch grew.** With 8 um latch pairs and 3/0.5 um input units the
+  sigma was 8.71 mV at ff_hot, inside 9 mV only by the estimate's own spread; a 10 um latch gave
+  8.47 mV, so the input pair dominates. 4/0.5 um units gave 7.72 mV but a 9.41 mV common-mode
+  shift at ss_cold (more W/L, less overdrive). Fix: 3.6/0.6 um units, the same W/L on 44% more
+  area: 7.68 mV and 8.98 mV.
+- **Kick-back up with the larger latch (not fixed).** At 10 mV overdrive the input kick is 17.3 mV
+  at ss_hot and 22.4 mV at ff_hot (`comparator_decision`, schematic) against 5.6 and 8.0 mV with
+  the 2/0.15 um latch. The wider latch NMOS swings dl and dr harder into the input pair's C_gd.
+  A 4 um PMOS latch gave 14.0 mV, a 4 um NMOS latch 14.6 mV but 9.07 mV sigma. Kept at 8/8 um for
+  the offset row; in the deck the kick decays with 1.5 kOhm and 100 fF, a 0.15 ns time constant.
+  Extracted: 10.6 to 20.8 mV over the corners.
+- **First drawn comparator decided the wrong way once extracted.** Every net ran on a full-width
+  metal-2 track to a metal-3 column at the right edge, tracks in name order: xl lay beside xr and
+  dl beside dr over 25 um, so the extraction gave 12 fF from xl to xr, 7 fF from dl to dr and 5.9
+  fF from dl to xr against under 0.9 fF from dr to xl. In `comparator_decision` on the extracted
+  cell q never rose at any corner: the 10 mV step did not overcome that imbalance. Fix: each
+  column over the middle of its own pins, quiet nets' columns 1.4 um apart, tracks in mirror order
+  (xl q dl ... dr qb xr) so a latch node never runs beside its twin, and twin tracks of equal
+  span: 4.7 fF xl to xr, mean offset +1.8 mV at ff_hot, 1.07 ns at ss_hot.
+- **Flash kick-back cancellation mistuned by the larger input pair (not fixed here).** The flash's
+  2.5/0.5 um input dummies were tuned to 3 um2 of input gate a side; at 4.3 um2 the outer trip
+  points sit 20.5% of R_8/4 out (`flash_levels`, tt, extracted comparator). Dummies scaled with
+  the gate area, 3.6/0.5 um, bring them to 2.5% but leave 2 extra transitions near the trip
+  points. Left to the flash: about 0.04 LSB referred to the input either way.
 
 ## Ladder
 
