@@ -1,0 +1,67 @@
+# Crossed corners
+
+The locked corners pair slow devices with low supply and fast devices with high supply. The
+crossed corners below pull process, supply, temperature and the passives apart. They are
+defined in `benches/crossings.toml`, which includes nothing locked and is not part of CI; its
+rows repeat the specification's limits so that a miss shows. Every figure is a simulation of the
+schematic (the comparator's layout is not used here).
+
+| corner | process | VDDA | temperature | res, cap |
+|---|---|---|---|---|
+| ss_hv_cold | ss | 1.89 V | -10 C | nominal |
+| ff_lv_hot | ff | 1.71 V | 100 C | nominal |
+| ff_hv_cold | ff | 1.89 V | -10 C | nominal |
+| ss_rc_low | ss | 1.8 V | 27 C | low |
+| ff_rc_high | ff | 1.8 V | 27 C | high |
+| sf_lv_cold | sf | 1.71 V | -10 C | nominal |
+| fs_lv_cold | fs | 1.71 V | -10 C | nominal |
+
+Made by `make crossings`, which runs
+
+    signoff sim benches/crossings.toml comparator_decision stage_gain residue_settling \
+        bias_startup loop_stability ladder_taps clock_phases -j 2 \
+        --corner ss_hv_cold,ff_lv_hot,ff_hv_cold,ss_rc_low,ff_rc_high,sf_lv_cold,fs_lv_cold \
+        --out build/crossings
+
+on commit 3ba42ce of branch helper-bias: the comparator as merged to main in 61bc097, the bias
+generator and ladder of 52ae011, and the residue stages, flash, encoder and clock generator of
+f69819e, unchanged on main since. The residue stages' work in progress on their own branch was
+not in it.
+
+## Results
+
+| figure, limit | ss_hv_cold | ff_lv_hot | ff_hv_cold | ss_rc_low | ff_rc_high | sf_lv_cold | fs_lv_cold |
+|---|---|---|---|---|---|---|---|
+| comparator decision (ns), <= 1.5 | 0.541 | 0.500 | 0.391 | 0.614 | 0.439 | 0.578 | 0.595 |
+| stage-1 gain, 1.65-1.9 | 1.613 | 1.720 | 1.740 | 1.732 | 1.754 | 1.745 | 1.742 |
+| stage-7 gain, 1.65-1.9 | 1.748 | 1.710 | 1.716 | 1.720 | 1.740 | 1.732 | 1.733 |
+| residue settling (ns), <= 5 | 3.44 | 3.42 | 2.70 | 3.17 | 3.51 | 4.05 | 2.79 |
+| hold common mode (mV), +-25 | -9.4 | +9.6 | +39.3 | -47.8 | +39.8 | -11.3 | -22.8 |
+| follower current ratio, 0.9-1.1 | 1.015 | 1.008 | 1.038 | 1.001 | 1.031 | 1.019 | 1.001 |
+| bias start-up (us), <= 5 | 0.76 | 0.86 | 0.78 | 0.47 | 1.21 | 0.77 | 0.78 |
+| least phase margin (deg), >= 45 | 59.8 | 62.4 | 62.5 | 60.6 | 64.1 | 66.8 | 61.5 |
+| threshold tap kick (mV), <= 2 | 1.49 | 1.35 | 1.49 | 1.60 | 1.27 | 1.35 | 1.35 |
+| largest bias regulation error (mV) | +1.7 | +1.7 | -1.1 | +3.7 | -1.3 | +9.4 | +3.0 |
+| VCM with 10 uA drawn (mV) | -0.56 | -0.87 | -0.56 | -0.68 | -0.71 | -1.38 | -0.62 |
+| VCM with 10 uA pushed in (mV) | +0.69 | +1.16 | +0.70 | +0.80 | +0.97 | +1.31 | +0.85 |
+| least phase gap (ns) | 0.392 | 0.323 | 0.285 | 0.402 | 0.325 | 0.449 | 0.378 |
+| bias and ladder power (uW) | 454 | 389 | 437 | 503 | 356 | 369 | 353 |
+
+The bias regulation error is the largest of the vg, vbn, vb (stacks loaded and idle) and VCM
+buffer errors that `loop_stability` prints. The VCM rows are from `bias_startup`, against VCM
+with no load. The power is that of the bias generator and the ladder together; its budget of
+0.5 mW holds at 1.8 V and 27 C (419 uW at tt), and ss_rc_low draws 503 uW.
+
+## Misses
+
+- **Stage-1 gain at ss_hv_cold: 1.613, under 1.65.** The same bench gives its code-0 hold level
+  (`hold_cm1_mv`) as +103 mV there, so the stage's followers sit far from their quiescent point
+  at slow devices with a high supply. This belongs to the residue stages.
+- **Code-0 hold common mode at ff_hv_cold (+39.3 mV), ff_rc_high (+39.8 mV) and ss_rc_low
+  (-47.8 mV).** The bias generator holds its targets at these corners (errors under 4 mV), so the
+  spread comes from the stage's hold level over corners (design review L2). This belongs to the
+  residue stages together with the vb target of the bias generator.
+
+The comparator, the clock generator, the ladder and the bias generator work and meet their rows
+at every crossed corner. The vb loop's largest regulation error is +9.4 mV at sf_lv_cold, from
+the systematic offset of its first stage.
