@@ -32,8 +32,12 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
+# the drawn cells' configuration runs beside the long one; its report follows
 test: rtl unit layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	mkdir -p $(BUILD)
+	signoff run signoff/first_stage.toml > $(BUILD)/first_stage.log 2>&1 & drawn=$$!; \
+	status=0; signoff run signoff/adc.toml || status=1; \
+	wait $$drawn || status=1; cat $(BUILD)/first_stage.log; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 demo: setup

@@ -146,11 +146,15 @@ def calibrate(corner, period):
              ".endc"]
     ngspice(corner, "calibrate", "\n".join(lines))
     time, trace = read_table(corner.folder / "calibration.txt", NODES)
+    return fit_record(corner, period, time, trace)
+
+
+def fit_record(corner, period, time, trace):
     half = corner.vdd / 2
     # each stage hands on its residue as its hold phase falls; the flash decides as se rises
     falls = {phase: crossings(time, trace[f"xadc.{phase}"], half, rising=False) for phase in ("p1", "p2")}
     flash_strobes = crossings(time, trace["xadc.se"], half, rising=True)
-    stages, previous = [], None
+    records, previous = [], None
     for k in range(1, 8):
         inputs, residues, codes, cms = [], [], [], []
         hold = "p2" if k % 2 else "p1"
@@ -176,10 +180,17 @@ def calibrate(corner, period):
             residues.append(p - n)
             cms.append((p + n) / 2)
             codes.append(1 if up else -1 if down else 0)
-        stage = fit_stage(np.array(inputs), np.array(residues), np.array(codes), k)
+        records.append((np.array(inputs), np.array(residues), np.array(codes), cms))
+        previous = residues
+    # the next stage's comparators decide on this residue before it is sampled, and their
+    # kick-back leaves a step on it: the weights come from a fit that takes that step apart,
+    # the printed gain and steps from the plain stage fit
+    stages = []
+    for k, (inputs, residues, codes, cms) in enumerate(records, 1):
+        stage = fit_stage(inputs, residues, codes, k)
+        stage["trim"] = fit_stage(inputs, residues, codes, k, records[k][2]) if k < 7 else dict(stage)
         stage["hold_cm"] = code0_common_mode(cms, codes, k)
         stages.append(stage)
-        previous = residues
     return stages
 
 
@@ -328,13 +339,16 @@ def main():
         print(f"dminus{k}_mv = {stage['dminus'] * 1e3:.3f}")
         print(f"offset{k}_mv = {stage['offset'] * 1e3:.3f}")
         print(f"misfit{k}_mv = {stage['misfit'] * 1e3:.3f}")
+        if "kick_plus" in stage["trim"]:
+            print(f"kick{k}_plus_mv = {stage['trim']['kick_plus'] * 1e3:.3f}")
+            print(f"kick{k}_minus_mv = {stage['trim']['kick_minus'] * 1e3:.3f}")
         print(f"holdcm{k}_mv = {(stage['hold_cm'] - corner.vcm) * 1e3:.2f}")
     for name in trips:
         print(f"trip_{name}_mv = {trips[name] * 1e3:.2f}")
     flash = [trips[f"f{i}"] for i in range(1, 8)]
     flash_step = (flash[-1] - flash[0]) / 6
     flash_centre = float(np.mean(flash))
-    table = weights.weights(stages, flash_step, flash_centre, corner.lsb)
+    table = weights.weights([stage["trim"] for stage in stages], flash_step, flash_centre, corner.lsb)
     for name, value in table.items():
         print(f"coef_{name} = {value:.4f}")
     words, ideal, power_mw, mismatches = convert(corner, period, table)

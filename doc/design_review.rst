@@ -1,8 +1,8 @@
 Design review
 =============
 
-Cases found by reviewing the architecture before design (R1-R12) and by a second reading of the
-plan and the specification (S1-S4). Each row names the run or test that covers it; a case whose
+Cases found by reviewing the architecture before design (R1-R12), by a second reading of the
+plan and the specification (S1-S4), and by the review of the first landing (L1-L8). Each row names the run or test that covers it; a case whose
 part is not built yet says so and stands in ``signoff/pending``.
 
 .. list-table::
@@ -19,13 +19,13 @@ part is not built yet says so and stands in ``signoff/pending``.
        the flash step refers to 0.6-0.9 LSB at the input, missing codes.
      - blocks DNL
      - DAC slices inside C_b of the stack, gates precharged, C_u = 150 fF, C_x <= C_u/18.
-     - ``adc`` prints gain1-gain7 at every corner, rows ``stage1_gain_low`` and ``stage7_gain``;
+     - ``adc`` prints gain1-gain7 at every corner, rows ``stage1_gain`` to ``stage7_gain``;
        ``stage_gain`` deck for stages 1, 2 and 7.
    * - R2
      - Residue common mode sinks stage by stage and moves the dual-pair thresholds.
      - breaks function
      - Gates precharged to vg, stack code-0 level at vg, every threshold pair centred on VCM.
-     - ``residue_settling`` row ``hold_common_mode`` (+-25 mV); ``adc`` prints holdcm1-holdcm7.
+     - ``adc`` rows ``stage1_hold_cm`` to ``stage7_hold_cm`` (+-25 mV, code-0 conversions).
    * - R3
      - Follower memory: trapped gate-source charge adds eps times the previous residue.
      - blocks conversion
@@ -35,13 +35,16 @@ part is not built yet says so and stands in ``signoff/pending``.
      - Follower current starved by charge sharing on C_L.
      - blocks settling
      - C_L permanently between the gates, refreshed by a flying capacitor.
-     - ``residue_settling`` row ``follower_current`` (within 10%).
+     - ``follower_headroom`` prints the hold-phase follower current of stages 1, 2 and 7 over
+       the bias replica's, scaled by the width ratio; rows ``follower_current_low`` and
+       ``follower_current_high`` (0.9-1.1).
    * - R5
      - Follower headroom at ss_cold: the PMOS gate bias would need to be below 0 V.
      - blocks ss_cold
      - VCM = 0.55 VDDA, single-type switches on each gate node, V_batt from replicas.
-     - ``residue_settling`` and ``residue_hd3`` at ss_cold print gate voltages and
-       V_DS - V_DSAT of both followers.
+     - ``follower_headroom`` prints the least V_DS - V_DSAT of both followers of stages 1, 2
+       and 7 over +-0.15 V a side and the gate levels beyond the rails; rows
+       ``follower_vds_margin`` (>= 50 mV) and ``junction_forward`` (<= 250 mV).
    * - R6
      - LMS update of the minus weights has the wrong sign.
      - breaks trim
@@ -84,8 +87,8 @@ part is not built yet says so and stands in ``signoff/pending``.
      - The DAC slices sample the input against VSSA (they carry its common mode), and a lift
        capacitor on each C_b top plate is driven from VSSA to VDDA as hold starts, so vb stays
        under VDDA (1.63 V at tt).
-     - ``residue_settling`` prints vb and row ``hold_common_mode`` (+-25 mV) fails the bench
-       when the hold level misses; ``bias_startup`` prints vb at every corner.
+     - ``residue_settling`` prints vb; ``adc`` rows ``stage1_hold_cm`` to ``stage7_hold_cm``
+       (+-25 mV) hold the level in the converter; ``bias_startup`` prints vb at every corner.
    * - S2
      - The model applies the follower's cubic term to the stage input instead of the residue,
        about 2 LSB of distortion that the circuit does not have.
@@ -105,3 +108,60 @@ part is not built yet says so and stands in ``signoff/pending``.
      - REF_WORD is unsigned offset binary on the DOUT scale (64.0 for 0 V) and the engine forms
        e = REF_WORD - 64 - y (``doc/logic.md``).
      - not built yet: logic step (pending ``adc_lms``); its bench checks known words at the pins.
+   * - L1
+     - ``bias_startup`` measured nothing: ``>`` inside ``let`` is a redirection, so a bias
+       generator that never starts printed 0 and passed.
+     - blocks the start-up row
+     - Comparisons with ``gt``; vg, V_batt, vb and VCM each within 1% of its own final value,
+       and a run whose core draws under 20 uA or whose loops miss their targets prints 1000 us.
+     - ``bias_startup`` at every corner; the fault ``bias_startup_device_removed`` (no start-up
+       device) prints 1000 us and fails the row.
+   * - L2
+     - The hold common mode of the row's single-stage deck is not the converter's: the
+       converter's stages sit at -60 to +70 mV from VCM over corners.
+     - blocks a row in the converter
+     - Not fixed. The tie node t enters the hold level with a gain of -1.45 and the slices pass
+       0.4 of each stage's error on; three attempts are in ``doc/failures.md``. The
+       comparator's kick-back adds to it.
+     - ``adc`` rows ``stage1_hold_cm`` to ``stage7_hold_cm`` (code-0 conversions of the
+       calibration record); ``chain_cm`` (the converter with inputs at VCM) for design.
+       Pending.
+   * - L3
+     - Stage-1 gain falls under 1.65 once the gate net is drawn.
+     - blocks a row after extraction
+     - Not adopted yet: C_u 350 fF met the gain in ``stage_gain`` but failed ``memory`` at
+       ss_hot (``doc/failures.md``).
+     - ``adc`` rows ``stage1_gain`` to ``stage7_gain`` (1.70-1.9); ``stage_gain``. Pending.
+   * - L4
+     - Comparator offset margin inside the 13% scatter of a 30-sample sigma.
+     - risk to a locked row
+     - Latch pairs 8/0.15 um in two units a side, input and threshold pairs two 3.6/0.6 um
+       units each, common centroid with dummies. The kick-back on the inputs grew about three
+       times.
+     - ``comparator_offset`` (30 seeds) at every corner, on the drawn and extracted comparator.
+   * - L5
+     - Follower headroom and current were claimed, not measured.
+     - review record
+     - A headroom deck for stages 1, 2 and 7.
+     - ``follower_headroom``: rows ``follower_vds_margin``, ``junction_forward``,
+       ``follower_current_low`` and ``follower_current_high``.
+   * - L6
+     - Loop stability not shown; a loop out of its range shows no overshoot.
+     - specification check
+     - Loop gain by Tian's injection at a 0 V probe inside each loop; the vbn loop gets a PMOS
+       output stage and the vb loop a longer input pair and a 25 uA source, so each sits
+       within its range at every corner.
+     - ``loop_stability`` prints phase margin, unity-gain frequency and regulation error of
+       each loop at every corner; row ``loop_stability``.
+   * - L7
+     - CI time: 47 min a corner for the whole-ADC bench.
+     - plan not feasible as it stands
+     - Not changed yet: the characterisation decks that replace the in-chain record are not
+       built.
+     - Bench times recorded in ``doc/bench_times.md``. Pending.
+   * - L8
+     - The VCM pin droops 36-47 mV under its 10 uA.
+     - risk
+     - A two-stage buffer drives the VCM pin from the ladder tap.
+     - ``bias_startup`` prints VCM with 10 uA drawn and pushed; ``loop_stability`` holds the
+       buffer's loop, loaded and unloaded; ``make crossings``.

@@ -29,17 +29,32 @@ def read_table(path, names):
     return data[:, 0], found
 
 
-def fit_stage(inputs, residues, codes, k):
-    """Least squares of r = G v - D+ [d = +1] + D- [d = -1] + o over a calibration record."""
+def fit_stage(inputs, residues, codes, k, next_codes=None):
+    """Least squares of r = G v - D+ [d = +1] + D- [d = -1] + o over a calibration record. With
+    the next stage's codes, two more terms take the step that its comparators' kick-back leaves
+    on this residue: + e+ [d_next = +1] + e- [d_next = -1]."""
+    codes = np.asarray(codes)
     counts = {code: int(np.sum(codes == code)) for code in (-1, 0, 1)}
     if min(counts.values()) < 3:
         raise ValueError(f"stage {k} saw too few of some code in the calibration: {counts}")
     up, down = (codes == 1).astype(float), (codes == -1).astype(float)
-    matrix = np.column_stack([inputs, -up, down, np.ones_like(inputs)]).astype(float)
+    columns = [inputs, -up, down, np.ones_like(inputs)]
+    if next_codes is not None:
+        next_codes = np.asarray(next_codes)
+        if next_codes.shape != codes.shape:
+            raise ValueError(f"stage {k}: {next_codes.size} next-stage codes against {codes.size} codes")
+        following = {code: int(np.sum(next_codes == code)) for code in (-1, 1)}
+        if min(following.values()) < 3:
+            raise ValueError(f"stage {k + 1} saw too few of some code in the calibration: {following}")
+        columns += [(next_codes == 1).astype(float), (next_codes == -1).astype(float)]
+    matrix = np.column_stack(columns).astype(float)
     solution, *_ = np.linalg.lstsq(matrix, residues, rcond=None)
-    gain, dplus, dminus, offset = map(float, solution)
+    gain, dplus, dminus, offset = map(float, solution[:4])
     misfit = float(np.max(np.abs(matrix @ solution - residues)))
-    return {"gain": gain, "dplus": dplus, "dminus": dminus, "offset": offset, "misfit": misfit}
+    fit = {"gain": gain, "dplus": dplus, "dminus": dminus, "offset": offset, "misfit": misfit}
+    if next_codes is not None:
+        fit["kick_plus"], fit["kick_minus"] = map(float, solution[4:])
+    return fit
 
 
 def code0_common_mode(common_modes, codes, k):

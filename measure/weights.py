@@ -5,6 +5,10 @@ so v_1 = sum_k (D_k(d_k) - o_k) / (G_1 ... G_k) + v_8 / (G_1 ... G_7), and the f
 v_8 = (count - 3.5) * step_F + centre_F. In output LSB:
 w_k+ = D_k+ / P_k, w_k- = D_k- / P_k, w_F = step_F / P_7, w_0 = (centre_F / P_7 - sum o_k / P_k),
 with P_k = G_1 ... G_k and every voltage divided by the LSB.
+
+A step e_k(d_(k+1)) that the next stage's comparators leave on r_k as they decide (kick-back)
+enters v_k as -e_k / P_k, so it moves the next stage's weights: w_(k+1)+ -= e_k+ / P_k and
+w_(k+1)- += e_k- / P_k.
 """
 
 import numpy as np
@@ -13,7 +17,8 @@ ORDER = ["w0"] + [f"w{k}p" for k in range(1, 8)] + [f"w{k}m" for k in range(1, 8
 
 
 def weights(stages, flash_step, flash_centre, lsb):
-    """stages: seven dicts with gain, dplus, dminus, offset (volts). Returns the 16 weights in LSB."""
+    """stages: seven dicts with gain, dplus, dminus, offset and, where measured, kick_plus and
+    kick_minus (volts). Returns the 16 weights in LSB."""
     if len(stages) != 7:
         raise ValueError(f"seven stages are needed, got {len(stages)}")
     if lsb <= 0 or flash_step <= 0:
@@ -28,6 +33,12 @@ def weights(stages, flash_step, flash_centre, lsb):
         result[f"w{k}p"] = stage["dplus"] / product / lsb
         result[f"w{k}m"] = stage["dminus"] / product / lsb
         offset -= stage["offset"] / product / lsb
+        if k < 7 and "kick_plus" in stage:
+            result[f"w{k + 1}p_kick"] = -stage["kick_plus"] / product / lsb
+            result[f"w{k + 1}m_kick"] = stage["kick_minus"] / product / lsb
+    for k in range(2, 8):
+        result[f"w{k}p"] += result.pop(f"w{k}p_kick", 0.0)
+        result[f"w{k}m"] += result.pop(f"w{k}m_kick", 0.0)
     result["wF"] = flash_step / product / lsb
     result["w0"] = offset + flash_centre / product / lsb
     return {name: result[name] for name in ORDER}

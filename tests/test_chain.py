@@ -35,6 +35,27 @@ def test_fit_stage_needs_every_code():
         chain.fit_stage(v, r, codes, 3)
 
 
+def test_fit_stage_takes_the_next_stage_kick_back_in_both_orders():
+    v, r, codes = record(n=48)
+    next_codes = np.tile([1, 0, -1, 1, -1, 0], 8)
+    for kick_plus, kick_minus in ((0.005, -0.002), (-0.002, 0.005)):
+        kicked = r + kick_plus * (next_codes == 1) + kick_minus * (next_codes == -1)
+        fit = chain.fit_stage(v, kicked, codes, 1, next_codes)
+        assert (fit["kick_plus"], fit["kick_minus"]) == pytest.approx((kick_plus, kick_minus))
+        assert fit["gain"] == pytest.approx(1.8)
+        assert fit["misfit"] < 1e-9
+        # without the next codes the step is left in the misfit
+        assert chain.fit_stage(v, kicked, codes, 1)["misfit"] > 1e-3
+
+
+def test_fit_stage_refuses_garbled_next_codes():
+    v, r, codes = record(n=48)
+    with pytest.raises(ValueError, match="next-stage codes"):
+        chain.fit_stage(v, r, codes, 1, np.zeros(47, dtype=int))
+    with pytest.raises(ValueError, match="stage 2 saw too few"):
+        chain.fit_stage(v, r, codes, 1, np.zeros(48, dtype=int))
+
+
 def test_code0_common_mode_takes_code_0_only():
     codes = np.array([1, 0, -1, 0, 0, 1, -1])
     common_modes = np.array([0.90, 0.97, 0.80, 0.99, 0.98, 0.91, 0.81])

@@ -60,14 +60,17 @@ def test_read_column_rejects_garbled_and_empty_files(tmp_path):
         spectrum.read_column(tmp_path / "missing.txt")
 
 
-def pipeline(v, gains, dplus, dminus, rng_range, flash_step):
-    """A behavioural pipeline: 1.5-bit stages with thresholds at +-R_k/4, then a 3-bit flash."""
+def pipeline(v, gains, dplus, dminus, rng_range, flash_step, kicks=None):
+    """A behavioural pipeline: 1.5-bit stages with thresholds at +-R_k/4, then a 3-bit flash.
+    kicks[k] = (e+, e-): the step that stage k+2's comparators leave on stage k+1's residue."""
     decisions = np.zeros((v.size, 7), dtype=int)
     residue = v.copy()
     for k in range(7):
         quarter = rng_range[k] / 4
         d = np.where(residue > quarter, 1, np.where(residue < -quarter, -1, 0))
         decisions[:, k] = d
+        if kicks is not None and k > 0:
+            residue = residue + np.where(d == 1, kicks[k - 1][0], np.where(d == -1, kicks[k - 1][1], 0.0))
         step = np.where(d == 1, dplus[k], np.where(d == -1, -dminus[k], 0.0))
         residue = gains[k] * residue - step
     counts = np.clip(np.floor(residue / flash_step + 4), 0, 7).astype(int)
@@ -95,6 +98,32 @@ def reconstruction_error(dplus, dminus, swap=False):
 def test_weights_reconstruct_unequal_dac_steps(dplus, dminus):
     assert reconstruction_error(dplus, dminus) < 0.5
     assert reconstruction_error(dplus, dminus, swap=True) > 0.5
+
+
+def kick_error(kick_plus, kick_minus, measured=True, swap=False):
+    full = 0.316
+    lsb = 2 * full / 128
+    ranges = [full * 0.975 ** k for k in range(8)]
+    gains = [1.86, 1.84, 1.87, 1.85, 1.83, 1.86, 1.85]
+    dp = [0.98 * x for x in ranges[:7]]
+    dm = [0.97 * x for x in ranges[:7]]
+    kicks = [(kick_plus, kick_minus)] * 6
+    step = ranges[7] / 4
+    v = np.linspace(-0.95 * full, 0.95 * full, 2001)
+    decisions, counts = pipeline(v, gains, dp, dm, ranges, step, kicks)
+    stages = [{"gain": g, "dplus": a, "dminus": b, "offset": 0.0} for g, a, b in zip(gains, dp, dm)]
+    if measured:
+        for stage in stages[:6]:
+            stage["kick_plus"], stage["kick_minus"] = (kick_minus, kick_plus) if swap else (kick_plus, kick_minus)
+    y = weights.correct(decisions, counts, weights.weights(stages, step, 0.0, lsb))
+    return np.max(np.abs(y - v / lsb))
+
+
+@pytest.mark.parametrize("kick_plus, kick_minus", [(0.006, -0.004), (-0.004, 0.006)])
+def test_weights_take_the_next_stage_kick_back(kick_plus, kick_minus):
+    assert kick_error(kick_plus, kick_minus) < 0.5
+    assert kick_error(kick_plus, kick_minus, measured=False) > 0.5
+    assert kick_error(kick_plus, kick_minus, swap=True) > 0.5
 
 
 def test_weights_refuse_a_swapped_dac_sign():

@@ -243,3 +243,68 @@ simulations of the named bench at the named corner.
   Fix: the bench writes the same start-up file outside the sign-off and uses KLU.
 - **Fit code negated a boolean array** and would have failed at run time; the unit test of the
   stage fit caught it before the first whole-ADC fit.
+
+## Residue stages, third cut (not adopted)
+
+The cut below (C_u 350 fF in stage 1, 300 fF in stages 2-7) met the gain rows in `stage_gain` but
+failed `memory` at ss_hot and left 0.2 ns of settling margin there before the extracted
+comparator's 0.15-0.45 ns, so the converter keeps the landed stages; the notes stand as the
+record of the attempts on gain (L3), hold common mode (L2) and follower current (L5).
+
+- **Stage-1 gain short of the drawn gate net (design review L3).** G1 was 1.713 in `stage_gain`
+  and 1.686 in the converter at ff_hot with a 1 fF gate route; a 2 fF gate net costs 0.007 more
+  in the deck. A larger level-shift capacitor (C_L 150 -> 250 fF) gained only 0.005, and the
+  32 um PMOS gate behind it stays the largest part of C_x. Fix: C_u 350 fF in stage 1 and 300 fF
+  in stages 2-7 (slices and lift scaled), the stage 2-7 sampling switches 2 um (a follower drives
+  them; half the junction on the gate node), 2 fF of gate net in the schematic. `stage_gain` at
+  ff_hot: G1 1.749, G2 1.720, G7 1.720 (was 1.713, 1.693, 1.692).
+- **Larger level-shift and flying capacitors slowed the bias lines.** With C_L = C_F = 250 fF the
+  187 ns benches, which start with the flying capacitors uncharged, still had vbn pulled down
+  at the read: follower current +30% at ff_hot and hold level -46 mV at ss_hot in
+  `residue_settling`. Reverted to 150 fF.
+- **Larger capacitors behind the old reset switches.** With C_u 350 fF and the 2/4/8/8 um reset
+  switches the 0.45 ns reset left part of the hold charge at the slow corners: t sat 118-124 mV
+  over VCM at ss against 86 mV at ff_hot, and the stage-1 hold level spread from -20.5 mV
+  (ss_hot) to +29.7 mV (ff_hot) in `residue_settling`. Fix: reset switches 3/6/11/11 um and
+  their inverter 6/12 um in both cells. With the lift at 0.175 C_u the stage-1 hold level read
+  +19.0 (ff_hot), +31.6 (tt), +6.2 (ss_cold) and -4.4 mV (ss_hot): tt, not a corner, is the top
+  of the range. The lift is now 0.16 C_u, which moves all four down by about 14 mV.
+- **Hold common mode in the converter (design review L2).** `chain_cm` (the whole converter,
+  inputs at VCM) on the cells as landed: stage 1 +16.7 mV at ss_cold and -42.6 mV at ff_hot,
+  stages 2-7 +38 to +64 mV and -27 to -52 mV, within 6-13 mV of the review's figures from the
+  calibration record. The bias lines are not the cause: vg, vb and vbn in the chain sit within
+  2 mV of the single-stage deck's at ff_hot. The floating tie node t is: it sat 112 mV over the
+  input common mode in the chain against 91 mV in `residue_settling` at ff_hot, and t enters
+  the hold level with a gain of -(2 - s) k = -1.45, which accounts for -30 of the -34 mV between
+  the two. The chain's reset pulse (p1r from the clock generator, about 0.4 ns and starting
+  after p1) is shorter than the decks' and varies with corner, so how much hold charge the
+  reset leaves on the plates, and with it t, moves with the real phases. The slices and the
+  lift sample the input against VSSA, so 0.4 of each stage's common-mode error passes to the
+  next (stages 3-7 carry about 1.6 times their own error).
+  Attempt 1: tops switched on only once the reset gates are high (an inverter on prb):
+  stage 1 -42.6 -> -39.0 mV at ff_hot in the chain; not kept. Attempt 2: top switches 0.1 ns
+  after t is let go: no change (+29.3 against +29.7 mV at ff_hot, -23.0 against -20.5 mV at
+  ss_hot in `residue_settling`); not kept. Attempt 3, the larger reset switches above (kept
+  for the single-stage row): in the chain stage 1 moved to -18.0 mV at ff_hot and +41.5 mV at
+  ss_cold, stages 3-7 to +28..+37 and +116..+130 mV. Everything moved up by 25-70 mV and the
+  spread over corners stayed (59 mV for stage 1, about 90 mV for stages 3-7), so the reset is
+  not what spreads the converter's hold level; the single-stage decks spread 12-24 mV. Stages
+  2-7 now lift with 0.14 C_u to centre them in the chain. Not fixed: the corner spread in the
+  chain is larger than the +-25 mV window allows, and its source (the clock generator's edges,
+  non-overlap and p1r width, against the decks' ideal phases) is not yet isolated.
+- **Memory at ss_hot after the stage-1 changes.** `memory` reads eps = 0.278% at ss_hot (row
+  0.2%; 0.083% ff_hot, 0.033% ss_cold, 0.072% tt), against 0.090% as landed. Experiment decks at
+  ss_hot: the new stage 1 with the landed stages 2-7 as load gives 0.212%, the landed stage 1
+  with the new stages 2-7 0.003%, so it is in stage 1 (C_u 350 fF with its larger resets and
+  lift 0.16, or the 2 fF gate net); settling there also went from 3.88 to 4.79 ns. Not fixed yet.
+- **Hold-phase follower current against the bias replica (design review L5).** Measured in
+  `follower_headroom` as the NMOS follower's hold current at code 0 over four times the replica
+  NMOS's: 1.09 at ss_cold, 1.13-1.15 at ff_hot, 1.93 at ss_hot. The ss_hot figure disagrees with
+  `residue_settling` (53.5 uA a side against 4 x 11.7 uA, 1.14), so part of it is the deck's
+  start (flying capacitors set from a V_batt fitted at tt); the ff_hot excess is the vbn loop
+  the bias generator's notes already name. Not fixed: the row (within 10%) is not met.
+- **Follower gates over the rails at hold start.** `follower_headroom` at ss_cold (landed cells)
+  reads the NMOS gate 326 mV over VDDA and the PMOS gate 452 mV under VSSA about 0.9 ns into
+  the hold of a full-swing conversion: the residue overshoots by about 0.3 V before it settles.
+  Settled at +-0.15 V a side the gates stay within 69 mV over VDDA and 191 mV under VSSA. Not
+  fixed: the switch junctions on both gate nodes forward-bias for about 0.3 ns each hold.
