@@ -308,3 +308,19 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   the hold of a full-swing conversion: the residue overshoots by about 0.3 V before it settles.
   Settled at +-0.15 V a side the gates stay within 69 mV over VDDA and 191 mV under VSSA. Not
   fixed: the switch junctions on both gate nodes forward-bias for about 0.3 ns each hold.
+
+## Comparator kick-back in the converter
+
+- **Larger comparator, larger kick on the residue.** With the 8/0.15 um latch pairs and the
+  two-unit input pairs, the differential kick-back on a 1.5 kOhm source grew from 8.0 to 22.4 mV
+  at ff_hot (`comparator_decision`, kick_mv). In the converter the next stage's comparators
+  decide 1 ns before the residue is sampled, and the follower has not recovered by then:
+  `chain_cm` at ff_hot moves the code-0 hold level of stages 1-6 by a further -25 to -45 mV on
+  the schematic (-40 to -84 mV against -27 to -48 mV with the landed comparator) and by about
+  -10 mV more with the comparator extracted, and the `adc` bench at ff_hot fitted stage gains
+  of 1.61-1.65 in stages 1, 2, 4 and 6 with SNDR 40.5 dB (landed: 1.686-1.70, 43.6 dB). Input
+  units of 3/0.5 um brought the kick to 17.8 mV only. Fix in the bench: the foreground fit
+  takes the step that the next stage's decision leaves on each residue apart from the stage's
+  gain and folds it into the next stage's weights, which gave 41.6 dB on the same ff_hot
+  record. Not fixed in the circuit: an earlier strobe of stages 2-7, or a kick-back
+  neutralisation in the comparator, is the next step.
