@@ -23,10 +23,9 @@ Made by `make crossings`, which runs
         --corner ss_hv_cold,ff_lv_hot,ff_hv_cold,ss_rc_low,ff_rc_high,sf_lv_cold,fs_lv_cold \
         --out build/crossings
 
-on commit 3ba42ce of branch helper-bias: the comparator as merged to main in 61bc097, the bias
-generator and ladder of 52ae011, and the residue stages, flash, encoder and clock generator of
-f69819e, unchanged on main since. The residue stages' work in progress on their own branch was
-not in it.
+on commit 3ba42ce: the comparator of 61bc097, the bias generator and ladder of 52ae011, and the
+residue stages, flash, encoder and clock generator of f69819e, which are the cells of this
+release.
 
 ## Results
 
