@@ -28,21 +28,27 @@ logic in Icarus Verilog through ngspice's d_cosim, so the 7-bit words come out o
 
 ## Sign-off
 
-The project's sign-off is `signoff` (on PATH), a tool the project needs:
-`signoff run signoff/adc.toml` judges every row of the specification at every corner. Its last
-line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
-failed is listed in `signoff/pending`, the list of figures not yet met and parts not yet built,
-which CI prints.
+The project's sign-off is `signoff` (on PATH), a tool the project needs. It judges two
+configurations: `signoff/adc.toml` holds every row of the specification at every corner, with
+the drawn comparator simulated from its extracted layout, and `signoff/first_stage.toml` holds
+the drawn cells of the first stage (DRC, LVS, extraction and one row on each cell alone). The
+last line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that all that failed is listed in `signoff/pending`, the list of figures not yet met and parts
+not yet built, which CI prints.
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make test` | what CI runs: builds the logic, runs the unit tests, `signoff run` on `signoff/adc.toml`, prints `signoff/pending` |
+| `make test` | what CI runs: builds the logic and the layout, runs the unit tests, `signoff run` on both configurations, prints `signoff/pending` |
+| `make layout` | draws the first stage's cells (`layout/first_stage.py`) into `build/layout/` |
+| `make crossings` | each block's shortest bench at the crossed corners of `benches/crossings.toml`, outside CI; results in `doc/crossings.md` |
+| `make mismatch` | the whole transistor ADC at tt on three fixed mismatch seeds, outside CI; results in `doc/mismatch.md` |
 | `make demo` | runs the whole transistor ADC at tt on a 64-sample sine and prints its words beside the ideal ones, with a plot in `build/demo/words.png`; it takes about 45 minutes on one core (calibration and conversion), more than the 15 minutes planned |
 
-Both install their Python packages (`requirements.txt`) themselves. They need ngspice 45 with
-d_cosim and Icarus' libvvp, Icarus Verilog, Yosys with read_slang, the sky130A kit under
+They install their Python packages (`requirements.txt`, KLayout's Python module among them)
+themselves. They need ngspice 45 with d_cosim and Icarus' libvvp, Icarus Verilog, Yosys with
+read_slang, Magic and netgen (for the sign-off's DRC, LVS and extraction), the sky130A kit under
 `$PDK_ROOT`, and `signoff`.
 
 ## Results
