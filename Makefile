@@ -15,9 +15,9 @@ $(BUILD)/rtl/adc_cosim.vvp: rtl/adc_correct.sv tb/adc_cosim.sv
 	iverilog -g2012 -Wall -o $@ tb/adc_cosim.sv rtl/adc_correct.sv
 	TMPDIR=/tmp yosys -q -p "read_slang rtl/adc_correct.sv; synth -top adc_correct; tee -o $(BUILD)/rtl/adc_correct.stat stat"
 
-layout: $(BUILD)/layout/comparator.gds
+layout: $(BUILD)/layout/comparator.gds $(BUILD)/layout/stage1_residue.gds
 
-$(BUILD)/layout/comparator.gds: layout/first_stage.py
+$(BUILD)/layout/comparator.gds $(BUILD)/layout/stage1_residue.gds: layout/first_stage.py
 	$(PYTHON) layout/first_stage.py $@
 
 unit: setup

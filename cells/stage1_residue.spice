@@ -52,17 +52,291 @@ XMSXP xp gtp vip vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 
 XMSAN an gtn vin vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMSXN xn gtn vin vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* sampling capacitors, unit 250 fF: gain 1.70 at ff_hot needs C_x under C_u/20
-XCAP ap abp sky130_fd_pr__cap_mim_m3_1 W=10.992 L=10.992 $ C_a
-XCBP xp b0p sky130_fd_pr__cap_mim_m3_1 W=8.472 L=8.472 $ C_b0 = C_u - 2 C_d - C_l
-XCDAP xp sap sky130_fd_pr__cap_mim_m3_1 W=3.438 L=3.438 $ C_d = 0.105 C_u
-XCDBP xp sbp sky130_fd_pr__cap_mim_m3_1 W=3.438 L=3.438
-XCUP xp hold sky130_fd_pr__cap_mim_m3_1 W=4.687 L=4.687 $ C_l = 0.19 C_u, 0 to vdd at hold start: lifts the stack so that vb stays 60 mV under vdd against the offset of t
-XCAN an abn sky130_fd_pr__cap_mim_m3_1 W=10.992 L=10.992
-XCBN xn b0n sky130_fd_pr__cap_mim_m3_1 W=8.472 L=8.472
-XCDAN xn san sky130_fd_pr__cap_mim_m3_1 W=3.438 L=3.438
-XCDBN xn sbn sky130_fd_pr__cap_mim_m3_1 W=3.438 L=3.438
-XCUN xn hold sky130_fd_pr__cap_mim_m3_1 W=4.687 L=4.687
+* sampling capacitors from one 1.44 um mim unit (5.24 fF), one instance a unit for its own mismatch draw;
+* C_u 48 units (252 fF): gain 1.70 at ff_hot needs C_x under C_u/20
+XCAP1 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_a = C_u, 48 units
+XCAP2 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP3 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP4 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP5 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP6 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP7 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP8 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP9 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP10 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP11 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP12 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP13 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP14 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP15 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP16 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP17 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP18 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP19 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP20 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP21 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP22 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP23 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP24 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP25 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP26 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP27 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP28 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP29 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP30 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP31 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP32 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP33 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP34 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP35 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP36 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP37 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP38 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP39 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP40 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP41 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP42 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP43 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP44 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP45 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP46 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP47 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAP48 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP1 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_b0 = C_u - 2 C_d - C_l, 29 units
+XCBP2 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP3 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP4 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP5 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP6 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP7 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP8 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP9 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP10 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP11 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP12 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP13 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP14 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP15 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP16 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP17 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP18 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP19 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP20 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP21 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP22 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP23 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP24 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP25 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP26 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP27 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP28 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP29 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCDAP1 xp sap sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_d = 0.105 C_u, 5 units
+XCDAP2 xp sap sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCDAP3 xp sap sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCDAP4 xp sap sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCDAP5 xp sap sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCDBP1 xp sbp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCDBP2 xp sbp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCDBP3 xp sbp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCDBP4 xp sbp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCDBP5 xp sbp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCUP1 xp hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_l = 0.19 C_u, 9 units: 0 to vdd at hold start lifts the stack so that vb stays 60 mV under vdd against the offset of t
+XCUP2 xp hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCUP3 xp hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCUP4 xp hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCUP5 xp hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCUP6 xp hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCUP7 xp hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCUP8 xp hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCUP9 xp hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN1 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN2 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN3 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN4 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN5 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN6 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN7 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN8 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN9 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN10 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN11 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN12 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN13 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN14 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN15 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN16 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN17 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN18 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN19 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN20 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN21 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN22 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN23 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN24 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN25 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN26 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN27 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN28 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN29 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN30 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN31 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN32 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN33 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN34 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN35 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN36 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN37 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN38 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN39 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN40 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN41 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN42 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN43 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN44 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN45 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN46 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN47 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCAN48 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN1 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN2 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN3 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN4 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN5 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN6 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN7 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN8 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN9 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN10 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN11 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN12 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN13 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN14 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN15 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN16 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN17 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN18 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN19 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN20 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN21 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN22 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN23 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN24 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN25 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN26 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN27 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN28 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN29 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCDAN1 xn san sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCDAN2 xn san sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCDAN3 xn san sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCDAN4 xn san sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCDAN5 xn san sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCDBN1 xn sbn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCDBN2 xn sbn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCDBN3 xn sbn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCDBN4 xn sbn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCDBN5 xn sbn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCUN1 xn hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCUN2 xn hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCUN3 xn hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCUN4 xn hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCUN5 xn hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCUN6 xn hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCUN7 xn hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCUN8 xn hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCUN9 xn hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+* dummy ring around the array, both plates on vss
+XDUM1 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ 90 units: ring of 33 x 14 sites
+XDUM2 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM3 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM4 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM5 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM6 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM7 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM8 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM9 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM10 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM11 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM12 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM13 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM14 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM15 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM16 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM17 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM18 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM19 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM20 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM21 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM22 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM23 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM24 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM25 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM26 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM27 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM28 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM29 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM30 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM31 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM32 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM33 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM34 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM35 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM36 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM37 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM38 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM39 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM40 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM41 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM42 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM43 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM44 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM45 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM46 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM47 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM48 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM49 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM50 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM51 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM52 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM53 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM54 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM55 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM56 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM57 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM58 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM59 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM60 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM61 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM62 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM63 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM64 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM65 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM66 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM67 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM68 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM69 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM70 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM71 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM72 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM73 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM74 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM75 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM76 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM77 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM78 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM79 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM80 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM81 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM82 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM83 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM84 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM85 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM86 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM87 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM88 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM89 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM90 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 
 * bottom plates of both sides on the floating node t while sampling
 XMTAP t gkp abp vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 3 um: 300 ohm, 4 fC of channel into the plate
@@ -109,17 +383,129 @@ XDBN2P sbn dapb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.
 
 * gate precharge and level shift
 XMPGP gp psb vg vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ small: 0.3 ns to vg, its junction counts in C_x
-XCLP gp pgp sky130_fd_pr__cap_mim_m3_1 W=8.51 L=8.51 $ C_L 150 fF: the PMOS gate follows at 0.91
+XCLP1 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_L 29 units, 152 fF: the PMOS gate follows at 0.91
+XCLP2 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLP3 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLP4 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLP5 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLP6 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLP7 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLP8 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLP9 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLP10 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLP11 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLP12 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLP13 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLP14 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLP15 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLP16 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLP17 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLP18 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLP19 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLP20 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLP21 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLP22 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLP23 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLP24 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLP25 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLP26 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLP27 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLP28 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLP29 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XMPGN gn psb vg vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XCLN gn pgn sky130_fd_pr__cap_mim_m3_1 W=8.51 L=8.51
+XCLN1 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLN2 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLN3 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLN4 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLN5 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLN6 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLN7 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLN8 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLN9 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLN10 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLN11 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLN12 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLN13 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLN14 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLN15 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLN16 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLN17 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLN18 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLN19 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLN20 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLN21 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLN22 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLN23 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLN24 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLN25 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLN26 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLN27 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLN28 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLN29 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 
 * flying capacitors: vbp - vbn in hold, across C_L while sampling (top plate to vg, which equals the gate then)
-XCFP fpp fnp sky130_fd_pr__cap_mim_m3_1 W=8.51 L=8.51 $ 150 fF = C_L: the error halves each cycle
+XCFP1 fpp fnp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ 29 units = C_L: the error halves each cycle
+XCFP2 fpp fnp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFP3 fpp fnp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFP4 fpp fnp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFP5 fpp fnp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFP6 fpp fnp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFP7 fpp fnp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFP8 fpp fnp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFP9 fpp fnp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFP10 fpp fnp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFP11 fpp fnp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFP12 fpp fnp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFP13 fpp fnp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFP14 fpp fnp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFP15 fpp fnp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFP16 fpp fnp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFP17 fpp fnp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFP18 fpp fnp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFP19 fpp fnp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFP20 fpp fnp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFP21 fpp fnp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFP22 fpp fnp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFP23 fpp fnp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFP24 fpp fnp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFP25 fpp fnp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFP26 fpp fnp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFP27 fpp fnp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFP28 fpp fnp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFP29 fpp fnp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XMF1P fpp psb vg vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ small: kept off the gate node
 XMF2P fnp psd pgp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ small
 XMF3P fpp holdb vbp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ small
 XMF4P fnp hold vbn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ small
-XCFN fpn fnn sky130_fd_pr__cap_mim_m3_1 W=8.51 L=8.51
+XCFN1 fpn fnn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFN2 fpn fnn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFN3 fpn fnn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFN4 fpn fnn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFN5 fpn fnn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFN6 fpn fnn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFN7 fpn fnn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFN8 fpn fnn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFN9 fpn fnn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFN10 fpn fnn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFN11 fpn fnn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFN12 fpn fnn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFN13 fpn fnn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFN14 fpn fnn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFN15 fpn fnn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFN16 fpn fnn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFN17 fpn fnn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFN18 fpn fnn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFN19 fpn fnn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFN20 fpn fnn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFN21 fpn fnn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFN22 fpn fnn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFN23 fpn fnn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFN24 fpn fnn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFN25 fpn fnn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFN26 fpn fnn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFN27 fpn fnn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFN28 fpn fnn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCFN29 fpn fnn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XMF1N fpn psb vg vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XMF2N fnn psd pgn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XMF3N fpn holdb vbp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
@@ -131,18 +517,4 @@ XMFPP vss pgp vop vop sky130_fd_pr__pfet_01v8 L=0.18 W=32 as=4.64 ad=4.64 ps=32.
 XMFNN vdd gn von von sky130_fd_pr__nfet_01v8_lvt L=0.25 W=8 as=1.16 ad=1.16 ps=8.29 pd=8.29 $ as P side
 XMFPN vss pgn von von sky130_fd_pr__pfet_01v8 L=0.18 W=32 as=4.64 ad=4.64 ps=32.29 pd=32.29 $ as P side
 
-* p-well to deep n-well junction of the NMOS follower, estimate
-CDWP vop vdd 40f
-CDWN von vdd 40f
-
-* wire estimates
-CWGP gp vss 1f $ gate route
-CWGN gn vss 1f
-CWXP xp vss 1f $ mid node
-CWXN xn vss 1f
-CWT t vss 2f $ bottom-plate tie across both sides
-CWKP gkp vss 1f $ tie gate route
-CWKN gkn vss 1f
-CWOP vop vss 5f $ output to next stage
-CWON von vss 5f
 .ends

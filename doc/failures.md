@@ -206,3 +206,30 @@ simulations of the named bench at the named corner.
   Fix: the bench writes the same start-up file outside the sign-off and uses KLU.
 - **Fit code negated a boolean array** and would have failed at run time; the unit test of the
   stage fit caught it before the first whole-ADC fit.
+
+## Residue stage layout
+
+- **Lanes beside the unit columns (Magic capm.11).** The first array took a column's upper
+  bottom-plate group down to the pins by a metal-3 lane in the 1.2 um gap between columns. The
+  KLayout deck passed it, Magic's full rules did not (970 errors): metal 3 of another plate must
+  stay 1.34 um from a capm, and the lane sat 0.59 um from the next column's units. Fix: the upper
+  group leaves over the top of its column and comes back down in metal 2 beside it; metal 2
+  under the array meets no capacitor rule.
+- **Latch-up distance (LU.2, LU.3).** With one substrate strip under channel A and one n-well
+  strip over channel C, the device rows sat 18-20 um from their taps (limit 15 um). Fix: a tap
+  island in each row every seven devices, its pin dropped straight to the rail.
+- **npc.2 and psdm.1.** The eight-finger follower PMOS (L = 0.18 um) left 0.03 um between the
+  npc of its gate contacts, and islands 0.5 um apart in the boot and follower wells left their
+  psdm 0.25 um apart. Fix: one npc over a device's gate contacts; 0.7 um between islands.
+- **Gate nets routed as any other net: 41.6 fF on gp.** In the first drawn cell gp and gn came
+  first in the track order of every channel, so they ran side by side (8.6 fF gp to gn), and
+  their metal-3 columns spanned from the NMOS gate channel to the capacitor channel: 22.8 fF off
+  C_L's own plate, 6.6 fF of it to vss. Partial fix: the two gate switches of a side share one
+  island in the deep n-well's ring next to their follower, a metal-2 bar over the island tops
+  joins switch and follower gates, and a metal-4 wire drops to it from a metal-4 bar under the
+  C_L columns; empty sites beside the C_L columns. Now 8.6 fF off the own plate (0.64 fF gp to
+  gn). Not met (limit 2 fF): 5.4 fF of it is the 33 um metal-4 drop and the straps over the
+  array to the substrate, so C_L has to sit beside the followers, with no channel between.
+- **C_L's own plates read as wiring.** The metal-4 straps and unit tops over the shared pgp
+  plate extract as 13 fF from gp to pgp. It is in parallel with C_L (152 fF), not on C_x, and
+  is reported apart from the gate net's wiring.
