@@ -376,10 +376,10 @@ def tap_island(c, x0, base, w, kind, net, up):
     return (net, xs, ms[0] if up else ms[-1], "sd"), x1
 
 
-def route2(c, pins, channels, order, ports, fixed, rails, blocked=()):
+def route2(c, pins, channels, order, ports, fixed, rails, blocked=(), quiet=()):
     """as route, with channel rails by name, columns pinned at fixed x (rail risers,
-    which drop to their rail at rails[net]) and kept off blocked x, tracks nearest the
-    devices first"""
+    which drop to their rail at rails[net]) and kept off blocked x, quiet columns 1.4 um
+    apart; tracks in order, the first nearest the devices, unlisted ones in the middle"""
     where, xs_of = {}, {}
     for ch in channels:
         for net, x, *_ in pins[ch["name"]]:
@@ -391,15 +391,17 @@ def route2(c, pins, channels, order, ports, fixed, rails, blocked=()):
                     key=lambda n: sum(xs_of[n]) / len(xs_of[n])):
         x = sum(xs_of[n]) / len(xs_of[n])
         while True:
-            hit = [xm for xm in list(col_x.values()) + list(blocked) if abs(x - xm) < COL - 1e-6]
+            gap = lambda m: 1.4 if n in quiet and m in quiet else COL
+            hit = [xm + gap(m) for m, xm in list(col_x.items()) + [(None, b) for b in blocked]
+                   if abs(x - xm) < gap(m) - 1e-6]
             if not hit:
                 break
-            x = max(hit) + COL
+            x = max(hit)
         col_x[n] = round(x / 0.005) * 0.005
-    rank = {n: i for i, n in enumerate(order)}
+    rank = {n: (i if i < order.index("|") else i + 1000) for i, n in enumerate(order)}
     track_y = {}
     for ch in channels:
-        nets = sorted((n for n in where if ch["name"] in where[n]), key=lambda n: rank.get(n, 999))
+        nets = sorted((n for n in where if ch["name"] in where[n]), key=lambda n: rank.get(n, 500))
         k = len(nets)
         for i, net in enumerate(nets):
             j = k - 1 - i if ch.get("down") else i
@@ -517,8 +519,11 @@ def residue(layout):
     ]   # empty sites keep the gate nets' tops off their neighbours
     nrows = 12
     boots = [("bpt", "bpb", 10.99), ("bnt", "bnb", 10.99)]   # boot capacitors, not units
-    order = ["pgp", "pgn", "vop", "von", "ap", "an", "xp", "xn", "abp", "abn",
-             "hold", "holdb", "t", "b0p", "b0n", "prb"]
+    # tracks: a side's nets at one end of every channel, the other side's at the other
+    # end, each gate-side net beside its own capacitor's other plate
+    order = ["pgp", "vop", "abp", "ap", "xp", "b0p", "sap", "sbp", "fpp", "fnp", "|",
+             "fnn", "fpn", "sbn", "san", "b0n", "xn", "an", "abn", "von", "pgn"]
+    quiet = ["pgp", "vop", "abp", "ap", "xp", "pgn", "von", "abn", "an", "xn"]
     every = 7   # devices between substrate or well taps (latch-up, 15 um)
 
     def island(cc, x, base, dev, kind, up, lvt=False):
@@ -706,7 +711,7 @@ def residue(layout):
         {"name": "C", "y0": yC, "rail": ("vdd", yt + 0.2)},
         {"name": "D", "y0": yD, "rail": (None, None)},
     ]
-    route2(c, pins, channels, order, ports, fixed, rails, blocked=drops.values())
+    route2(c, pins, channels, order, ports, fixed, rails, blocked=drops.values(), quiet=quiet)
     tap(c, x_lo, x_hi, y_rail, "p")
     tap(c, -0.5, main_end - 0.3, yt, "n")
     c.box("m1", x_lo, yt, x_hi, yt + 0.41)

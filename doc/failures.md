@@ -233,3 +233,16 @@ simulations of the named bench at the named corner.
 - **C_L's own plates read as wiring.** The metal-4 straps and unit tops over the shared pgp
   plate extract as 13 fF from gp to pgp. It is in parallel with C_L (152 fF), not on C_x, and
   is reported apart from the gate net's wiring.
+- **The two sides' capacitor nets on neighbouring tracks.** The capacitor channel ran ap beside
+  an and xp beside xn over the array's width: 13.9 fF from ap to an and 13.4 fF from xp to xn,
+  a differential load on the gate node. Fix: one side's nets at one end of every channel and
+  the other side's at the other, each gate-side net beside its own capacitor's other plate, and
+  those columns 1.4 um apart: ap to an now under 0.5 fF, xp to xn 5.7 fF.
+- **The drawn stage does not work at ss_cold (drawn_residue_hd3, not fixed).** On the extracted
+  cell `residue_hd3` gives -39.4 dBc at tt with a 0.175 V residue (0.30 V on the schematic) offset
+  by about -0.14 V, and 3 mV of residue at ss_cold (-18.1 dBc). Cause: the channel router (one
+  full-span track a net a channel, a column a net) puts 25 to 85 fF of wiring on nets the
+  schematic gave 1-2 fF: 50 fF on ap and an off their own plates, 55-65 fF on the local phases
+  psb and holdb, 25-35 fF on the bootstrapped gates and boot nodes, 35-40 fF on the outputs, and
+  the two sides' wiring differs. Needed: a placement by function with local routing (each side's
+  switches beside its columns, phase drivers beside their loads), not a wider channel router.
