@@ -246,3 +246,15 @@ simulations of the named bench at the named corner.
   psb and holdb, 25-35 fF on the bootstrapped gates and boot nodes, 35-40 fF on the outputs, and
   the two sides' wiring differs. Needed: a placement by function with local routing (each side's
   switches beside its columns, phase drivers beside their loads), not a wider channel router.
+- **Stage gain and hold level of the extracted stage 1 (not fixed).** `stage_gain` with the drawn
+  stage 1 (temporary layout key in adc.toml): gain1 0.676 and hold common mode +275 mV at tt
+  (the outputs at 1.21 and 1.32 V), gain1 1.844 with -31.6 mV and 0.29 V between the sides at
+  ff_hot. The clock nets couple into the floating stack: hold reaches abn with 10 fF and xp and
+  xn with 5 fF each, holdb has 65 fF of wiring, and the two sides see different couplings.
+  The level shifts of a floating stack follow every such femtofarad; the schematic's
+  estimates had none of them.
+- **residue_settling cannot judge an extracted stage 1.** The deck reads the followers' drain
+  current by device name (@m.xdut.xmfnp...), and the extracted netlist renumbers devices, so the
+  run stops ("no such vector as 'ifol'") and residue_settling, hold_common_mode and
+  follower_current are not measured. Not fixed here: the deck needs a current it can see in an
+  extracted cell.
