@@ -324,3 +324,55 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   gain and folds it into the next stage's weights, which gave 41.6 dB on the same ff_hot
   record. Not fixed in the circuit: an earlier strobe of stages 2-7, or a kick-back
   neutralisation in the comparator, is the next step.
+
+## Residue stage layout
+
+- **Lanes beside the unit columns (Magic capm.11).** The first array took a column's upper
+  bottom-plate group down to the pins by a metal-3 lane in the 1.2 um gap between columns. The
+  KLayout deck passed it, Magic's full rules did not (970 errors): metal 3 of another plate must
+  stay 1.34 um from a capm, and the lane sat 0.59 um from the next column's units. Fix: the upper
+  group leaves over the top of its column and comes back down in metal 2 beside it; metal 2
+  under the array meets no capacitor rule.
+- **Latch-up distance (LU.2, LU.3).** With one substrate strip under channel A and one n-well
+  strip over channel C, the device rows sat 18-20 um from their taps (limit 15 um). Fix: a tap
+  island in each row every seven devices, its pin dropped straight to the rail.
+- **npc.2 and psdm.1.** The eight-finger follower PMOS (L = 0.18 um) left 0.03 um between the
+  npc of its gate contacts, and islands 0.5 um apart in the boot and follower wells left their
+  psdm 0.25 um apart. Fix: one npc over a device's gate contacts; 0.7 um between islands.
+- **Gate nets routed as any other net: 41.6 fF on gp.** In the first drawn cell gp and gn came
+  first in the track order of every channel, so they ran side by side (8.6 fF gp to gn), and
+  their metal-3 columns spanned from the NMOS gate channel to the capacitor channel: 22.8 fF off
+  C_L's own plate, 6.6 fF of it to vss. Partial fix: the two gate switches of a side share one
+  island in the deep n-well's ring next to their follower, a metal-2 bar over the island tops
+  joins switch and follower gates, and a metal-4 wire drops to it from a metal-4 bar under the
+  C_L columns; empty sites beside the C_L columns. Now 8.6 fF off the own plate (0.64 fF gp to
+  gn). Not met (limit 2 fF): 5.4 fF of it is the 33 um metal-4 drop and the straps over the
+  array to the substrate, so C_L has to sit beside the followers, with no channel between.
+- **C_L's own plates read as wiring.** The metal-4 straps and unit tops over the shared pgp
+  plate extract as 13 fF from gp to pgp. It is in parallel with C_L (152 fF), not on C_x, and
+  is reported apart from the gate net's wiring.
+- **The two sides' capacitor nets on neighbouring tracks.** The capacitor channel ran ap beside
+  an and xp beside xn over the array's width: 13.9 fF from ap to an and 13.4 fF from xp to xn,
+  a differential load on the gate node. Fix: one side's nets at one end of every channel and
+  the other side's at the other, each gate-side net beside its own capacitor's other plate, and
+  those columns 1.4 um apart: ap to an now under 0.5 fF, xp to xn 5.7 fF.
+- **The drawn stage does not work at ss_cold (drawn_residue_hd3, not fixed).** On the extracted
+  cell `residue_hd3` gives -39.4 dBc at tt with a 0.175 V residue (0.30 V on the schematic) offset
+  by about -0.14 V, and 3 mV of residue at ss_cold (-18.1 dBc). Cause: the channel router (one
+  full-span track a net a channel, a column a net) puts 25 to 85 fF of wiring on nets the
+  schematic gave 1-2 fF: 50 fF on ap and an off their own plates, 55-65 fF on the local phases
+  psb and holdb, 25-35 fF on the bootstrapped gates and boot nodes, 35-40 fF on the outputs, and
+  the two sides' wiring differs. Needed: a placement by function with local routing (each side's
+  switches beside its columns, phase drivers beside their loads), not a wider channel router.
+- **Stage gain and hold level of the extracted stage 1 (not fixed).** `stage_gain` with the drawn
+  stage 1 (temporary layout key in adc.toml): gain1 0.676 and hold common mode +275 mV at tt
+  (the outputs at 1.21 and 1.32 V), gain1 1.844 with -31.6 mV and 0.29 V between the sides at
+  ff_hot. The clock nets couple into the floating stack: hold reaches abn with 10 fF and xp and
+  xn with 5 fF each, holdb has 65 fF of wiring, and the two sides see different couplings.
+  The level shifts of a floating stack follow every such femtofarad; the schematic's
+  estimates had none of them.
+- **residue_settling cannot judge an extracted stage 1.** The deck reads the followers' drain
+  current by device name (@m.xdut.xmfnp...), and the extracted netlist renumbers devices, so the
+  run stops ("no such vector as 'ifol'") and residue_settling, hold_common_mode and
+  follower_current are not measured. Not fixed here: the deck needs a current it can see in an
+  extracted cell.
