@@ -11,9 +11,11 @@ def read(path):
     figures = {}
     with open(path, newline="") as handle:
         for entry in csv.DictReader(handle):
-            if entry["where"] not in CORNERS:
+            # a statistic row names its corner first: "tt, sigma of 30 samples"
+            corner = entry["where"].split(",")[0].strip()
+            if corner not in CORNERS:
                 raise SystemExit(f"{path}: unknown corner {entry['where']!r} in row {entry['row']}")
-            figures.setdefault(entry["row"], {}).setdefault(entry["where"], []).append(
+            figures.setdefault(entry["row"], {}).setdefault(corner, []).append(
                 (float(entry["value"]), entry["unit"], entry["netlist"]))
     if not figures:
         raise SystemExit(f"{path}: no figures")

@@ -16,6 +16,11 @@ def test_each_corner_in_its_column(capsys):
     assert lines[3] == "| loop_stability | deg | schematic | 60.7 to 106.7 |  |  |  |"
 
 
+def test_statistic_row_goes_under_its_corner(capsys):
+    tables["main"](["x", str(CASE), "comparator_offset"])
+    assert capsys.readouterr().out.splitlines()[2] == "| comparator_offset | mV | schematic |  |  |  | 5.27 |"
+
+
 def test_missing_row_file_or_corner_fails(tmp_path):
     with pytest.raises(SystemExit, match="no figures of row"):
         tables["main"](["x", str(CASE), "power"])

@@ -53,23 +53,33 @@ read_slang, Magic and netgen (for the sign-off's DRC, LVS and extraction), the s
 
 ## Results
 
-Figures from one `signoff run signoff/adc.toml` (the CI run), every one simulated on the
-schematic (no block is drawn yet); no figure here comes from the model, which is not built yet.
-Worst corner unless a corner is named. The per-corner tables are in `doc/datasheet.md`.
+Figures from the clean-clone CI run of `signoff run` on both configurations (commit 00885f3).
+The comparator is simulated from its extracted layout in every bench; every other block is a
+schematic with estimated wire loads. No figure here comes from the model, which is not built
+yet. Worst corner unless a corner is named; the per-corner tables are in `doc/datasheet.md`.
 
 | row | limit | figure | from |
 |---|---|---|---|
-| comparator offset sigma, 30 seeds | <= 12 mV | 10.4 mV (ff_hot) | `comparator_offset`, schematic |
-| comparator decision at 10 mV | <= 1.5 ns | 0.58 ns (ss_hot) | `comparator_decision`, schematic |
-| first-stage settling to 0.5%, decision included | <= 5 ns | 3.88 ns (ss_hot) | `residue_settling`, schematic |
-| first-stage residue HD3 | <= -50 dBc | -57.6 dBc (ff_hot) | `residue_hd3`, schematic |
-| bias start-up after a 10 us ramp | <= 5 us | 0.33 us (ss_cold) | `bias_startup`, schematic |
-| SNDR at tt, 80 MS/s, foreground weights | >= 40 dB | 41.89 dB (tt) | `adc`, schematic |
-| SNDR at every corner | >= 38 dB | 41.84 dB (ss_hot) | `adc`, schematic |
-| power at tt, 80 MS/s (analog supply) | <= 7 mW | 3.29 mW (tt) | `adc`, schematic |
-| SNDR at 100 MS/s (stretch) | >= 40 dB | 42.83 dB (tt) | `adc100`, schematic |
+| comparator offset sigma, 30 seeds | <= 12 mV | 5.30 mV (tt; 7.7 mV on the schematic) | `comparator_offset`, extracted comparator |
+| comparator decision at 10 mV | <= 1.5 ns | 1.09 ns (ss_cold) | `comparator_decision`, extracted comparator |
+| first-stage settling to 0.5%, decision included | <= 5 ns | 3.96 ns (ss_hot) | `residue_settling`, schematic stage, extracted comparators |
+| first-stage residue HD3 | <= -50 dBc | -60.8 dBc (ss_cold) | `residue_hd3`, schematic |
+| bias start-up after a 10 us ramp | <= 5 us | 1.25 us (ss_hot) | `bias_startup`, schematic |
+| phase margin of every loop | >= 45 deg | 60.7 deg (tt) | `loop_stability`, schematic |
+| SNDR at tt, 80 MS/s, foreground weights | >= 40 dB | 42.07 dB (tt) | `adc`, extracted comparators |
+| SNDR at every corner | >= 38 dB | 41.74 dB (ss_cold) | `adc`, extracted comparators |
+| power at tt, 80 MS/s (analog supply) | <= 7 mW | 3.85 mW (tt) | `adc`, extracted comparators |
+| SNDR at 100 MS/s (stretch) | >= 40 dB | 42.41 dB (tt) | `adc100`, extracted comparators |
+| drawn comparator, decision alone | <= 1.5 ns | 1.09 ns (ss_cold) | `first_stage`, extracted |
+| drawn stage1_residue, HD3 alone | <= -50 dBc | -18.3 dBc (ss_cold): not met | `first_stage`, extracted |
 | model SNDR, DNL, missing codes, agreement | | not built yet | pending |
 
+Areas of the drawn cells: comparator.area_um2 = 880, stage1_residue.area_um2 = 17,917. The
+drawn first residue stage passes DRC and LVS, but its routing loads its nets far past their
+budget and its extracted cell does not work yet; the converter keeps its schematic.
+
 The weights of the transistor runs come from a foreground trim: a 32-level calibration record
-through the same converter at the same corner, fitted stage by stage. The production trim
-(sign-data LMS on the model) replaces it once built. Open items are listed in `signoff/pending`.
+through the same converter at the same corner, fitted stage by stage, with the step that each
+next stage's comparators leave on a residue as they decide taken apart. The production trim
+(sign-data LMS on the model) replaces it once built. Open items, among them the stage gains and
+hold levels of the converter, are listed in `signoff/pending`.

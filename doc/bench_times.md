@@ -18,6 +18,25 @@ trip-point decks run side by side as two ngspice processes; the conversion follo
 
 A whole-ADC bench took about 47 minutes a corner in the CI run, against the plan's 50.
 
+With the drawn comparator extracted (21 of them in the converter) the conversion takes about a
+third longer. From the clean-clone CI run of commit 00885f3 (`signoff run` on both
+configurations, 8 cores; for its first 40 minutes three `make mismatch` conversions and one
+other whole-ADC run shared the machine, so the calibration and trip-point times are about
+1.8 times those of an idle machine):
+
+| run | corner | calibrate, points / s | trip_points, points / s | convert, points / s |
+|---|---|---|---|---|
+| `adc` | tt | 9,718 / 1,376 | 5,660 / 581 | 33,868 / 2,561 |
+| `adc` | ss_cold | 9,440 / 1,383 | 5,412 / 585 | 35,502 / 2,704 |
+| `adc` | ss_hot | 8,914 / 1,304 | 5,235 / 574 | 31,958 / 2,284 |
+| `adc` | ff_hot | 9,528 / 1,324 | 5,679 / 593 | 31,585 / 2,335 |
+| `adc100` | tt | 8,671 / 1,090 | 5,660 / 464 | 31,917 / 2,311 |
+| `adc` by `signoff sim` outside CI, the bias generator before its loop repairs, a lightly loaded machine | ff_hot | 9,503 / 750 | 5,679 / 212 | 31,563 / 2,602 |
+
+The longest whole-ADC bench (ss_cold) took 68 minutes against its 75-minute limit in that run,
+and about 56 minutes on a machine without the extra runs; the plan's 40 minutes a corner needs
+the characterisation decks that replace the calibration record (design review L7, pending).
+
 The first cut of the residue stages (295 devices a stage) took about 3 s a simulated ns; the
 second cut (109 devices) about 1.5 s. The parsing of the kit is fast only with the sign-off's
 start-up settings (`ngbehavior=hsa`): without them, expanding the kit's subcircuits took 217 s

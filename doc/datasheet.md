@@ -2,8 +2,11 @@
 
 A 7-bit, 80 MS/s pipelined ADC macro in SKY130 for droop telemetry. Seven 1.5-bit stages with
 open-loop source-follower residue amplifiers and a 3-bit flash; digital stage weights.
-Every figure below is from a simulation of the schematic (no block is drawn yet) and names its
-run. None comes from the model or from an extracted layout: neither exists yet.
+Every figure below is a simulation and names its run. The comparator is drawn, and every
+bench of the converter simulates its extracted layout; every other block is simulated as a
+schematic with estimated wire loads. The first residue stage is drawn too, but its extracted
+cell does not work yet and the converter keeps its schematic. No figure comes from the model,
+which is not built yet.
 
 ## Conditions
 
@@ -13,7 +16,7 @@ run. None comes from the model or from an extracted layout: neither exists yet.
 | temperature | -10 to 100 C |
 | sample rate | 80 MS/s (100 MS/s stretch) |
 | full scale | 0.351 VDDA differential peak-to-peak (0.63 Vpp at 1.8 V) |
-| input common mode | VCM +- 50 mV, VCM = 0.55 VDDA (pin, <= 10 uA) |
+| input common mode | VCM +- 50 mV, VCM = 0.55 VDDA (buffered pin, 10 uA moves it under 1.4 mV) |
 | output | DOUT[6:0], offset binary, 64 at 0 V, latency 6 cycles |
 
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -10 C, res and cap high), ss_hot (ss, 1.71 V,
@@ -21,73 +24,97 @@ Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -10 C, res and cap high), ss_hot
 
 ## Block figures
 
-From the CI run of `signoff run signoff/adc.toml` (schematic).
+From the clean-clone CI run of `signoff run signoff/adc.toml` (commit 00885f3). The comparator's
+rows are on its extracted layout, with the stage encoder as a schematic; every other row is on
+schematics. The table was made by `python3 doc/datasheet_tables.py VALUES ROW...` from that run's
+`spec/values.csv`; a range is the least and greatest value printed at one corner (one a loop
+for the phase margin), and the offset is the sigma of 30 mismatch seeds. The sign-off labels a
+run "schematic" while any block in it is not drawn, so its netlist column says schematic here
+for the comparator's rows too.
 
-| figure | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| comparator offset sigma, 30 seeds (mV) | <= 12 | 9.51 | 8.54 | 9.30 | 10.40 |
-| comparator decision at 10 mV (ns) | <= 1.5 | 0.437 | 0.563 | 0.577 | 0.363 |
-| stage-1 trip shift, input CM +-50 mV (mV) | <= 10 | | 9.57 | | 4.57 |
-| first-stage settling to 0.5% (ns) | <= 5 | 2.61 | 3.15 | 3.88 | 2.04 |
-| first-stage code-0 hold common mode (mV) | +-25 | 4.2 | -21.4 | -30.3 | -9.1 |
-| hold-phase over quiescent follower current | 0.9-1.1 | 1.011 | 1.010 | 1.002 | 1.011 |
-| first-stage residue HD3 at +-0.15 V a side (dBc) | <= -50 | -61.4 | -61.0 | -70.3 | -57.6 |
-| memory eps (%) | <= 0.2 | 0.112 | 0.112 | 0.090 | 0.121 |
-| bias start-up after the ramp (us) | <= 5 | 0 | 0.33 | 0 | 0 |
+| row | unit | netlist | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| comparator_offset | mV | schematic | 5.295 | 5.173 | 5.147 | 5.273 |
+| comparator_decision | ns | schematic | 0.8036 | 1.092 | 1.066 | 0.6562 |
+| threshold_cm | mV | schematic |  | 8.203 |  | 4.023 |
+| residue_settling | ns | schematic | 2.883 | 3.615 | 3.955 | 2.634 |
+| residue_hd3 | dBc | schematic | -63.07 | -60.82 | -68.69 | -75.27 |
+| memory_eps | % | schematic | 0.1091 | 0.1137 | 0.08921 | 0.1166 |
+| follower_vds_margin | mV | schematic | 532.8 | 535.7 | 497.1 | 527.1 |
+| junction_forward | mV | schematic | 276.5 | 470.9 | 281.3 | 200.3 |
+| follower_current_low |  | schematic | 1.036 | 1.145 | 1.218 | 0.9409 |
+| follower_current_high |  | schematic | 1.041 | 1.148 | 1.222 | 0.9475 |
+| bias_startup | us | schematic | 0.7945 | 1.165 | 1.25 | 0.5195 |
+| loop_stability | deg | schematic | 60.71 to 106.7 | 67.99 to 107.6 | 61.73 to 111.3 | 60.84 to 102.6 |
 
-A start-up of 0 us means that vg was within 1% of its final value when the ramp ended.
+The comparator's offset sigma is 7.3-7.7 mV at every corner on its schematic (30 seeds, run
+with `signoff sim --schematic`); the extracted cell draws afresh.
 
 ## Whole converter
 
 The whole transistor ADC converts a 64-sample sine at -1 dBFS, f_in = 31/64 f_s, with the
-correction logic in Icarus under ngspice's d_cosim. Its weights come from a foreground trim
-(a 32-level calibration record through the same converter, fitted stage by stage), since the
-LMS engine and the model are not built yet, so these are figures after a foreground trim.
+correction logic in Icarus under ngspice's d_cosim, 21 extracted comparators and schematic
+residue stages. Its weights come from a foreground trim: a 32-level calibration record through
+the same converter, fitted stage by stage, with the step that each next stage's comparators
+leave on a residue as they decide (their kick-back) taken apart and folded into that stage's
+weights. The LMS engine and the model are not built yet, so these are figures after a
+foreground trim. Gains and hold levels are those of the same fit (code-0 conversions for the
+hold level).
 
-From the CI run of the `adc` bench (`signoff run`, schematic), and of `adc100` at tt.
+| row | unit | netlist | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| conversion | dB | schematic | 42.07 | 41.74 | 42.79 | 42.15 |
+| conversion_typical | dB | schematic | 42.07 |  |  |  |
+| power | mW | schematic | 3.854 |  |  |  |
+| rate_100msps | dB | schematic | 42.41 |  |  |  |
+| stage1_gain |  | schematic | 1.68 | 1.729 | 1.71 | 1.617 |
+| stage2_gain |  | schematic | 1.682 | 1.747 | 1.68 | 1.626 |
+| stage3_gain |  | schematic | 1.705 | 1.747 | 1.727 | 1.712 |
+| stage4_gain |  | schematic | 1.674 | 1.737 | 1.645 | 1.629 |
+| stage5_gain |  | schematic | 1.702 | 1.762 | 1.725 | 1.725 |
+| stage6_gain |  | schematic | 1.662 | 1.749 | 1.647 | 1.631 |
+| stage7_gain |  | schematic | 1.734 | 1.766 | 1.754 | 1.801 |
+| stage1_hold_cm | mV | schematic | -35.26 | 5.29 | -12.65 | -71.19 |
+| stage2_hold_cm | mV | schematic | -34.57 | 19.03 | -11.66 | -76.8 |
+| stage3_hold_cm | mV | schematic | -20.21 | 33.43 | 6.46 | -72.95 |
+| stage4_hold_cm | mV | schematic | -27.89 | 29.75 | -0.22 | -78.23 |
+| stage5_hold_cm | mV | schematic | -18.29 | 45.54 | 10.43 | -76.23 |
+| stage6_hold_cm | mV | schematic | -29.16 | 34.5 | -2.3 | -84.81 |
+| stage7_hold_cm | mV | schematic | 14.62 | 54.96 | 34.82 | -17.78 |
 
-| figure | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| SNDR at 80 MS/s (dB) | >= 40 at tt, >= 38 | 41.89 | 41.92 | 41.84 | 43.61 |
-| analog supply power (mW) | <= 7 at tt | 3.29 | 2.78 | 3.13 | 4.58 |
-| RTL words that differ from the same sum in Python | | 0 | 0 | 0 | 0 |
-| SNDR at 100 MS/s (dB), stretch | >= 40 | 42.83 | | | |
+The stage gains of stages 1, 2, 4 and 6 miss the project's 1.70 (and the specification's 1.65
+at ff_hot), and every stage's code-0 hold level misses its +-25 mV window at some corner: both
+stand in `signoff/pending` (design review L2 and L3, and the comparator's kick-back in
+`doc/failures.md`). The conversion meets its rows at every corner.
 
-The power is the mean VDDA power over the 64 conversion cycles; the correction logic runs in
-Icarus and is not in it (its figure will come from the flow). An earlier run of the same bench
-outside the sign-off (typical models without the sign-off's gear integration) gave 42.94 dB
-and 3.29 mW at tt; the plot below is from that run.
+## Bias generator and VCM buffer
 
-![words at tt](words_tt.png)
+The bias generator's three regulation loops and the VCM buffer's loop, broken at each output
+by Tian's injection at a 0 V probe with the loads of seven stages, at tt (`loop_stability`,
+schematic); `doc/plot_loops.py` draws it from that bench's output.
 
-The plot shows that run's 64 words beside the ideal ones, computed at the nominal sampling
-instant.
+![loop gains at tt](bias_loops_tt.png)
 
-## Stage parameters
+## Drawn cells
 
-Gains and code-0 hold common mode against VCM (mV) of each stage, from the calibration fit of
-the CI run of the `adc` bench (schematic) at each corner. Row `stage1_gain_low` misses at
-ff_hot (1.686 against 1.70) and stands in `signoff/pending`.
+| cell | area (um2) | DRC | LVS | extracted |
+|---|---|---|---|---|
+| comparator | 880 | zero errors | match | meets its rows at every corner |
+| stage1_residue | 17,917 | zero errors | match (against its drawn-structure netlist) | fails: residue HD3 -40.8 to -18.3 dBc |
 
-| corner | G1 | G2 | G3 | G4 | G5 | G6 | G7 |
-|---|---|---|---|---|---|---|---|
-| tt | 1.708 | 1.748 | 1.744 | 1.744 | 1.742 | 1.746 | 1.743 |
-| ss_cold | 1.735 | 1.780 | 1.776 | 1.779 | 1.778 | 1.779 | 1.780 |
-| ss_hot | 1.736 | 1.768 | 1.752 | 1.764 | 1.751 | 1.766 | 1.763 |
-| ff_hot | 1.686 | 1.705 | 1.700 | 1.700 | 1.701 | 1.700 | 1.701 |
+From the CI run of `signoff run signoff/first_stage.toml`. The comparator's input and threshold
+pairs are interdigitated in common centroid with dummies at the row ends, and its latch pairs
+are matched units. The first residue stage draws its sampling, DAC, lift, level-shift and
+flying capacitors from one 5.24 fF MIM unit in common centroid with a ring of dummies, and its
+NMOS followers in one deep n-well; its channel routing puts 25-85 fF on nets budgeted at 1-2 fF
+(8.6 and 8.0 fF on the follower gates against 2), so the converter keeps the schematic until
+the stage is floorplanned again.
 
-| corner | CM1 | CM2 | CM3 | CM4 | CM5 | CM6 | CM7 |
-|---|---|---|---|---|---|---|---|
-| tt | -6.6 | 4.9 | 23.5 | 17.8 | 28.4 | 18.4 | 33.3 |
-| ss_cold | 22.2 | 45.0 | 63.0 | 62.6 | 69.0 | 63.3 | 62.1 |
-| ss_hot | 10.1 | 21.9 | 42.5 | 37.1 | 49.6 | 39.5 | 47.9 |
-| ff_hot | -49.9 | -58.2 | -41.4 | -55.4 | -40.7 | -56.4 | -34.9 |
+![comparator layout](comparator_layout.png)
 
-The hold common mode of the later stages drifts by 15-70 mV in the chain: each stage's sampled
-common mode enters its hold level through the DAC slices and the lift capacitor. Only stage 1's
-is held to +-25 mV by a row so far (its own deck), and the thresholds of the later stages move
-with it; the redundancy absorbs it in these runs.
+![stage1_residue layout](stage1_residue_layout.png)
 
-## Area
+## Crossed corners and mismatch
 
-Not reported yet: no block is drawn.
+Each block's shortest bench at seven crossed corners is in `doc/crossings.md`, and the whole
+converter on three mismatch seeds at tt in `doc/mismatch.md` (41.6-42.5 dB, schematic).
