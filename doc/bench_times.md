@@ -33,7 +33,9 @@ other whole-ADC run shared the machine, so the calibration and trip-point times 
 | `adc100` | tt | 8,671 / 1,090 | 5,660 / 464 | 31,917 / 2,311 |
 | `adc` by `signoff sim` outside CI, the bias generator before its loop repairs, a lightly loaded machine | ff_hot | 9,503 / 750 | 5,679 / 212 | 31,563 / 2,602 |
 
-The longest whole-ADC bench (ss_cold) took 68 minutes against its 75-minute limit in that run,
+That CI run took 4,855 s (81 minutes) from `make test` to its end, under the 120-minute limit
+and over the plan's 75; `signoff/adc.toml`'s spec check took 4,621 s of it and
+`signoff/first_stage.toml` ran beside it. The longest whole-ADC bench (ss_cold) took 68 minutes against its 75-minute limit in that run,
 and about 56 minutes on a machine without the extra runs; the plan's 40 minutes a corner needs
 the characterisation decks that replace the calibration record (design review L7, pending).
 
