@@ -540,26 +540,22 @@ def residue(layout):
     def place(cc, yn, yp):
         """devices in their rows and wells; pins by channel, and the gate net's parts"""
         pins = {"A": [], "Bl": [], "Bu": [], "C": [], "D": []}
-        x = 0.0
-        for i, dev in enumerate(nmos):
-            if i % every == 0:
-                q, x = tap_island(cc, x, yn, 1.0, "p", "vss", True)
-                pins["A"].append(q)
+
+        def row(devs, y, kind, tap_kind, rail, up, sd_channel, gate_channel):
+            x = 0.0
+            for i, dev in enumerate(devs):
+                if i % every == 0:
+                    q, x = tap_island(cc, x, y, 1.0, tap_kind, rail, up)
+                    pins[sd_channel].append(q)
+                    x += 0.7
+                p, x = island(cc, x, y, dev, kind, up)
+                pins[sd_channel] += [q for q in p if q[3] == "sd"]
+                pins[gate_channel] += [q for q in p if q[3] == "gate"]
                 x += 0.7
-            p, x = island(cc, x, yn, dev, "n", True)
-            pins["A"] += [q for q in p if q[3] == "sd"]
-            pins["Bl"] += [q for q in p if q[3] == "gate"]
-            x += 0.7
-        x = 0.0
-        for i, dev in enumerate(pmos):
-            if i % every == 0:
-                q, x = tap_island(cc, x, yp, 1.0, "n", "vdd", False)
-                pins["C"].append(q)
-                x += 0.7
-            p, x = island(cc, x, yp, dev, "p", False)
-            pins["C"] += [q for q in p if q[3] == "sd"]
-            pins["Bu"] += [q for q in p if q[3] == "gate"]
-            x += 0.7
+            return x
+
+        row(nmos, yn, "n", "p", "vss", True, "A", "Bl")
+        x = row(pmos, yp, "p", "n", "vdd", False, "C", "Bu")
         main_end = x - 0.7 + 0.4
         cc.box("nwell", -0.9, yp - wp - 0.9, main_end, yt_of(yp) + 0.8)
         x = main_end + 1.5
