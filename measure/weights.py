@@ -23,7 +23,7 @@ def weights(stages, flash_step, flash_centre, lsb):
         raise ValueError(f"seven stages are needed, got {len(stages)}")
     if lsb <= 0 or flash_step <= 0:
         raise ValueError("the LSB and the flash step must be positive")
-    result, product, offset = {}, 1.0, 0.0
+    result, kick, product, offset = {}, {}, 1.0, 0.0
     for k, stage in enumerate(stages, 1):
         if not 1.0 < stage["gain"] < 2.2:
             raise ValueError(f"stage {k}: gain {stage['gain']:.3f} is not a residue gain")
@@ -34,11 +34,10 @@ def weights(stages, flash_step, flash_centre, lsb):
         result[f"w{k}m"] = stage["dminus"] / product / lsb
         offset -= stage["offset"] / product / lsb
         if k < 7 and "kick_plus" in stage:
-            result[f"w{k + 1}p_kick"] = -stage["kick_plus"] / product / lsb
-            result[f"w{k + 1}m_kick"] = stage["kick_minus"] / product / lsb
-    for k in range(2, 8):
-        result[f"w{k}p"] += result.pop(f"w{k}p_kick", 0.0)
-        result[f"w{k}m"] += result.pop(f"w{k}m_kick", 0.0)
+            kick[f"w{k + 1}p"] = -stage["kick_plus"] / product / lsb
+            kick[f"w{k + 1}m"] = stage["kick_minus"] / product / lsb
+    for name, step in kick.items():
+        result[name] += step
     result["wF"] = flash_step / product / lsb
     result["w0"] = offset + flash_centre / product / lsb
     return {name: result[name] for name in ORDER}
