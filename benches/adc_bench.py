@@ -60,8 +60,13 @@ class Corner:
 
 
 def ngspice(corner, name, body):
+    """A deck on the run's models and cells."""
+    return run_deck(corner, name, f"* {name} at {corner.name}\n{corner.header}{corner.netlist}{corner.parents}{body}\n.end\n")
+
+
+def run_deck(corner, name, text):
     deck = corner.folder / f"{name}.sp"
-    deck.write_text(f"* {name} at {corner.name}\n{corner.header}{corner.netlist}{corner.parents}{body}\n.end\n")
+    deck.write_text(text)
     log = corner.folder / f"{name}.log"
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=handle,
@@ -252,6 +257,8 @@ def trip_points(corner, steps=100, window=0.05):
 SAMPLES = 64
 CYCLES = 31
 LATENCY = 6
+# the logic's input vector, first node to the MSB: {clk, rst_n, dp[7:1], dm[7:1], flash[7:1]}
+LOGIC_BITS = [f"dp{k}" for k in range(7, 0, -1)] + [f"dm{k}" for k in range(7, 0, -1)] + [f"f{i}" for i in range(7, 0, -1)]
 
 
 def decisions_of(time, trace, period, first, count, half):
@@ -271,52 +278,93 @@ def decisions_of(time, trace, period, first, count, half):
     return np.array(codes), np.array(counts)
 
 
-def convert(corner, period, table, warm=WARM):
-    (corner.folder / "coeffs.hex").unlink(missing_ok=True)
-    weights.write_hex(table, corner.folder / "coeffs.hex")
-    subprocess.run(["iverilog", "-g2012", "-o", str(corner.folder / "adc_cosim.vvp"),
-                    str(ROOT / "tb/adc_cosim.sv"), str(ROOT / "rtl/adc_correct.sv")], check=True)
+def convert_part(corner, period, name, first, count, warm=WARM):
+    """Transistors only: the converter digitises samples first .. first + count - 1 of the sine,
+    after warm cycles that convert the samples before them, and records its decision bits."""
     amplitude = 10 ** (-1 / 20) * corner.full  # differential peak, -1 dBFS
     f_in = CYCLES / SAMPLES / period
-    # phase offset: no sample sits on a zero crossing or the flash's middle threshold
-    phase = 360.0 * 0.37 / SAMPLES
-    total = warm + SAMPLES + LATENCY + 1
-    stop = total * period
-    outputs = [f"o{i}" for i in range(6, -1, -1)]
-    bits = [f"dp{k}" for k in range(7, 0, -1)] + [f"dm{k}" for k in range(7, 0, -1)] + [f"f{i}" for i in range(7, 0, -1)]
+    # phase offset: no sample sits on a zero crossing or the flash's middle threshold; a later
+    # part starts its sine where the whole record would be when its first warm cycle samples
+    phase = 360.0 * 0.37 / SAMPLES + 360.0 * f_in * (first - warm + WARM) * period
+    stop = (warm + count + LATENCY + 1) * period
     lines = [clock_source(corner, period),
              "vdda vdda_src 0 {vdd}", "rdda vdda_src vdda 0.1",
              f"vsp sp 0 SIN({corner.vcm:.5f} {amplitude / 2:.6f} {f_in:.6e} 0 0 {phase:.4f})",
              f"vsn sn 0 SIN({corner.vcm:.5f} {-amplitude / 2:.6f} {f_in:.6e} 0 0 {phase:.4f})",
              "rsp sp vinp 500", "rsn sn vinn 500", "cpp vinp 0 100f", "cpn vinn 0 100f",
              adc_instance(), *[f"cl{b} {b} 0 10f" for b in BITS],
-             f"vrst rst 0 PWL(0 0 {2 * period:.4e} 0 {2 * period + 1e-10:.4e} {{vdd}})",
-             "abridge [clk rst " + " ".join(bits) + "] [dclk drst " + " ".join(f"d_{b}" for b in bits) + "] tobits",
-             ".model tobits adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)",
-             "alogic [dclk drst " + " ".join(f"d_{b}" for b in bits) + "] [" + " ".join(f"q{i}" for i in range(6, -1, -1)) + "] logic",
+             ".save i(vdda) " + " ".join(f"v({node})" for node in LOGIC_BITS),
+             ".options klu", f".tran 100p {stop:.5e}",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run", "rusage everything",
+             f"meas tran ivdd avg i(vdda) from={warm * period:.5e} to={(warm + count) * period:.5e}",
+             f"wrdata {name}.txt " + " ".join(f"v({node})" for node in LOGIC_BITS),
+             ".endc"]
+    text = ngspice(corner, name, "\n".join(lines))
+    power_mw = -values(text, ["ivdd"])["ivdd"] * corner.vdd * 1e3
+    time, trace = read_table(corner.folder / f"{name}.txt", LOGIC_BITS)
+    codes, counts = decisions_of(time, trace, period, warm, count, corner.vdd / 2)
+    ideal = [int(min(127, max(0, round(amplitude / corner.lsb * math.sin(2 * math.pi * f_in * ((m - first + warm) * period + period / 2 + 1.5e-9)
+                                                                          + math.radians(phase))) + 64)))
+             for m in range(first, first + count)]
+    return {"name": name, "warm": warm, "count": count, "stop": stop, "codes": codes, "counts": counts,
+            "ideal": ideal, "power_mw": power_mw}
+
+
+def replay(corner, period, part):
+    """The correction logic in Icarus under d_cosim, fed with the bits that a transistor part
+    recorded (a file source, linear between its points) and the same clock: its words."""
+    name = part["name"]
+    outputs = [f"o{i}" for i in range(6, -1, -1)]
+    ones = " ".join(["1"] * len(LOGIC_BITS))
+    zeros = " ".join(["0"] * len(LOGIC_BITS))
+    lines = [f"* {name}: the correction logic on the recorded bits", f".param vdd={corner.vdd}", clock_source(corner, period),
+             f"vrst rst 0 PWL(0 0 {2 * period:.4e} 0 {2 * period + 1e-10:.4e} {corner.vdd})",
+             "abits %v([" + " ".join(LOGIC_BITS) + "]) recorded",
+             f'.model recorded filesource(file="{name}_bits.txt" amploffset=[{zeros}] amplscale=[{ones}] '
+             "timeoffset=0 timescale=1 timerelative=false amplstep=false)",
+             *[f"rl{b} {b} 0 1meg" for b in LOGIC_BITS],
+             "abridge [clk rst " + " ".join(LOGIC_BITS) + "] [dclk drst " + " ".join(f"d_{b}" for b in LOGIC_BITS) + "] tobits",
+             f".model tobits adc_bridge(in_low={corner.vdd / 2} in_high={corner.vdd / 2} rise_delay=10p fall_delay=10p)",
+             "alogic [dclk drst " + " ".join(f"d_{b}" for b in LOGIC_BITS) + "] [" + " ".join(f"q{i}" for i in range(6, -1, -1)) + "] logic",
              '.model logic d_cosim simulation="ivlng" sim_args=["./adc_cosim.vvp"]',
              "adout [" + " ".join(f"q{i}" for i in range(6, -1, -1)) + "] [" + " ".join(outputs) + "] toanalog",
              ".model toanalog dac_bridge(out_low=0 out_high=1 t_rise=20p t_fall=20p)",
              *[f"ro{i} o{i} 0 1meg" for i in range(7)],
-             ".save i(vdda) " + " ".join(f"v({node})" for node in outputs + BITS),
-             ".options klu", f".tran 100p {stop:.5e}",
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run", "rusage everything",
-             f"meas tran ivdd avg i(vdda) from={warm * period:.5e} to={(warm + SAMPLES) * period:.5e}",
-             "wrdata words.txt " + " ".join(f"v({node})" for node in outputs + BITS),
-             ".endc"]
-    text = ngspice(corner, "convert", "\n".join(lines))
-    power_mw = -values(text, ["ivdd"])["ivdd"] * corner.vdd * 1e3
-    time, trace = read_table(corner.folder / "words.txt", outputs + BITS)
+             f".tran 100p {part['stop']:.5e}",
+             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             f"wrdata {name}_words.txt " + " ".join(f"v({node})" for node in outputs),
+             ".endc", ".end"]
+    time, trace = read_table(corner.folder / f"{name}.txt", LOGIC_BITS)
+    with open(corner.folder / f"{name}_bits.txt", "w") as handle:
+        for i, when in enumerate(time):
+            handle.write(f"{when:.6e} " + " ".join(f"{trace[b][i]:.5f}" for b in LOGIC_BITS) + "\n")
+    run_deck(corner, f"{name}_logic", "\n".join(lines) + "\n")
+    time, trace = read_table(corner.folder / f"{name}_words.txt", outputs)
     # the word of the sample taken in cycle m leaves with the rising edge of cycle m + LATENCY
-    first, count = warm, SAMPLES
-    words = [sum((sample(time, trace[f"o{i}"], (m + LATENCY) * period + 0.75 * period) > 0.5) << i for i in range(7))
-             for m in range(first, first + count)]
-    codes, counts = decisions_of(time, trace, period, first, count, corner.vdd / 2)
-    expected = rtl_words(codes, counts, table)
-    mismatches = sum(a != b for a, b in zip(words, expected))
-    ideal = [int(min(127, max(0, round(amplitude / corner.lsb * math.sin(2 * math.pi * f_in * (m * period + period / 2 + 1.5e-9)
-                                                                          + math.radians(phase))) + 64)))
-             for m in range(first, first + count)]
+    warm = part["warm"]
+    return [sum((sample(time, trace[f"o{i}"], (m + LATENCY) * period + 0.75 * period) > 0.5) << i for i in range(7))
+            for m in range(warm, warm + part["count"])]
+
+
+# the record splits into two parts that run side by side with the calibration: each part's warm
+# cycles convert the samples before it, so the pipeline holds the same history as in one record
+PARTS = (("convert_a", 0, SAMPLES // 2), ("convert_b", SAMPLES // 2, SAMPLES - SAMPLES // 2))
+
+
+def convert(corner, period, parts, table):
+    """The logic's words of the transistor record, with the weights of the table."""
+    (corner.folder / "coeffs.hex").unlink(missing_ok=True)
+    weights.write_hex(table, corner.folder / "coeffs.hex")
+    subprocess.run(["iverilog", "-g2012", "-o", str(corner.folder / "adc_cosim.vvp"),
+                    str(ROOT / "tb/adc_cosim.sv"), str(ROOT / "rtl/adc_correct.sv")], check=True)
+    words, ideal, mismatches = [], [], 0
+    for part in parts:
+        got = replay(corner, period, part)
+        expected = rtl_words(part["codes"], part["counts"], table)
+        mismatches += sum(a != b for a, b in zip(got, expected))
+        words += got
+        ideal += part["ideal"]
+    power_mw = sum(part["power_mw"] * part["count"] for part in parts) / sum(part["count"] for part in parts)
     return words, ideal, power_mw, mismatches
 
 
@@ -328,11 +376,13 @@ def main():
     args = parser.parse_args()
     corner = Corner(args.seed)
     period = 1 / args.rate
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=2 + len(PARTS)) as pool:
         stages_job = pool.submit(calibrate, corner, period)
         trips_job = pool.submit(trip_points, corner)
+        part_jobs = [pool.submit(convert_part, corner, period, name, first, count) for name, first, count in PARTS]
         stages = stages_job.result()
         trips, expected = trips_job.result()
+        parts = [job.result() for job in part_jobs]
     for k, stage in enumerate(stages, 1):
         print(f"gain{k} = {stage['gain']:.4f}")
         print(f"dplus{k}_mv = {stage['dplus'] * 1e3:.3f}")
@@ -351,11 +401,11 @@ def main():
     table = weights.weights([stage["trim"] for stage in stages], flash_step, flash_centre, corner.lsb)
     for name, value in table.items():
         print(f"coef_{name} = {value:.4f}")
-    words, ideal, power_mw, mismatches = convert(corner, period, table)
+    words, ideal, power_mw, mismatches = convert(corner, period, parts, table)
     print(f"logic_mismatches = {mismatches}")
     print(f"sndr_db = {spectrum.sndr_db(words, CYCLES):.3f}")
     print(f"power_mw = {power_mw:.4f}")
-    for name in ("calibrate", "trip_points", "convert"):
+    for name in ("calibrate", "trip_points", *(name for name, _, _ in PARTS)):
         points, seconds = run_statistics(corner, name)
         print(f"{name}_points = {points}")
         print(f"{name}_seconds = {seconds:.1f}")

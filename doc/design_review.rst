@@ -154,11 +154,14 @@ part is not built yet says so and stands in ``signoff/pending``.
      - ``loop_stability`` prints phase margin, unity-gain frequency and regulation error of
        each loop at every corner; row ``loop_stability``.
    * - L7
-     - CI time: 47 min a corner for the whole-ADC bench.
+     - CI time: 47 min a corner for the whole-ADC bench (56-68 with the extracted
+       comparators; one corner past its 75-minute limit on the CI machine).
      - plan not feasible as it stands
-     - Not changed yet: the characterisation decks that replace the in-chain record are not
-       built.
-     - Bench times recorded in ``doc/bench_times.md``. Pending.
+     - The calibration record, the trip points and the conversion in two 32-sample parts run
+       side by side; the transistor decks carry no logic, and the correction logic runs under
+       d_cosim on the recorded bits. The block characterisation decks are not built.
+     - ``adc`` prints each deck's points and seconds: 14 min at tt by ``signoff sim``
+       (``doc/bench_times.md``). Characterisation decks pending.
    * - L8
      - The VCM pin droops 36-47 mV under its 10 uA.
      - risk

@@ -23,8 +23,9 @@ whole-ADC bench sets them from its own characterisation decks, a foreground trim
 
 Circuits are hand-written SPICE for ngspice 45, one block a file in `cells/`; the logic is
 synthesisable SystemVerilog in `rtl/`. The benches are plain ngspice decks in `benches/`, and
-the whole-ADC bench (`benches/adc_bench.py`) runs the transistor converter with the correction
-logic in Icarus Verilog through ngspice's d_cosim, so the 7-bit words come out of the ngspice run.
+the whole-ADC bench (`benches/adc_bench.py`) runs the transistor converter, records its decision
+bits, and runs the correction logic in Icarus Verilog through ngspice's d_cosim on those bits, so
+the 7-bit words come out of an ngspice run.
 
 ## Sign-off
 

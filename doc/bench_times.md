@@ -1,9 +1,37 @@
 # Bench run times
 
 Times of the long benches on one thread, with the accepted time points of each transient, as
-the whole-ADC bench prints them (`calibrate_points`, `calibrate_seconds`, `convert_points`,
-`convert_seconds`, `trip_points_points`, `trip_points_seconds`). The calibration and the
-trip-point decks run side by side as two ngspice processes; the conversion follows them.
+the whole-ADC bench prints them (`NAME_points`, `NAME_seconds` for each of its decks).
+
+## Whole-ADC bench, current structure
+
+Four ngspice processes run side by side: the calibration record (32 levels through the whole
+converter), the 21 trip points, and the 64-sample conversion in two parts of 32 samples
+(`convert_a`, `convert_b`), each part with its own four warm cycles and seven cycles of logic
+latency. The transistor decks carry no logic: the correction logic in Icarus under d_cosim then
+runs on each part's recorded decision bits in a logic-only ngspice deck (about 1 s a part),
+with the weights fitted from the calibration.
+
+| run | corner | deck | accepted points | seconds |
+|---|---|---|---|---|
+| `signoff sim signoff/adc.toml adc --corner tt` (extracted comparators; a layout helper's runs on the same 8 cores) | tt | calibrate, 32 conversions | 9,718 | 758 |
+| same | tt | trip_points | 5,660 | 206 |
+| same | tt | convert_a, 43 cycles | 10,089 | 805 |
+| same | tt | convert_b, 43 cycles | 10,078 | 791 |
+
+The bench took 14 minutes from start to its figures. With the logic in the transistor deck, a
+12-cycle piece of the same conversion took 5,391 accepted points and 379 s; without it,
+2,807 points and 224 s (runs by hand on copies of the CI's tt deck, four at once): the logic's
+output bridges set breakpoints that nearly double the points. Its SNDR at tt is 41.24 dB where
+the single record with the logic inside gave 42.07 dB in the CI run of commit 00885f3: 9 of the
+64 words differ by one LSB, from stage-6 and stage-7 decisions near their thresholds that move
+with the time points (stage 7 sees about 24 times the first stage's input error); the
+calibration and the weights are identical.
+
+## Earlier structure
+
+Until the CI run of commit 00885f3 the calibration and the trip-point decks ran side by side
+as two ngspice processes, and one 64-sample conversion with the logic inside followed them.
 
 | run | corner | deck | accepted points | seconds |
 |---|---|---|---|---|
@@ -36,8 +64,9 @@ other whole-ADC run shared the machine, so the calibration and trip-point times 
 That CI run took 4,855 s (81 minutes) from `make test` to its end, under the 120-minute limit
 and over the plan's 75; `signoff/adc.toml`'s spec check took 4,621 s of it and
 `signoff/first_stage.toml` ran beside it. The longest whole-ADC bench (ss_cold) took 68 minutes against its 75-minute limit in that run,
-and about 56 minutes on a machine without the extra runs; the plan's 40 minutes a corner needs
-the characterisation decks that replace the calibration record (design review L7, pending).
+and about 56 minutes on a machine without the extra runs. The next CI run of that structure,
+on the project's CI machine, ended with exit code 2 after 5,384 s: a whole-ADC bench there went
+past its 75-minute limit, and a bench that times out fails. The structure above replaced it.
 
 The first cut of the residue stages (295 devices a stage) took about 3 s a simulated ns; the
 second cut (109 devices) about 1.5 s. The parsing of the kit is fast only with the sign-off's

@@ -52,9 +52,9 @@ with `signoff sim --schematic`); the extracted cell draws afresh.
 
 ## Whole converter
 
-The whole transistor ADC converts a 64-sample sine at -1 dBFS, f_in = 31/64 f_s, with the
-correction logic in Icarus under ngspice's d_cosim, 21 extracted comparators and schematic
-residue stages. Its weights come from a foreground trim: a 32-level calibration record through
+The whole transistor ADC converts a 64-sample sine at -1 dBFS, f_in = 31/64 f_s, with 21
+extracted comparators and schematic residue stages; the correction logic in Icarus under
+ngspice's d_cosim turns the recorded decision bits into words. Its weights come from a foreground trim: a 32-level calibration record through
 the same converter, fitted stage by stage, with the step that each next stage's comparators
 leave on a residue as they decide (their kick-back) taken apart and folded into that stage's
 weights. The LMS engine and the model are not built yet, so these are figures after a

@@ -244,6 +244,16 @@ simulations of the named bench at the named corner.
 - **Fit code negated a boolean array** and would have failed at run time; the unit test of the
   stage fit caught it before the first whole-ADC fit.
 
+- **Whole-ADC bench past its time-out in CI.** With 21 extracted comparators the bench took
+  56-68 minutes a corner (calibration, then one 64-sample conversion with the correction logic
+  inside the transistor deck) against its 75-minute limit, and on the CI machine one corner
+  went past it: the run failed after 5,384 s. Cause: the conversion sat alone on the critical
+  path, and the logic's output bridges set breakpoints that nearly doubled its time points
+  (5,391 against 2,807 in a 12-cycle piece). Fix: the transistor decks record only the decision
+  bits; the conversion runs as two 32-sample parts, each with its own warm cycles, side by side
+  with the calibration and the trip points; the logic then runs under d_cosim on the recorded
+  bits. 14 minutes at tt (doc/bench_times.md).
+
 ## Residue stages, third cut (not adopted)
 
 The cut below (C_u 350 fF in stage 1, 300 fF in stages 2-7) met the gain rows in `stage_gain` but
