@@ -278,14 +278,20 @@ def decisions_of(time, trace, period, first, count, half):
     return np.array(codes), np.array(counts)
 
 
+def part_phase(first, warm, f_in, period):
+    """Phase in degrees of a part's sine. The whole record samples sample m in cycle m + WARM,
+    with a phase offset so that no sample sits on a zero crossing or the flash's middle
+    threshold; a part that samples sample first in its cycle warm starts its sine where the
+    whole record stands (first - warm + WARM) cycles in."""
+    return 360.0 * 0.37 / SAMPLES + 360.0 * f_in * (first - warm + WARM) * period
+
+
 def convert_part(corner, period, name, first, count, warm=WARM):
     """Transistors only: the converter digitises samples first .. first + count - 1 of the sine,
     after warm cycles that convert the samples before them, and records its decision bits."""
     amplitude = 10 ** (-1 / 20) * corner.full  # differential peak, -1 dBFS
     f_in = CYCLES / SAMPLES / period
-    # phase offset: no sample sits on a zero crossing or the flash's middle threshold; a later
-    # part starts its sine where the whole record would be when its first warm cycle samples
-    phase = 360.0 * 0.37 / SAMPLES + 360.0 * f_in * (first - warm + WARM) * period
+    phase = part_phase(first, warm, f_in, period)
     stop = (warm + count + LATENCY + 1) * period
     lines = [clock_source(corner, period),
              "vdda vdda_src 0 {vdd}", "rdda vdda_src vdda 0.1",
