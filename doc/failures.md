@@ -254,6 +254,14 @@ simulations of the named bench at the named corner.
   with the calibration and the trip points; the logic then runs under d_cosim on the recorded
   bits. 14 minutes at tt (doc/bench_times.md).
 
+- **Memory and third-order term from the calibration record.** A least-squares fit that adds
+  v^3 and the previous conversion's residue to the stage fit, tried by hand on the CI record of
+  commit 00885f3, gave memory terms of -0.45 to +0.32% with random signs between stages and
+  corners (the memory deck reads at most 0.117%) and cubic terms that change sign from stage to
+  stage. Cause: the record's misfit, 1-9 mV, is larger than what a 0.1% memory leaves on a
+  0.3 V residue (0.3 mV); 32 levels cannot resolve it. Not adopted: the model's third-order and
+  memory terms need their own decks (characterisation, pending).
+
 ## Residue stages, third cut (not adopted)
 
 The cut below (C_u 350 fF in stage 1, 300 fF in stages 2-7) met the gain rows in `stage_gain` but
