@@ -26,7 +26,11 @@ output bridges set breakpoints that nearly double the points. Its SNDR at tt is 
 the single record with the logic inside gave 42.07 dB in the CI run of commit 00885f3: 9 of the
 64 words differ by one LSB, from stage-6 and stage-7 decisions near their thresholds that move
 with the time points (stage 7 sees about 24 times the first stage's input error); the
-calibration and the weights are identical.
+calibration and the weights are identical. A third run of the first part with the time step
+held under 40 ps (15,436 points) differs from the part with the logic in 3 of its 32 words and
+from the part without it in 4: neither record is closer to the finer one, so the words scatter
+by one LSB with the time points and the SNDR by a few tenths of a dB either way (ss_cold: 42.39
+dB against 41.74 in the single record).
 
 ## Earlier structure
 
