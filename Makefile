@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all setup rtl layout unit signoff pending test demo mismatch crossings clean
+.PHONY: all setup rtl layout unit signoff pending test demo mismatch mismatch-stages crossings clean
 
 all: rtl
 
@@ -57,6 +57,16 @@ mismatch: setup
 	    pids="$$pids $$!"; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	grep -H "sndr_db\|holdcm\|gain[0-9] \|adc_bench:" $(BUILD)/mismatch/seed*.log; exit $$status
+
+# the calibration record and the 21 trip points alone, at tt on ten fixed mismatch seeds, three
+# seeds at a time (two ngspice runs each); outside CI
+MISMATCH_STAGE_SEEDS := 21 22 23 24 25 26 27 28 29 30
+
+mismatch-stages: setup
+	mkdir -p $(BUILD)/mismatch_stages
+	printf '%s\n' $(MISMATCH_STAGE_SEEDS) | xargs -P 3 -I{} sh -c \
+	    '$(PYTHON) benches/adc_bench.py --rate 80e6 --seed {} --stages-only > $(BUILD)/mismatch_stages/seed{}.log 2>&1'
+	$(PYTHON) doc/mismatch_stages.py $(addprefix $(BUILD)/mismatch_stages/seed,$(addsuffix .log,$(MISMATCH_STAGE_SEEDS)))
 
 CROSSED := ss_hv_cold,ff_lv_hot,ff_hv_cold,ss_rc_low,ff_rc_high,sf_lv_cold,fs_lv_cold
 CROSSING_BENCHES := comparator_decision stage_gain residue_settling bias_startup loop_stability ladder_taps clock_phases

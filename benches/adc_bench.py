@@ -99,6 +99,13 @@ def run_statistics(corner, name):
     return int(points[1]), float(seconds[1])
 
 
+def print_statistics(corner, names):
+    for name in names:
+        points, seconds = run_statistics(corner, name)
+        print(f"{name}_points = {points}")
+        print(f"{name}_seconds = {seconds:.1f}")
+
+
 def clock_source(corner, period, name="vclk", node="clk"):
     edge = 100e-12
     high = period / 2 - edge
@@ -379,13 +386,16 @@ def main():
     parser.add_argument("--rate", type=float, default=80e6)
     parser.add_argument("--words", help="write the words beside the ideal ones to this file")
     parser.add_argument("--seed", type=int, help="mismatch on this fixed seed (outside the sign-off only)")
+    parser.add_argument("--stages-only", action="store_true",
+                        help="the calibration record and the trip points only: stage and comparator figures, no conversion")
     args = parser.parse_args()
     corner = Corner(args.seed)
     period = 1 / args.rate
-    with ThreadPoolExecutor(max_workers=2 + len(PARTS)) as pool:
+    parts_to_run = () if args.stages_only else PARTS
+    with ThreadPoolExecutor(max_workers=2 + len(parts_to_run)) as pool:
         stages_job = pool.submit(calibrate, corner, period)
         trips_job = pool.submit(trip_points, corner)
-        part_jobs = [pool.submit(convert_part, corner, period, name, first, count) for name, first, count in PARTS]
+        part_jobs = [pool.submit(convert_part, corner, period, name, first, count) for name, first, count in parts_to_run]
         stages = stages_job.result()
         trips, expected = trips_job.result()
         parts = [job.result() for job in part_jobs]
@@ -407,14 +417,15 @@ def main():
     table = weights.weights([stage["trim"] for stage in stages], flash_step, flash_centre, corner.lsb)
     for name, value in table.items():
         print(f"coef_{name} = {value:.4f}")
+    decks = ("calibrate", "trip_points", *(name for name, _, _ in parts_to_run))
+    if args.stages_only:
+        print_statistics(corner, decks)
+        return
     words, ideal, power_mw, mismatches = convert(corner, period, parts, table)
     print(f"logic_mismatches = {mismatches}")
     print(f"sndr_db = {spectrum.sndr_db(words, CYCLES):.3f}")
     print(f"power_mw = {power_mw:.4f}")
-    for name in ("calibrate", "trip_points", *(name for name, _, _ in PARTS)):
-        points, seconds = run_statistics(corner, name)
-        print(f"{name}_points = {points}")
-        print(f"{name}_seconds = {seconds:.1f}")
+    print_statistics(corner, decks)
     if args.words:
         with open(args.words, "w") as handle:
             handle.write("# sample word ideal\n")

@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+"""Markdown tables of the stage and comparator scatter over fixed mismatch seeds, from the logs
+of `adc_bench.py --stages-only --seed N` (make mismatch-stages)."""
+
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure import scatter  # noqa: E402
+
+STAGES = range(1, 8)
+TRIPS = [f"t{k}{side}" for k in STAGES for side in "ul"] + [f"f{i}" for i in range(1, 8)]
+
+
+def main(paths):
+    if not paths:
+        raise SystemExit("mismatch_stages: no logs given")
+    names = ([f"gain{k}" for k in STAGES] + [f"dplus{k}_mv" for k in STAGES] + [f"dminus{k}_mv" for k in STAGES]
+             + [f"holdcm{k}_mv" for k in STAGES] + [f"trip_{t}_mv" for t in TRIPS])
+    runs = {}
+    for path in paths:
+        seed = re.search(r"seed(\d+)", Path(path).name)
+        if not seed:
+            raise SystemExit(f"mismatch_stages: {path} names no seed")
+        runs[int(seed[1])] = scatter.read_figures(path, names)
+    result = scatter.scatter(runs)
+    print(f"Seeds {', '.join(str(s) for s in sorted(runs))}: mean and sample sigma, and the seed furthest out.\n")
+    print("| stage | G | D+ (mV) | D- (mV) | code-0 hold level (mV) |")
+    print("|---|---|---|---|---|")
+    for k in STAGES:
+        cells = []
+        for name, digits in ((f"gain{k}", 4), (f"dplus{k}_mv", 1), (f"dminus{k}_mv", 1), (f"holdcm{k}_mv", 1)):
+            mean, sigma, furthest = result[name]
+            cells.append(f"{mean:.{digits}f} +- {sigma:.{digits}f} ({furthest})")
+        print(f"| {k} | " + " | ".join(cells) + " |")
+    print("\n| comparator | trip point (mV) | sigma (mV) | seed furthest out |")
+    print("|---|---|---|---|")
+    for trip in TRIPS:
+        mean, sigma, furthest = result[f"trip_{trip}_mv"]
+        print(f"| {trip} | {mean:.1f} | {sigma:.2f} | {furthest} |")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except ValueError as error:
+        raise SystemExit(f"mismatch_stages: {error}")
