@@ -247,7 +247,7 @@ XCUN7 xn hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCUN8 xn hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCUN9 xn hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 * dummy ring around the array, both plates on vss
-XDUM1 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ 90 units: ring of 33 x 14 sites
+XDUM1 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ 72 units: ring of 24 x 14 sites
 XDUM2 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XDUM3 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XDUM4 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
@@ -319,24 +319,6 @@ XDUM69 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XDUM70 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XDUM71 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XDUM72 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XDUM73 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XDUM74 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XDUM75 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XDUM76 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XDUM77 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XDUM78 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XDUM79 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XDUM80 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XDUM81 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XDUM82 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XDUM83 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XDUM84 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XDUM85 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XDUM86 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XDUM87 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XDUM88 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XDUM89 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XDUM90 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 
 * bottom plates of both sides on the floating node t while sampling
 XMTAP t gkp abp vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 3 um: 300 ohm, 4 fC of channel into the plate
@@ -383,65 +365,9 @@ XDBN2P sbn dapb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.
 
 * gate precharge and level shift
 XMPGP gp psb vg vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ small: 0.3 ns to vg, its junction counts in C_x
-XCLP1 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_L 29 units, 152 fF: the PMOS gate follows at 0.91
-XCLP2 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLP3 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLP4 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLP5 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLP6 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLP7 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLP8 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLP9 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLP10 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLP11 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLP12 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLP13 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLP14 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLP15 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLP16 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLP17 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLP18 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLP19 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLP20 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLP21 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLP22 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLP23 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLP24 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLP25 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLP26 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLP27 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLP28 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLP29 gp pgp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLP gp pgp sky130_fd_pr__cap_mim_m3_1 W=8.51 L=8.51 $ C_L 150 fF, one capacitor beside its follower: the PMOS gate follows at 0.91
 XMPGN gn psb vg vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XCLN1 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLN2 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLN3 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLN4 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLN5 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLN6 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLN7 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLN8 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLN9 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLN10 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLN11 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLN12 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLN13 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLN14 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLN15 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLN16 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLN17 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLN18 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLN19 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLN20 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLN21 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLN22 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLN23 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLN24 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLN25 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLN26 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLN27 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLN28 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCLN29 gn pgn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCLN gn pgn sky130_fd_pr__cap_mim_m3_1 W=8.51 L=8.51
 
 * flying capacitors: vbp - vbn in hold, across C_L while sampling (top plate to vg, which equals the gate then)
 XCFP1 fpp fnp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ 29 units = C_L: the error halves each cycle

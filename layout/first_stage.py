@@ -376,10 +376,14 @@ def tap_island(c, x0, base, w, kind, net, up):
     return (net, xs, ms[0] if up else ms[-1], "sd"), x1
 
 
-def route2(c, pins, channels, order, ports, fixed, rails, blocked=(), quiet=()):
-    """as route, with channel rails by name, columns pinned at fixed x (rail risers,
-    which drop to their rail at rails[net]) and kept off blocked x, quiet columns 1.4 um
-    apart; tracks in order, the first nearest the devices, unlisted ones in the middle"""
+def plan_routes(pins, channels, fixed, blocked=(), alone=(), gap=0.5):
+    """a net's metal-2 track in a channel spans its pins there; a net in more than one
+    channel gets a metal-3 column (fixed ones at their x, the others near the middle of
+    their pins, kept out of the blocked spans (x0, x1)); nets whose spans stay gap apart
+    share a track (left edge first), and the nets listed alone (the fast edges) take the
+    tracks nearest the devices, with no other net on the tracks either side of theirs,
+    and their columns 1.4 um from any other. returns the columns, each (channel, net)'s track and the number of tracks a
+    channel needs"""
     where, xs_of = {}, {}
     for ch in channels:
         for net, x, *_ in pins[ch["name"]]:
@@ -391,119 +395,195 @@ def route2(c, pins, channels, order, ports, fixed, rails, blocked=(), quiet=()):
                     key=lambda n: sum(xs_of[n]) / len(xs_of[n])):
         x = sum(xs_of[n]) / len(xs_of[n])
         while True:
-            gap = lambda m: 1.4 if n in quiet and m in quiet else COL
-            hit = [xm + gap(m) for m, xm in list(col_x.items()) + [(None, b) for b in blocked]
-                   if abs(x - xm) < gap(m) - 1e-6]
+            sep = lambda m: 2 * COL if n in alone or m in alone else COL
+            hit = [xm + sep(m) for m, xm in col_x.items() if abs(x - xm) < sep(m) - 1e-6]
+            hit += [b + COL for a, b in blocked if a - COL < x < b + COL]
             if not hit:
                 break
             x = max(hit)
         col_x[n] = round(x / 0.005) * 0.005
-    rank = {n: (i if i < order.index("|") else i + 1000) for i, n in enumerate(order)}
-    track_y = {}
+    track, count = {}, {}
     for ch in channels:
-        nets = sorted((n for n in where if ch["name"] in where[n]), key=lambda n: rank.get(n, 500))
-        k = len(nets)
-        for i, net in enumerate(nets):
-            j = k - 1 - i if ch.get("down") else i
-            track_y[(ch["name"], net)] = ch["y0"] + 0.25 + j * PITCH
+        span = {}
+        for net, x, _, kind in pins[ch["name"]]:
+            if net == ch["rail"][0]:
+                continue
+            h = 0.185 if kind == "m3" else 0.16
+            a, b = span.get(net, (x - h, x + h))
+            span[net] = (min(a, x - h), max(b, x + h))
+        for net in span:
+            if net in col_x:
+                a, b = span[net]
+                span[net] = (min(a, col_x[net] - 0.185), max(b, col_x[net] + 0.185))
+        used = []   # each track's (x0, x1, net)
+        clash = lambda a, b: a[0] < b[1] + gap and b[0] < a[1] + gap
+        for net in sorted(span, key=lambda n: (n not in alone, span[n][0], n)):
+            sp = span[net]
+            i = 0
+            while True:
+                while len(used) <= i + 1:
+                    used.append([])
+                if not any(clash(sp, u) for u in used[i]) and not any(
+                        clash(sp, u) and (net in alone or u[2] in alone)
+                        for k in (i - 1, i + 1) if k >= 0 for u in used[k]):
+                    break
+                i += 1
+            used[i].append((sp[0], sp[1], net))
+            track[(ch["name"], net)] = (i, sp)
+        count[ch["name"]] = max([i + 1 for i, u in enumerate(used) if u] + [0])
+    return col_x, track, count
+
+
+def draw_routes(c, pins, channels, plan, ports, rails):
+    """metal 1 from each pin to its track (rails straight to the rail; a pin from a
+    capacitor above the rail comes down in metal 3), the tracks in metal 2, the columns
+    in metal 3; ports labelled on their track or column"""
+    col_x, track, count = plan
+    ty = {}
     for ch in channels:
-        xs = {}
+        n = count[ch["name"]]
+        for (name, net), (i, _) in track.items():
+            if name == ch["name"]:
+                j = n - 1 - i if ch.get("down") else i
+                ty[(name, net)] = ch["y0"] + 0.25 + j * PITCH
+    for ch in channels:
         for net, x, y, _ in pins[ch["name"]]:
             if net == ch["rail"][0]:
                 c.box("m1", x - 0.115, y, x + 0.115, ch["rail"][1])
                 continue
-            ty = track_y[(ch["name"], net)]
-            c.box("m1", x - 0.115, y, x + 0.115, ty)
-            via1(c, x, ty)
-            xs.setdefault(net, []).append(x)
-        for net, xl in xs.items():
-            xa, xb = min(xl) - 0.16, max(xl) + 0.16
-            ty = track_y[(ch["name"], net)]
-            if net in col_x:
-                xa, xb = min(xa, col_x[net] - 0.185), max(xb, col_x[net] + 0.185)
-                via2(c, col_x[net], ty)
-            c.box("m2", xa, ty - TRACK / 2, xb, ty + TRACK / 2)
-            if net in ports and net not in col_x:
-                c.label("m2", net, (xa + xb) / 2, ty)
+            t = ty[(ch["name"], net)]
+            if _ == "m3":
+                c.box("m3", x - 0.165, t - 0.165, x + 0.165, y)
+                via2(c, x, t)
+                continue
+            c.box("m1", x - 0.115, y, x + 0.115, t)
+            via1(c, x, t)
+    for (name, net), (_, (xa, xb)) in track.items():
+        t = ty[(name, net)]
+        if net in col_x:
+            via2(c, col_x[net], t)
+        c.box("m2", xa, t - TRACK / 2, xb, t + TRACK / 2)
+        if net in ports and net not in col_x:
+            c.label("m2", net, (xa + xb) / 2, t)
+    tops = {}
     for net, x in col_x.items():
-        ys = [y for (ch, n), y in track_y.items() if n == net]
+        ys = [y for (ch, n), y in ty.items() if n == net]
         if net in rails:
             ys.append(rails[net])
             via2(c, x, rails[net])
             via1(c, x, rails[net])
         c.box("m3", x - 0.165, min(ys) - 0.165, x + 0.165, max(ys) + 0.165)
+        tops[net] = max(ys) + 0.165
         if net in ports and net not in rails:
             c.label("m3", net, x, (min(ys) + max(ys)) / 2)
-    return track_y, col_x
+    return tops
+
+
+P2N = {"vip": "vin", "ap": "an", "abp": "abn", "xp": "xn", "b0p": "b0n", "sap": "san",
+       "sbp": "sbn", "dap": "dan", "dan": "dap", "dapm": "danm", "danb": "dapb",
+       "gkp": "gkn", "gtp": "gtn", "bpt": "bnt", "bpb": "bnb", "bppk": "bnpk",
+       "bppt": "bnpt", "bpm": "bnm", "bpmt": "bnmt", "fpp": "fpn", "fnp": "fnn",
+       "pgp": "pgn", "gp": "gn", "vop": "von"}
+
+
+def mirrored(devs):
+    """the N side's devices: the P side's in reverse order, nets exchanged, each island
+    turned round (drain and source strips swap ends)"""
+    out = []
+    for d in reversed(devs):
+        if d == "tap":
+            out.append(d)
+            continue
+        name, w, l, nf, nets = d
+        out.append((name + "'", w, l, nf, " ".join(P2N.get(n, n) for n in nets.split()), True))
+    return out
+
+
+def cap_single(c, xc, y, size, patch):
+    """one mim capacitor of side size centred at xc over its metal-3 plate from y; its
+    top contacted by via3s under a central metal-4 patch only (the top plate's metal 4
+    extracts to the substrate). returns the plate's box"""
+    x = xc - size / 2 - 0.14
+    c.box("m3", x, y, x + size + 0.28, y + size + 0.28)
+    c.box("capm", x + 0.14, y + 0.14, x + 0.14 + size, y + 0.14 + size)
+    yc = y + 0.14 + size / 2
+    n = int((patch - 0.33) / 0.8) + 1
+    for i in range(n):
+        for j in range(n):
+            square(c, "via3", xc + (i - (n - 1) / 2) * 0.8, yc + (j - (n - 1) / 2) * 0.8, 0.2)
+    square(c, "m4", xc, yc, patch)
+    return db.DBox(x, y, x + size + 0.28, y + size + 0.28), yc
 
 
 def residue(layout):
     c = Cell(layout, "stage1_residue")
     ports = "vip vin vop von dap dan ps ph pr vg vbp vbn vb vdd vss".split()
-    # name, w, l, fingers, "drain gate source"; bodies on vss
-    nmos = [
-        ("XIS1N", 1, 0.5, 1, "psb ps vss"), ("XIS2N", 1, 0.15, 1, "psd psb vss"),
-        ("XIRN", 4, 0.15, 1, "prb pr vss"), ("XNTN1", 1, 0.15, 1, "top psb vss"),
-        ("XNTN2", 1, 0.15, 1, "top pr vss"), ("XIH1N", 2, 0.15, 1, "holdb ph vss"),
-        ("XIH2N", 2, 0.15, 1, "hold holdb vss"),
-        ("XMBP5", 0.6, 0.15, 1, "bppk ps vss"), ("XMBP2", 1, 0.15, 1, "bpb psb vss"),
-        ("XMBP3", 2, 0.15, 1, "bpb gkp vip"), ("XMBP8", 2, 0.15, 1, "bpmt psb vss"),
-        ("XMBP7", 2, 0.15, 1, "gkp vdd bpmt"), ("XMBP10", 0.6, 0.15, 1, "bppt top vss"),
-        ("XMBP13", 2, 0.15, 1, "bpm psb vss"), ("XMBP12", 1, 0.15, 1, "gtp bppt bpm"),
-        ("XMSAP", 4, 0.15, 1, "ap gtp vip"), ("XMSXP", 4, 0.15, 1, "xp gtp vip"),
-        ("XMTAP", 3, 0.15, 1, "t gkp abp"), ("XMTBP", 3, 0.15, 1, "t gkp b0p"),
-        ("XMTBN", 3, 0.15, 1, "t gkn b0n"), ("XMTAN", 3, 0.15, 1, "t gkn abn"),
-        ("XMSXN", 4, 0.15, 1, "xn gtn vin"), ("XMSAN", 4, 0.15, 1, "an gtn vin"),
-        ("XMBN12", 1, 0.15, 1, "gtn bnpt bnm"), ("XMBN13", 2, 0.15, 1, "bnm psb vss"),
-        ("XMBN10", 0.6, 0.15, 1, "bnpt top vss"), ("XMBN7", 2, 0.15, 1, "gkn vdd bnmt"),
-        ("XMBN8", 2, 0.15, 1, "bnmt psb vss"), ("XMBN3", 2, 0.15, 1, "bnb gkn vin"),
-        ("XMBN2", 1, 0.15, 1, "bnb psb vss"), ("XMBN5", 0.6, 0.15, 1, "bnpk ps vss"),
-        ("XDAPN1", 1, 0.15, 1, "sap holdb vss"), ("XDAPN2", 1, 0.15, 1, "sap dap vss"),
-        ("XDBP1N", 0.5, 0.15, 1, "danb dan vss"), ("XDBP2N", 1, 0.15, 1, "sbp danb vss"),
-        ("XDANN1", 1, 0.15, 1, "san holdb vss"), ("XDANN2", 1, 0.15, 1, "san dan vss"),
-        ("XDBN1N", 0.5, 0.15, 1, "dapb dap vss"), ("XDBN2N", 1, 0.15, 1, "sbn dapb vss"),
+    # placement by function: the P side on the left, its mirror image on the right, the
+    # phase drivers between them, each side's follower and C_L at its outer end.
+    # name, w, l, fingers, "drain gate source"
+    # nmos, bodies on vss, outer end first: the flying-capacitor switches beside the
+    # follower, the boot devices with the switches they drive, the DAC slices
+    nmos_p = [
         ("XMF2P", 0.5, 0.15, 1, "fnp psd pgp"), ("XMF4P", 0.5, 0.15, 1, "fnp hold vbn"),
-        ("XMF4N", 0.5, 0.15, 1, "fnn hold vbn"), ("XMF2N", 0.5, 0.15, 1, "fnn psd pgn"),
+        ("XMBP5", 0.6, 0.15, 1, "bppk ps vss"), ("XMBP10", 0.6, 0.15, 1, "bppt top vss"),
+        ("XMBP13", 2, 0.15, 1, "bpm psb vss"), ("XMBP12", 1, 0.15, 1, "gtp bppt bpm"),
+        "tap",
+        ("XMSAP", 4, 0.15, 1, "ap gtp vip"), ("XMSXP", 4, 0.15, 1, "xp gtp vip"),
+        ("XMBP3", 2, 0.15, 1, "bpb gkp vip"), ("XMBP2", 1, 0.15, 1, "bpb psb vss"),
+        ("XMBP8", 2, 0.15, 1, "bpmt psb vss"), ("XMBP7", 2, 0.15, 1, "gkp vdd bpmt"),
+        "tap",
+        ("XMTAP", 3, 0.15, 1, "abp gkp t"), ("XMTBP", 3, 0.15, 1, "b0p gkp t"),
+        ("XDBP1N", 0.5, 0.15, 1, "danb dan vss"), ("XDBP2N", 1, 0.15, 1, "sbp danb vss"),
+        ("XDAPN2", 1, 0.15, 1, "sap dap vss"), ("XDAPN1", 1, 0.15, 1, "sap holdb vss"),
+        "tap",
     ]
-    # bodies on vdd
-    pmos = [
-        ("XIS1P", 2, 0.15, 1, "psb ps vdd"), ("XIS2P", 2, 0.15, 1, "psd psb vdd"),
-        ("XIRP", 8, 0.15, 2, "prb pr vdd"), ("XNTP1", 4, 0.15, 1, "ntm psb vdd"),
-        ("XNTP2", 4, 0.15, 1, "top pr ntm"), ("XIH1P", 4, 0.15, 1, "holdb ph vdd"),
-        ("XIH2P", 4, 0.15, 1, "hold holdb vdd"), ("XMRT", 2, 0.15, 1, "t top vdd"),
+    nmos_c = [
+        ("XIH2N", 2, 0.15, 1, "hold holdb vss"), ("XIH1N", 2, 0.15, 1, "holdb ph vss"),
+        ("XIS2N", 1, 0.15, 1, "psd psb vss"), ("XIS1N", 1, 0.5, 1, "psb ps vss"),
+        ("XNTN1", 1, 0.15, 1, "top psb vss"), ("XNTN2", 1, 0.15, 1, "top pr vss"),
+        ("XIRN", 4, 0.15, 1, "prb pr vss"),
+    ]
+    # pmos, bodies on vdd, outer end first; the boot pmos in an n-well on the boot node
+    pmos_p = [
+        ("XMF1P", 0.5, 0.15, 1, "fpp psb vg"), ("XMF3P", 0.5, 0.15, 1, "fpp holdb vbp"),
+        ("well", "bpt", [("XMBP6", 2, 0.15, 1, "bppk ps vdd"),
+                         ("XMBP11", 2, 0.15, 1, "bppt top vdd"),
+                         ("XMBP9", 4, 0.15, 2, "gtp bppt bpt"),
+                         ("XMBP4", 2, 0.15, 1, "gkp bppk bpt"),
+                         ("XMBP1", 0.5, 0.5, 1, "bpt gkp vdd")]),
         ("XMRAP", 2, 0.15, 1, "ap prb vdd"), ("XMRBP", 4, 0.15, 1, "abp prb vdd"),
         ("XMRXP", 8, 0.15, 2, "xp prb vdd"), ("XMRCP", 8, 0.15, 2, "b0p prb vdd"),
-        ("XMH1P", 2, 0.15, 1, "b0p holdb vb"), ("XMH2P", 2, 0.15, 1, "xp holdb abp"),
-        ("XMH2N", 2, 0.15, 1, "xn holdb abn"), ("XMH1N", 2, 0.15, 1, "b0n holdb vb"),
-        ("XMRCN", 8, 0.15, 2, "b0n prb vdd"), ("XMRXN", 8, 0.15, 2, "xn prb vdd"),
-        ("XMRBN", 4, 0.15, 1, "abn prb vdd"), ("XMRAN", 2, 0.15, 1, "an prb vdd"),
-        ("XDAPP1", 4, 0.15, 1, "dapm holdb vdd"), ("XDAPP2", 4, 0.15, 1, "sap dap dapm"),
+        "tap",
+        ("XMH2P", 2, 0.15, 1, "xp holdb abp"), ("XMH1P", 2, 0.15, 1, "b0p holdb vb"),
         ("XDBP1P", 1, 0.15, 1, "danb dan vdd"), ("XDBP2P", 2, 0.15, 1, "sbp danb vdd"),
-        ("XDANP1", 4, 0.15, 1, "danm holdb vdd"), ("XDANP2", 4, 0.15, 1, "san dan danm"),
-        ("XDBN1P", 1, 0.15, 1, "dapb dap vdd"), ("XDBN2P", 2, 0.15, 1, "sbn dapb vdd"),
-        ("XMF1P", 0.5, 0.15, 1, "fpp psb vg"), ("XMF3P", 0.5, 0.15, 1, "fpp holdb vbp"),
-        ("XMF3N", 0.5, 0.15, 1, "fpn holdb vbp"), ("XMF1N", 0.5, 0.15, 1, "fpn psb vg"),
+        ("XDAPP2", 4, 0.15, 1, "sap dap dapm"), ("XDAPP1", 4, 0.15, 1, "dapm holdb vdd"),
+        "tap",
     ]
-    # pmos in n-wells of their own, bodies on the well's net
-    wells = [
-        ("bpt", [("XMBP1", 0.5, 0.5, 1, "bpt gkp vdd"), ("XMBP4", 2, 0.15, 1, "gkp bppk bpt"),
-                 ("XMBP6", 2, 0.15, 1, "bppk ps vdd"), ("XMBP9", 4, 0.15, 1, "gtp bppt bpt"),
-                 ("XMBP11", 2, 0.15, 1, "bppt top vdd")]),
-        ("bnt", [("XMBN11", 2, 0.15, 1, "bnpt top vdd"), ("XMBN9", 4, 0.15, 1, "gtn bnpt bnt"),
-                 ("XMBN6", 2, 0.15, 1, "bnpk ps vdd"), ("XMBN4", 2, 0.15, 1, "gkn bnpk bnt"),
-                 ("XMBN1", 0.5, 0.5, 1, "bnt gkn vdd")]),
-        ("vop", [("XMFPP", 32, 0.18, 8, "vss pgp vop")]),
-        ("von", [("XMFPN", 32, 0.18, 8, "vss pgn von")]),
+    pmos_c = [
+        ("XIH2P", 4, 0.15, 1, "hold holdb vdd"), ("XIH1P", 4, 0.15, 1, "holdb ph vdd"),
+        ("XIS2P", 2, 0.15, 1, "psd psb vdd"), ("XIS1P", 2, 0.15, 1, "psb ps vdd"),
+        ("XNTP1", 4, 0.15, 1, "ntm psb vdd"), ("XNTP2", 4, 0.15, 1, "top pr ntm"),
+        "tap",
+        ("XIRP", 8, 0.15, 2, "prb pr vdd"), ("XMRT", 2, 0.15, 1, "t top vdd"),
     ]
-    # deep n-well: a side's gate switches (one island, strips and gates alternating) in its
-    # n-well, its nfet_01v8_lvt follower in a p-well of its own on its source
-    deep = [("vop", ("XMH3P XMPGP", 0.5, 0.15, "ap holdb gp psb vg"),
-             ("XMFNP", 8, 0.25, 2, "vdd gp vop")),
-            ("von", ("XMPGN XMH3N", 0.5, 0.15, "vg psb gn holdb an"),
-             ("XMFNN", 8, 0.25, 2, "vdd gn von"))]
-    # mim units: top net, bottom groups (net, units) bottom up; sampling columns in the
-    # common-centroid order a b b' a' a' b' b a | a b b' a' a' b' b a, then C_F and C_L
+
+    # the sampling switches and ties turned over: their plates' columns end one channel up
+    turned = {"XMSAP", "XMSXP", "XMTAP", "XMTBP"}
+
+    def mirror_row(devs):
+        out = []
+        for d in reversed(devs):
+            if isinstance(d, tuple) and d[0] == "well":
+                out.append(("well", P2N[d[1]], mirrored(d[2])))
+            else:
+                out += mirrored([d])
+        return out
+    nrow = nmos_p + nmos_c + mirror_row(nmos_p)
+    prow = pmos_p + pmos_c + mirror_row(pmos_p)
+    # the sampling array in common centroid, a b b' a' a' b' b a | a b b' a' a' b' b a,
+    # a side's flying capacitor at its own end
     cols = [
+        ("fpp", [("fnp", 12)]), ("fpp", [("fnp", 12)]), ("fpp", [("fnp", 5)]),
         ("ap", [("abp", 12)]), ("xp", [("sap", 5), ("hold", 7)]),
         ("xn", [("sbn", 5), ("b0n", 7)]), ("an", [("abn", 12)]),
         ("an", [("abn", 12)]), ("xn", [("b0n", 10), ("hold", 2)]),
@@ -512,24 +592,18 @@ def residue(layout):
         ("xn", [("b0n", 12)]), ("an", [("abn", 12)]),
         ("an", [("abn", 12)]), ("xn", [("san", 5), ("hold", 7)]),
         ("xp", [("sbp", 5), ("b0p", 7)]), ("ap", [("abp", 12)]),
-        ("fpp", [("fnp", 5)]), ("fpp", [("fnp", 12)]), ("fpp", [("fnp", 12)]), None,
-        ("gp", [("pgp", 5)]), ("gp", [("pgp", 12)]), ("gp", [("pgp", 12)]), None,
-        ("gn", [("pgn", 12)]), ("gn", [("pgn", 12)]), ("gn", [("pgn", 5)]), None,
-        ("fpn", [("fnn", 12)]), ("fpn", [("fnn", 12)]), ("fpn", [("fnn", 5)]),
-    ]   # empty sites keep the gate nets' tops off their neighbours
+        ("fpn", [("fnn", 5)]), ("fpn", [("fnn", 12)]), ("fpn", [("fnn", 12)]),
+    ]
     nrows = 12
     boots = [("bpt", "bpb", 10.99), ("bnt", "bnb", 10.99)]   # boot capacitors, not units
-    # tracks: a side's nets at one end of every channel, the other side's at the other
-    # end, each gate-side net beside its own capacitor's other plate
-    order = ["pgp", "vop", "abp", "ap", "xp", "b0p", "sap", "sbp", "fpp", "fnp", "|",
-             "fnn", "fpn", "sbn", "san", "b0n", "xn", "an", "abn", "von", "pgn"]
-    quiet = ["pgp", "vop", "abp", "ap", "xp", "pgn", "von", "abn", "an", "xn"]
-    every = 7   # devices between substrate or well taps (latch-up, 15 um)
+    cl_size = 8.51                                           # C_L, 150 fF, one capacitor
 
     def island(cc, x, base, dev, kind, up, lvt=False):
-        name, w, l, nf, nets = dev
+        name, w, l, nf, nets = dev[:5]
         d, g, s = nets.split()
         strips = [d if i % 2 == 0 else s for i in range(nf + 1)]
+        if len(dev) > 5:   # mirrored
+            strips = strips[::-1]
         p, x1 = mos(cc, x, base, w / nf, l, strips, [g] * nf, kind, lvt, up)
         gx = [q[1] for q in p if q[3] == "gate"]
         if nf > 1:   # one npc over the gate contacts
@@ -537,183 +611,260 @@ def residue(layout):
             cc.box("npc", gx[0] - 0.3, yc - 0.185, gx[-1] + 0.3, yc + 0.185)
         return p, x1
 
-    def place(cc, yn, yp):
-        """devices in their rows and wells; pins by channel, and the gate net's parts"""
-        pins = {"A": [], "Bl": [], "Bu": [], "C": [], "D": []}
-
-        def row(devs, y, kind, tap_kind, rail, up, sd_channel, gate_channel):
-            x = 0.0
-            for i, dev in enumerate(devs):
-                if i % every == 0:
-                    q, x = tap_island(cc, x, y, 1.0, tap_kind, rail, up)
-                    pins[sd_channel].append(q)
-                    x += 0.7
-                p, x = island(cc, x, y, dev, kind, up)
-                pins[sd_channel] += [q for q in p if q[3] == "sd"]
-                pins[gate_channel] += [q for q in p if q[3] == "gate"]
+    def lay_row(cc, devs, x, y, kind, pins):
+        """a row from x: taps where listed, wells of their own for the pmos so listed;
+        returns its end and the spans of the main n-well"""
+        sd, gt = ("A", "Bl") if kind == "n" else ("C", "Bu")
+        rail, tk = ("vss", "p") if kind == "n" else ("vdd", "n")
+        up = kind == "n"
+        left, spans = x - 0.9, []
+        for dev in devs:
+            if dev == "tap":
+                q, x = tap_island(cc, x, y, 1.0, tk, rail, up)
+                pins[sd].append(q)
                 x += 0.7
-            return x
+            elif dev[0] == "well":
+                spans.append((left, x - 0.7 + 0.4))
+                wx = x - 0.7 + 0.4 + 1.5
+                x = wx + 0.4
+                tap_first = not dev[2][0][0].endswith("'")
+                items = (["tap"] if tap_first else []) + list(dev[2]) + \
+                    ([] if tap_first else ["tap"])
+                for d in items:
+                    if d == "tap":
+                        q, x = tap_island(cc, x, y, 1.0, "n", dev[1], False)
+                        pins[sd].append(q)
+                    else:
+                        p, x = island(cc, x, y, d, "p", False)
+                        pins[sd] += [q for q in p if q[3] == "sd"]
+                        pins[gt] += [q for q in p if q[3] == "gate"]
+                    x += 0.7
+                wmax = max(d[1] / d[3] for d in dev[2])
+                cc.box("nwell", wx, y - wmax - 0.5, x - 0.7 + 0.4, y + 0.5)
+                left = x - 0.7 + 0.4 + 1.5
+                x = left + 0.9
+            elif kind == "n" and dev[0].rstrip("'") in turned:
+                # drains up to the gate channel, nearer the capacitors; gate down
+                p, x = island(cc, x, y + dev[1] / dev[3], dev, kind, False)
+                pins[gt] += [q for q in p if q[3] == "sd"]
+                pins[sd] += [q for q in p if q[3] == "gate"]
+                x += 0.7
+            else:
+                p, x = island(cc, x, y, dev, kind, up)
+                pins[sd] += [q for q in p if q[3] == "sd"]
+                pins[gt] += [q for q in p if q[3] == "gate"]
+                x += 0.7
+        spans.append((left, x - 0.7 + 0.4))
+        return x - 0.7, spans
 
-        row(nmos, yn, "n", "p", "vss", True, "A", "Bl")
-        x = row(pmos, yp, "p", "n", "vdd", False, "C", "Bu")
-        main_end = x - 0.7 + 0.4
-        cc.box("nwell", -0.9, yp - wp - 0.9, main_end, yt_of(yp) + 0.8)
-        x = main_end + 1.5
-        for net, devs in wells:
+    def follower(cc, x, yp, side, pins, gate):
+        """a side's followers: the PMOS in an n-well on its output, and the deep n-well with
+        the gate switches' island in its ring and the NMOS in a p-well of its own on its
+        output; the N side is the mirror image. returns the deep n-well, its hole, the
+        end x and the x of the C_L plate's pin between the two"""
+        out = "vop" if side == "p" else "von"
+        g, pg = ("gp", "pgp") if side == "p" else ("gn", "pgn")
+        fp = ("XMFPP", 32, 0.18, 8, "vss %s %s" % (pg, out))
+        fn = ("XMFNP", 8, 0.25, 2, "vdd %s %s" % (g, out))
+        sw = ("ap holdb gp psb vg" if side == "p" else "vg psb gn holdb an").split()
+
+        def pwell(x):
             wx = x
             x += 0.4
-            q, x = tap_island(cc, x, yp, 1.0, "n", net, False)
-            pins["C"].append(q)
-            x += 0.7
-            for dev in devs:
-                p, x = island(cc, x, yp, dev, "p", False)
-                pins["C"] += [q for q in p if q[3] == "sd"]
-                pins["Bu"] += [q for q in p if q[3] == "gate"]
+            for it in (["tap", "dev"] if side == "p" else ["dev", "tap"]):
+                if it == "tap":
+                    q, x = tap_island(cc, x, yp, 1.0, "n", out, False)
+                    pins["C"].append(q)
+                else:
+                    p, x = island(cc, x, yp, fp, "p", False)
+                    pins["C"] += [q for q in p if q[3] == "sd"]
+                    pins["Bu"] += [q for q in p if q[3] == "gate"]
                 x += 0.7
-            wmax = max(d[1] / d[3] for d in devs)
-            cc.box("nwell", wx, yp - wmax - 0.5, x - 0.7 + 0.4, yp + 0.5)
-            x = x - 0.7 + 0.4 + 1.5
-        dx0 = x + 3.6
-        x = dx0 + 0.6
-        holes, gate = [], {}
-        for k, (net, sw, fol) in enumerate(deep):
-            parts = []
-            if k == 0:
-                q, x = tap_island(cc, x, yp, 1.0, "n", "vdd", False)
-                pins["C"].append(q)
-                parts.append("sw")
-                x += 0.6
-            parts += ["hole"] if k == 0 else []
-            if k == 1:
-                parts = ["hole", "sw"]
+            cc.box("nwell", wx, yp - 4 - 0.5, x - 0.7 + 0.4, yp + 0.5)
+            return x - 0.7 + 0.4
+
+        def deep(x):
+            dx0 = x
+            x += 0.6
+            holes = []
+            parts = ["ntap", "sw", "hole", "ntap"] if side == "p" else \
+                ["ntap", "hole", "sw", "ntap"]
             for part in parts:
-                if part == "sw":
-                    name, w, l, nets = sw
-                    nets = nets.split()
-                    p, x = mos(cc, x, yp, w, l, nets[::2], nets[1::2], "p", False, False)
+                if part == "ntap":
+                    q, x = tap_island(cc, x, yp, 1.0, "n", "vdd", False)
+                    pins["C"].append(q)
+                    x += 0.6
+                elif part == "sw":
+                    p, x = mos(cc, x, yp, 0.5, 0.15, sw[::2], sw[1::2], "p", False, False)
                     pins["Bu"] += [q for q in p if q[3] == "gate"]
                     for q in p:
-                        if q[3] == "sd" and q[0] != fol[4].split()[1]:
-                            pins["C"].append(q)
+                        if q[3] == "sd" and q[0] == g:
+                            gate.append(q)
                         elif q[3] == "sd":
-                            gate.setdefault(q[0], []).append(q)
+                            pins["C"].append(q)
                     x += 0.6
                 else:
                     hx = x
                     x += 0.4
-                    seq = ["fol", "tap"] if k == 0 else ["tap", "fol"]
-                    for item in seq:
+                    for item in (["fol", "tap"] if side == "p" else ["tap", "fol"]):
                         if item == "fol":
-                            p, x = island(cc, x, yp - 4, fol, "n", True, lvt=True)
+                            p, x = island(cc, x, yp - 4, fn, "n", True, lvt=True)
                             pins["Bu"] += [q for q in p if q[3] == "sd"]
-                            for q in p:
-                                if q[3] == "gate":
-                                    gate.setdefault(q[0], []).append(q)
+                            gate.extend(q for q in p if q[3] == "gate")
                         else:
-                            q, x = tap_island(cc, x, yp - 4, 1.0, "p", net, True)
+                            q, x = tap_island(cc, x, yp - 4, 1.0, "p", out, True)
                             pins["Bu"].append(q)
                         x += 0.5
                     x += -0.5 + 0.4
                     holes.append(db.DBox(hx, yp - 4.4, x, yp + 0.4))
-                    x += 0.6 if k == 1 else 1.0
-        q, x = tap_island(cc, x, yp, 1.0, "n", "vdd", False)
-        pins["C"].append(q)
-        dx1 = x + 0.6
-        return pins, gate, (dx0, dx1, holes), main_end
+                    x += 1.0 if side == "p" else 0.6
+            return db.DBox(dx0, yp - 4.4 - 1.1, x, yp + 0.4 + 1.1), holes
 
-    wn = max(d[1] / d[3] for d in nmos)
-    wp = max(d[1] / d[3] for d in pmos + [d for _, g in wells for d in g])
-    heights = {}
-    yt_of = lambda yp: yp + 0.6 + heights.get("C", 0) * PITCH + 0.4
+        if side == "p":
+            xw = pwell(x)
+            dnw, holes = deep(xw + 5.1)
+            return dnw, holes, dnw.right, (xw + dnw.left) / 2
+        dnw, holes = deep(x)
+        xw = pwell(dnw.right + 5.1)
+        return dnw, holes, xw, (dnw.right + dnw.right + 5.1) / 2
 
-    def count(pins, ch, rail=None):
-        return len({q[0] for q in pins[ch]} - {rail})
-    trial, _, _, _ = place(Cell(db.Layout(), "trial"), 0.0, 0.0)
-    heights = {"A": count(trial, "A", "vss"), "Bl": count(trial, "Bl"),
-               "Bu": count(trial, "Bu"), "C": count(trial, "C", "vdd")}
-    y_rail = 0.0
-    yA = 1.0
-    yn = yA + heights["A"] * PITCH + 0.8
-    yBl = yn + wn + 1.0
-    yBu = yBl + heights["Bl"] * PITCH + 0.3
-    yp = yBu + heights["Bu"] * PITCH + 1.2 + wp
-    yC = yp + 0.6
-    yt = yt_of(yp)
-    pins, gate, (dx0, dx1, holes), main_end = place(c, yn, yp)
+    wn = max(d[1] / d[3] for d in nrow if isinstance(d, tuple))
+    wp = 4.0
 
-    dnw = db.DBox(dx0, yp - 4.4 - 1.1, dx1, yp + 0.4 + 1.1)
-    c.box("dnwell", dnw.left, dnw.bottom, dnw.right, dnw.top)
-    ring = db.Region(dnw.enlarged(db.DVector(0.4, 0.4)).to_itype(0.001))
-    for h in holes:
-        ring -= db.Region(h.to_itype(0.001))
-    c.cell.shapes(layout.layer(*LAYERS["nwell"])).insert(ring)
+    def build(cc, y):
+        """everything but the routes, at the heights in y; returns the pins and geometry"""
+        yn, yp, yt, yD = y["yn"], y["yp"], y["yt"], y["yD"]
+        pins = {"A": [], "Bl": [], "Bu": [], "C": [], "D": []}
+        g = {"gates": {"p": [], "n": []}}
+        dnw_p, holes_p, x, gap_p = follower(cc, 0.0, yp, "p", pins, g["gates"]["p"])
+        x0 = dnw_p.right + 5.1 + 0.9
+        scratch = Cell(db.Layout(), "w")
+        wn_, _ = lay_row(scratch, nrow, 0.0, 0.0, "n", {k: [] for k in pins})
+        wp_, _ = lay_row(scratch, prow, 0.0, 0.0, "p", {k: [] for k in pins})
+        width = max(wn_, wp_)
+        lay_row(cc, nrow, x0 + (width - wn_) / 2, yn, "n", pins)
+        _, spans = lay_row(cc, prow, x0 + (width - wp_) / 2, yp, "p", pins)
+        for a, b in spans:
+            cc.box("nwell", a, yp - wp - 0.9, b, yt + 0.8)
+        x1 = x0 + width + 0.4 + 5.1
+        dnw_n, holes_n, x_end, gap_n = follower(cc, x1, yp, "n", pins, g["gates"]["n"])
+        g.update(deeps=[(dnw_p, holes_p), (dnw_n, holes_n)], gaps={"p": gap_p, "n": gap_n},
+                 spans=spans, x_end=x_end, xc=x0 + width / 2)
+        # the gate nets: switch strip and follower gates joined in metal 2 over the island
+        # tops, straight up in metal 4 to the C_L tops just above the deep n-well (C_L's
+        # plate lies over channel C, where no other column may pass)
+        y_bar = yp + 0.385
+        y_cl = yp + 2.4
+        g["drops"], g["cl"] = {}, {}
+        for side in "pn":
+            # C_L centred over the follower's gates, the drop straight up to its top
+            fol = [q[1] for q in g["gates"][side] if q[3] == "gate"]
+            xd = round(sum(fol) / len(fol) / 0.005) * 0.005
+            g["drops"][side] = xd
+            box, yc = cap_single(cc, xd, y_cl, cl_size, 2.0)
+            g["cl"][side] = box
+            pg = box.left + 0.5 if side == "p" else box.right - 0.5
+            g["gaps"][side] = pg
+            xs = [q[1] for q in g["gates"][side]]
+            for q in g["gates"][side]:
+                if q[3] == "sd":
+                    cc.box("m1", q[1] - 0.115, q[2], q[1] + 0.115, y_bar)
+                via1(cc, q[1], y_bar)
+            cc.box("m2", min(xs + [xd]) - 0.16, y_bar - TRACK / 2,
+                   max(xs + [xd]) + 0.16, y_bar + TRACK / 2)
+            via2(cc, xd, y_bar)
+            square(cc, "m3", xd, y_bar, 0.5)
+            square(cc, "via3", xd, y_bar, 0.2)
+            cc.box("m4", xd - 0.2, y_bar - 0.25, xd + 0.2, yc)
+            # the bottom plate's pin: metal 3 down into channel C
+            pins["C"].append(("pgp" if side == "p" else "pgn", pg, y_cl + 0.5, "m3"))
+        # sampling array and flying capacitors above channel D, centred on the rows
+        y_rb = y["y_rb"]
+        ypin = y_rb + PLATE + 1.5
+        y0 = ypin + 1.5
+        ytop = y0 + (nrows - 1) * PX + PLATE + 0.6
+        y_rt = ytop + 1.5
+        xa = g["xc"] - len(cols) * PX / 2
+        xl = xa - PX
+        for k, (top, groups) in enumerate(cols):
+            cap_column(cc, xa + k * PX, y0, top, groups, ypin, ytop, pins["D"])
+        xr = xa + len(cols) * PX
+        g["nd"] = dummy_ring(cc, xl, xr, y_rb, y_rt, [y0 + r * PX for r in range(nrows)],
+                             pins["D"])
+        # each boot capacitor beside its side's end of the array, above its boot devices
+        size = boots[0][2]
+        xb = {"p": xl - size - 0.28 - 1.5, "n": xr + PLATE + 1.5}
+        for (top, bot, size), side in zip(boots, "pn"):
+            cap_column(cc, xb[side], y0, top, [(bot, 1)], ypin, ytop, pins["D"], size)
+        for side in "pn":   # C_L clear of the boot capacitors and channel D
+            cl = g["cl"][side]
+            assert cl.right + 1.5 < xb["p"] or cl.left - 1.5 > xb["n"] + size + 0.28, side
+        g["xb"] = xb
+        g["top"] = y_rt + PLATE
+        return pins, g
 
-    # capacitor array above the rails and channel D
-    yD = yt + 1.0
-    nD = len({t for t, _ in filter(None, cols)} | {b for _, g in filter(None, cols) for b, _ in g}
-             | {n for b in boots for n in b[:2]} | {"vss"}) - 2
-    y_rb = yD + 0.25 + nD * PITCH + 1.1
-    ypin = y_rb + PLATE + 1.5
-    y0 = ypin + 1.5
-    ytop = y0 + (nrows - 1) * PX + PLATE + 0.6
-    y_rt = ytop + 1.5
-    xa = (dx0 + dx1) / 2 - 23 * PX - PLATE / 2
-    xl = xa - PX
-    # gate nets: switch strip and follower gates joined in metal 2 over the island tops,
-    # dropped to from the C_L tops in metal 4
-    y_bar, ym4 = yp + 0.385, ypin - 0.8
-    drops = {}
-    for net, _, fol in deep:
-        g = fol[4].split()[1]
-        xs = [q[1] for q in gate[g]]
-        target = sum(xs) / len(xs)
-        i = round((target - xl - PLATE - 0.6) / PX)
-        xd = xl + i * PX + PLATE + 0.6
-        drops[g] = xd
-        for q in gate[g]:
-            if q[3] == "sd":
-                c.box("m1", q[1] - 0.115, q[2], q[1] + 0.115, y_bar)
-            via1(c, q[1], y_bar)
-        c.box("m2", min(xs + [xd]) - 0.16, y_bar - TRACK / 2, max(xs + [xd]) + 0.16, y_bar + TRACK / 2)
-        via2(c, xd, y_bar)
-        square(c, "m3", xd, y_bar, 0.5)
-        square(c, "via3", xd, y_bar, 0.2)
-        c.box("m4", xd - 0.2, y_bar - 0.25, xd + 0.2, ym4 + 0.2)
-    for k, col in enumerate(cols):
-        if col is None:
-            continue
-        top, groups = col
-        xk = xa + k * PX
-        cap_column(c, xk, y0, top, groups, ypin, ytop, pins["D"],
-                   tie=ym4 if top in drops else None)
-    for g, xd in drops.items():
-        xs = [xa + k * PX + 1.2 for k, col in enumerate(cols) if col and col[0] == g] + [xd]
-        c.box("m4", min(xs) - 0.3, ym4 - 0.2, max(xs) + 0.3, ym4 + 0.2)
-    nd = dummy_ring(c, xl, xa + len(cols) * PX, y_rb, y_rt,
-                    [y0 + r * PX for r in range(nrows)], pins["D"], cuts=drops.values())
-    xb = xl
-    for top, bot, size in boots:
-        xb -= size + 0.28 + 1.5
-        cap_column(c, xb, y0, top, [(bot, 1)], ypin, ytop, pins["D"], size)
+    heights = {"A": 0, "Bl": 0, "Bu": 0, "C": 0, "D": 0}
 
-    x_lo = min(xb, 0.0) - 3.0
-    x_hi = max(dx1 + 0.4, xa + (len(cols) + 1) * PX) + 0.6
-    fixed = {"vss": x_lo + 0.8, "vdd": x_lo + 1.6}
-    rails = {"vss": y_rail + 0.2, "vdd": yt + 0.2}
-    channels = [
-        {"name": "A", "y0": yA, "rail": ("vss", y_rail + 0.2), "down": True},
-        {"name": "Bl", "y0": yBl, "rail": (None, None)},
-        {"name": "Bu", "y0": yBu, "rail": (None, None), "down": True},
-        {"name": "C", "y0": yC, "rail": ("vdd", yt + 0.2)},
-        {"name": "D", "y0": yD, "rail": (None, None)},
-    ]
-    route2(c, pins, channels, order, ports, fixed, rails, blocked=drops.values(), quiet=quiet)
-    tap(c, x_lo, x_hi, y_rail, "p")
-    tap(c, -0.5, main_end - 0.3, yt, "n")
-    c.box("m1", x_lo, yt, x_hi, yt + 0.41)
-    c.label("m1", "vss", x_lo + 0.3, y_rail + 0.2)
-    c.label("m1", "vdd", x_lo + 0.3, yt + 0.2)
-    return c, nd
+    def heights_to_y(h):
+        y = {"y_rail": 0.0, "yA": 1.0}
+        y["yn"] = y["yA"] + h["A"] * PITCH + 0.8
+        y["yBl"] = y["yn"] + wn + 1.0
+        y["yBu"] = y["yBl"] + h["Bl"] * PITCH + 0.3
+        y["yp"] = y["yBu"] + h["Bu"] * PITCH + 1.2 + wp
+        y["yC"] = y["yp"] + 0.6
+        y["yt"] = y["yC"] + h["C"] * PITCH + 0.4
+        y["yD"] = y["yt"] + 1.0
+        y["y_rb"] = y["yD"] + 0.25 + h["D"] * PITCH + 1.1
+        return y
+
+    def channels(y):
+        return [
+            {"name": "A", "y0": y["yA"], "rail": ("vss", y["y_rail"] + 0.2), "down": True},
+            {"name": "Bl", "y0": y["yBl"], "rail": (None, None)},
+            {"name": "Bu", "y0": y["yBu"], "rail": (None, None), "down": True},
+            {"name": "C", "y0": y["yC"], "rail": ("vdd", y["yt"] + 0.2)},
+            {"name": "D", "y0": y["yD"], "rail": (None, None)},
+        ]
+
+    def plan(pins, g, x_lo):
+        fixed = {"vss": x_lo + 0.8, "vdd": x_lo + 1.6, "pgp": g["gaps"]["p"],
+                 "pgn": g["gaps"]["n"], "vop": g["cl"]["p"].left - 1.5,
+                 "von": g["cl"]["n"].right + 1.5}
+        blocked = [(xd - 0.5, xd + 0.5) for xd in g["drops"].values()]
+        blocked += [(b.left - 1.5, b.right + 1.5) for b in g["cl"].values()]
+        return plan_routes(pins, channels(heights_to_y(heights)), fixed, blocked, fast)
+
+    # the edges that set the sampling instant, the boot nodes and the gate-side plates
+    # keep clear of other nets
+    fast = {"ps", "psb", "top", "pr", "prb", "holdb", "psd", "gkp", "gtp", "bpt", "bppk",
+            "bppt", "ap"}
+    fast |= {P2N.get(n, n) for n in fast}
+    # first pass: the track counts; x does not depend on the heights
+    trial = Cell(db.Layout(), "trial")
+    tp, tg = build(trial, heights_to_y(heights))
+    x_lo = min(trial.cell.dbbox().left, 0.0) - 3.0
+    _, _, count = plan(tp, tg, x_lo)
+    heights.update(count)
+    y = heights_to_y(heights)
+    pins, g = build(c, y)
+    routes = plan(pins, g, x_lo)
+    assert routes[2] == count
+    rails = {"vss": y["y_rail"] + 0.2, "vdd": y["yt"] + 0.2}
+    draw_routes(c, pins, channels(y), routes, ports, rails)
+    for (dnw, holes) in g["deeps"]:
+        c.box("dnwell", dnw.left, dnw.bottom, dnw.right, dnw.top)
+        ring = db.Region(dnw.enlarged(db.DVector(0.4, 0.4)).to_itype(0.001))
+        for h in holes:
+            ring -= db.Region(h.to_itype(0.001))
+        c.cell.shapes(layout.layer(*LAYERS["nwell"])).insert(ring)
+    x_hi = max(c.cell.dbbox().right, g["x_end"]) + 0.6
+    tap(c, x_lo, x_hi, y["y_rail"], "p")
+    for a, b in g["spans"]:
+        tap(c, a + 0.4, b - 0.3, y["yt"], "n")
+    c.box("m1", x_lo, y["yt"], x_hi, y["yt"] + 0.41)
+    c.label("m1", "vss", x_lo + 0.3, y["y_rail"] + 0.2)
+    c.label("m1", "vdd", x_lo + 0.3, y["yt"] + 0.2)
+    return c, g["nd"]
 
 
 def main():
