@@ -376,14 +376,16 @@ def tap_island(c, x0, base, w, kind, net, up):
     return (net, xs, ms[0] if up else ms[-1], "sd"), x1
 
 
-def plan_routes(pins, channels, fixed, blocked=(), alone=(), gap=0.5):
+def plan_routes(pins, channels, fixed, blocked=(), alone=(), gap=0.5, centre=0.0):
     """a net's metal-2 track in a channel spans its pins there; a net in more than one
-    channel gets a metal-3 column (fixed ones at their x, the others near the middle of
-    their pins, kept out of the blocked spans (x0, x1)); nets whose spans stay gap apart
-    share a track (left edge first), and the nets listed alone (the fast edges) take the
-    tracks nearest the devices, with no other net on the tracks either side of theirs,
-    and their columns 1.4 um from any other. returns the columns, each (channel, net)'s track and the number of tracks a
-    channel needs"""
+    channel gets a metal-3 column (fixed ones at their x, the others at the free place
+    nearest the middle of their pins, out of the blocked spans (x0, x1)); nets whose
+    spans stay gap apart share a track (first fit, the two sides' counterparts one after
+    the other). The nets listed alone (the fast edges) take the tracks nearest the
+    devices, most pins first (the fewest and shortest metal-1 drops), with no other net
+    on the tracks either side of theirs and no other such net within two tracks, and
+    their columns 1.4 um from any other (2.1 um from another such). returns the columns,
+    each (channel, net)'s track and the number of tracks a channel needs"""
     where, xs_of = {}, {}
     for ch in channels:
         for net, x, *_ in pins[ch["name"]]:
@@ -391,16 +393,19 @@ def plan_routes(pins, channels, fixed, blocked=(), alone=(), gap=0.5):
                 where.setdefault(net, set()).add(ch["name"])
                 xs_of.setdefault(net, []).append(x)
     col_x = {n: x for n, x in fixed.items() if n in where}
+    mid = lambda n: sum(xs_of[n]) / len(xs_of[n])
     for n in sorted((n for n in where if len(where[n]) > 1 and n not in col_x),
-                    key=lambda n: sum(xs_of[n]) / len(xs_of[n])):
-        x = sum(xs_of[n]) / len(xs_of[n])
-        while True:
-            sep = lambda m: 2 * COL if n in alone or m in alone else COL
-            hit = [xm + sep(m) for m, xm in col_x.items() if abs(x - xm) < sep(m) - 1e-6]
-            hit += [b + COL for a, b in blocked if a - COL < x < b + COL]
-            if not hit:
-                break
-            x = max(hit)
+                    key=lambda n: (round(abs(mid(n) - centre), 1), mid(n))):
+        x0 = round(mid(n) / 0.005) * 0.005
+        sep = lambda m: (3 * COL if n in alone and m in alone else 2 * COL) \
+            if n in alone or m in alone else COL
+        free = lambda x: not any(abs(x - xm) < sep(m) - 1e-6 for m, xm in col_x.items()) \
+            and not any(a - COL < x < b + COL for a, b in blocked)
+        # the free place nearest the middle of its pins, the centre's side first, so that
+        # the two sides' columns come out mirror images
+        sides = (1, -1) if x0 < centre else (-1, 1)
+        x = next(x0 + s * k * 0.005 for k in range(100000) for s in sides
+                 if free(x0 + s * k * 0.005))
         col_x[n] = round(x / 0.005) * 0.005
     track, count = {}, {}
     for ch in channels:
@@ -417,15 +422,25 @@ def plan_routes(pins, channels, fixed, blocked=(), alone=(), gap=0.5):
                 span[net] = (min(a, col_x[net] - 0.185), max(b, col_x[net] + 0.185))
         used = []   # each track's (x0, x1, net)
         clash = lambda a, b: a[0] < b[1] + gap and b[0] < a[1] + gap
-        for net in sorted(span, key=lambda n: (n not in alone, span[n][0], n)):
+        npins = {}
+        for q in pins[ch["name"]]:
+            npins[q[0]] = npins.get(q[0], 0) + 1
+        order = lambda n: (n not in alone, -npins[n] if n in alone else 0,
+                           round(span[n][1] - span[n][0], 1) if n in alone else 0,
+                           -round(abs((span[n][0] + span[n][1]) / 2 - centre), 1), span[n][0], n)
+        for net in sorted(span, key=order):
             sp = span[net]
             i = 0
             while True:
                 while len(used) <= i + 1:
                     used.append([])
+                while len(used) <= i + 2:
+                    used.append([])
                 if not any(clash(sp, u) for u in used[i]) and not any(
                         clash(sp, u) and (net in alone or u[2] in alone)
-                        for k in (i - 1, i + 1) if k >= 0 for u in used[k]):
+                        for k in (i - 1, i + 1) if k >= 0 for u in used[k]) and not any(
+                        clash(sp, u) and net in alone and u[2] in alone
+                        for k in (i - 2, i + 2) if k >= 0 for u in used[k]):
                     break
                 i += 1
             used[i].append((sp[0], sp[1], net))
@@ -763,7 +778,11 @@ def residue(layout):
             g["drops"][side] = xd
             box, yc = cap_single(cc, xd, y_cl, cl_size, 2.0)
             g["cl"][side] = box
-            pg = box.left + 0.5 if side == "p" else box.right - 0.5
+            # the bottom plate's pin on a tab of the plate beside the capacitor, so that no
+            # via2 of its track lies under the capacitor
+            tab = (box.left - 0.8, box.left) if side == "p" else (box.right, box.right + 0.8)
+            cc.box("m3", tab[0], box.bottom, tab[1], box.top)
+            pg = (tab[0] + tab[1]) / 2
             g["gaps"][side] = pg
             xs = [q[1] for q in g["gates"][side]]
             for q in g["gates"][side]:
@@ -776,7 +795,6 @@ def residue(layout):
             square(cc, "m3", xd, y_bar, 0.5)
             square(cc, "via3", xd, y_bar, 0.2)
             cc.box("m4", xd - 0.2, y_bar - 0.25, xd + 0.2, yc)
-            # the bottom plate's pin: metal 3 down into channel C
             pins["C"].append(("pgp" if side == "p" else "pgn", pg, y_cl + 0.5, "m3"))
         # sampling array and flying capacitors above channel D, centred on the rows
         y_rb = y["y_rb"]
@@ -791,15 +809,26 @@ def residue(layout):
         xr = xa + len(cols) * PX
         g["nd"] = dummy_ring(cc, xl, xr, y_rb, y_rt, [y0 + r * PX for r in range(nrows)],
                              pins["D"])
-        # each boot capacitor beside its side's end of the array, above its boot devices
+        # each boot capacitor just over the rail beside its side's end of the array, above
+        # its boot devices: the bottom plate drops in metal 3, the top by a metal-4 strap
+        # over the plate's lower edge to a metal-3 pin under it, both straight into channel C
         size = boots[0][2]
-        xb = {"p": xl - size - 0.28 - 1.5, "n": xr + PLATE + 1.5}
+        xb = {"p": xl - size / 2 - 0.14 - 1.5, "n": xr + PLATE + 1.5 + size / 2 + 0.14}
+        g["boot"] = {}
+        y_bt = yt + 1.5
         for (top, bot, size), side in zip(boots, "pn"):
-            cap_column(cc, xb[side], y0, top, [(bot, 1)], ypin, ytop, pins["D"], size)
-        for side in "pn":   # C_L clear of the boot capacitors and channel D
-            cl = g["cl"][side]
-            assert cl.right + 1.5 < xb["p"] or cl.left - 1.5 > xb["n"] + size + 0.28, side
-        g["xb"] = xb
+            box, yc = cap_single(cc, xb[side], y_bt, size, 2.0)
+            g["boot"][side] = box
+            xq = xb[side]
+            cc.box("m4", xq - 0.2, yt + 0.05 - 0.25, xq + 0.2, yc)
+            square(cc, "via3", xq, yt + 0.05, 0.2)
+            square(cc, "m3", xq, yt + 0.05, 0.5)
+            pins["C"].append((top, xq, yt + 0.05, "m3"))
+            pins["C"].append((bot, box.left + 0.5 if side == "p" else box.right - 0.5,
+                              y_bt + 0.5, "m3"))
+        for side in "pn":   # C_L clear of the boot capacitors
+            cl, bt = g["cl"][side], g["boot"][side]
+            assert cl.right + 1.5 < bt.left or cl.left - 1.5 > bt.right, side
         g["top"] = y_rt + PLATE
         return pins, g
 
@@ -828,11 +857,13 @@ def residue(layout):
 
     def plan(pins, g, x_lo):
         fixed = {"vss": x_lo + 0.8, "vdd": x_lo + 1.6, "pgp": g["gaps"]["p"],
-                 "pgn": g["gaps"]["n"], "vop": g["cl"]["p"].left - 1.5,
-                 "von": g["cl"]["n"].right + 1.5}
+                 "pgn": g["gaps"]["n"], "vop": g["cl"]["p"].left - 1.7,
+                 "von": g["cl"]["n"].right + 1.7}
         blocked = [(xd - 0.5, xd + 0.5) for xd in g["drops"].values()]
         blocked += [(b.left - 1.5, b.right + 1.5) for b in g["cl"].values()]
-        return plan_routes(pins, channels(heights_to_y(heights)), fixed, blocked, fast)
+        blocked += [(b.left - 1.5, b.right + 1.5) for b in g["boot"].values()]
+        return plan_routes(pins, channels(heights_to_y(heights)), fixed, blocked, fast,
+                           centre=g["xc"])
 
     # the edges that set the sampling instant, the boot nodes and the gate-side plates
     # keep clear of other nets
