@@ -383,7 +383,7 @@ def plan_routes(pins, channels, fixed, blocked=(), alone=(), gap=0.5, centre=0.0
     spans stay gap apart share a track (first fit, the two sides' counterparts one after
     the other). The nets listed alone (the fast edges) take the tracks nearest the
     devices, most pins first (the fewest and shortest metal-1 drops), with no other net
-    on the tracks either side of theirs and no other such net within two tracks, and
+    on the tracks either side of theirs and no other such net within three tracks, and
     their columns 1.4 um from any other (2.1 um from another such). returns the columns,
     each (channel, net)'s track and the number of tracks a channel needs"""
     where, xs_of = {}, {}
@@ -434,13 +434,13 @@ def plan_routes(pins, channels, fixed, blocked=(), alone=(), gap=0.5, centre=0.0
             while True:
                 while len(used) <= i + 1:
                     used.append([])
-                while len(used) <= i + 2:
+                while len(used) <= i + 3:
                     used.append([])
                 if not any(clash(sp, u) for u in used[i]) and not any(
                         clash(sp, u) and (net in alone or u[2] in alone)
                         for k in (i - 1, i + 1) if k >= 0 for u in used[k]) and not any(
                         clash(sp, u) and net in alone and u[2] in alone
-                        for k in (i - 2, i + 2) if k >= 0 for u in used[k]):
+                        for k in (i - 3, i - 2, i + 2, i + 3) if k >= 0 for u in used[k]):
                     break
                 i += 1
             used[i].append((sp[0], sp[1], net))
@@ -537,19 +537,20 @@ def residue(layout):
     # phase drivers between them, each side's follower and C_L at its outer end.
     # name, w, l, fingers, "drain gate source"
     # nmos, bodies on vss, outer end first: the flying-capacitor switches beside the
-    # follower, the boot devices with the switches they drive, the DAC slices
+    # follower, the DAC slices, then the boot devices with the switches and ties they
+    # drive, nearest the phase drivers (the local phases and top stay short)
     nmos_p = [
         ("XMF2P", 0.5, 0.15, 1, "fnp psd pgp"), ("XMF4P", 0.5, 0.15, 1, "fnp hold vbn"),
-        ("XMBP5", 0.6, 0.15, 1, "bppk ps vss"), ("XMBP10", 0.6, 0.15, 1, "bppt top vss"),
-        ("XMBP13", 2, 0.15, 1, "bpm psb vss"), ("XMBP12", 1, 0.15, 1, "gtp bppt bpm"),
+        ("XDBP1N", 0.5, 0.15, 1, "danb dan vss"), ("XDBP2N", 1, 0.15, 1, "sbp danb vss"),
+        ("XDAPN2", 1, 0.15, 1, "sap dap vss"), ("XDAPN1", 1, 0.15, 1, "sap holdb vss"),
         "tap",
         ("XMSAP", 4, 0.15, 1, "ap gtp vip"), ("XMSXP", 4, 0.15, 1, "xp gtp vip"),
         ("XMBP3", 2, 0.15, 1, "bpb gkp vip"), ("XMBP2", 1, 0.15, 1, "bpb psb vss"),
         ("XMBP8", 2, 0.15, 1, "bpmt psb vss"), ("XMBP7", 2, 0.15, 1, "gkp vdd bpmt"),
         "tap",
+        ("XMBP12", 1, 0.15, 1, "gtp bppt bpm"), ("XMBP13", 2, 0.15, 1, "bpm psb vss"),
+        ("XMBP10", 0.6, 0.15, 1, "bppt top vss"), ("XMBP5", 0.6, 0.15, 1, "bppk ps vss"),
         ("XMTAP", 3, 0.15, 1, "abp gkp t"), ("XMTBP", 3, 0.15, 1, "b0p gkp t"),
-        ("XDBP1N", 0.5, 0.15, 1, "danb dan vss"), ("XDBP2N", 1, 0.15, 1, "sbp danb vss"),
-        ("XDAPN2", 1, 0.15, 1, "sap dap vss"), ("XDAPN1", 1, 0.15, 1, "sap holdb vss"),
         "tap",
     ]
     nmos_c = [
@@ -561,18 +562,18 @@ def residue(layout):
     # pmos, bodies on vdd, outer end first; the boot pmos in an n-well on the boot node
     pmos_p = [
         ("XMF1P", 0.5, 0.15, 1, "fpp psb vg"), ("XMF3P", 0.5, 0.15, 1, "fpp holdb vbp"),
-        ("well", "bpt", [("XMBP6", 2, 0.15, 1, "bppk ps vdd"),
-                         ("XMBP11", 2, 0.15, 1, "bppt top vdd"),
-                         ("XMBP9", 4, 0.15, 2, "gtp bppt bpt"),
-                         ("XMBP4", 2, 0.15, 1, "gkp bppk bpt"),
-                         ("XMBP1", 0.5, 0.5, 1, "bpt gkp vdd")]),
-        ("XMRAP", 2, 0.15, 1, "ap prb vdd"), ("XMRBP", 4, 0.15, 1, "abp prb vdd"),
-        ("XMRXP", 8, 0.15, 2, "xp prb vdd"), ("XMRCP", 8, 0.15, 2, "b0p prb vdd"),
-        "tap",
-        ("XMH2P", 2, 0.15, 1, "xp holdb abp"), ("XMH1P", 2, 0.15, 1, "b0p holdb vb"),
         ("XDBP1P", 1, 0.15, 1, "danb dan vdd"), ("XDBP2P", 2, 0.15, 1, "sbp danb vdd"),
         ("XDAPP2", 4, 0.15, 1, "sap dap dapm"), ("XDAPP1", 4, 0.15, 1, "dapm holdb vdd"),
         "tap",
+        ("XMRAP", 2, 0.15, 1, "ap prb vdd"), ("XMRBP", 4, 0.15, 1, "abp prb vdd"),
+        ("XMRXP", 8, 0.15, 2, "xp prb vdd"), ("XMRCP", 8, 0.15, 2, "b0p prb vdd"),
+        ("XMH2P", 2, 0.15, 1, "xp holdb abp"), ("XMH1P", 2, 0.15, 1, "b0p holdb vb"),
+        "tap",
+        ("well", "bpt", [("XMBP1", 0.5, 0.5, 1, "bpt gkp vdd"),
+                         ("XMBP4", 2, 0.15, 1, "gkp bppk bpt"),
+                         ("XMBP9", 4, 0.15, 2, "gtp bppt bpt"),
+                         ("XMBP11", 2, 0.15, 1, "bppt top vdd"),
+                         ("XMBP6", 2, 0.15, 1, "bppk ps vdd")]),
     ]
     pmos_c = [
         ("XIH2P", 4, 0.15, 1, "hold holdb vdd"), ("XIH1P", 4, 0.15, 1, "holdb ph vdd"),
