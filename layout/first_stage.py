@@ -709,6 +709,9 @@ def residue(layout):
                 if part == "ntap":
                     q, x = tap_island(cc, x, yp, 1.0, "n", "vdd", False)
                     pins["C"].append(q)
+                    # the ring's tap also feeds the follower's drain from below: a local
+                    # track, not the supply's track across the cell
+                    pins["Bu"].append(("vdd_" + side, q[1], q[2] - 0.36, "sd"))
                     x += 0.6
                 elif part == "sw":
                     p, x = mos(cc, x, yp, 0.5, 0.15, sw[::2], sw[1::2], "p", False, False)
@@ -725,7 +728,8 @@ def residue(layout):
                     for item in (["fol", "tap"] if side == "p" else ["tap", "fol"]):
                         if item == "fol":
                             p, x = island(cc, x, yp - 4, fn, "n", True, lvt=True)
-                            pins["Bu"] += [q for q in p if q[3] == "sd"]
+                            pins["Bu"] += [(("vdd_" + side) if q[0] == "vdd" else q[0],) + q[1:]
+                                           for q in p if q[3] == "sd"]
                             gate.extend(q for q in p if q[3] == "gate")
                         else:
                             q, x = tap_island(cc, x, yp - 4, 1.0, "p", out, True)
@@ -857,7 +861,7 @@ def residue(layout):
         ]
 
     def plan(pins, g, x_lo):
-        fixed = {"vss": x_lo + 0.8, "vdd": x_lo + 1.6, "pgp": g["gaps"]["p"],
+        fixed = {"vss": x_lo + 0.8, "vdd": g["xc"], "pgp": g["gaps"]["p"],
                  "pgn": g["gaps"]["n"], "vop": g["cl"]["p"].left - 1.7,
                  "von": g["cl"]["n"].right + 1.7}
         blocked = [(xd - 0.5, xd + 0.5) for xd in g["drops"].values()]

@@ -364,6 +364,45 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   psb and holdb, 25-35 fF on the bootstrapped gates and boot nodes, 35-40 fF on the outputs, and
   the two sides' wiring differs. Needed: a placement by function with local routing (each side's
   switches beside its columns, phase drivers beside their loads), not a wider channel router.
+- **Boot nets and local phases on the channel router's cell (drawn_residue_hd3).** Taking the
+  extracted wiring capacitors off the channel-routed cell group by group at ss_cold: the boot
+  nets' 300 fF alone gave -24.6 dBc, the signal nets' 785 fF alone -43.7 dBc, the phases' 183 fF
+  alone -59.2 dBc, and all of them 5 mV of residue. In the waveforms psb fell 0.5 ns after ps
+  (0.15 ns on the schematic), so the tie gates rose with the top switches rather than before
+  them: t was left at 1.9-2.0 V with the ties off, and the boot capacitor, losing charge to the
+  pull-down it fought, boosted the gates to 2.0 V instead of 2.3 V. Fix: placement by function.
+  Each side's boot devices sit next to the phase drivers with the switches and ties they drive,
+  its boot capacitor just over the rail above them, its DAC slices and resets further out and
+  its follower at the outer end; the N side is the P side's mirror image. Tracks are packed,
+  and the fast nets take the tracks nearest the devices, with free tracks beside them and
+  three tracks between two of them; the followers' drains take vdd from their own ring's
+  taps and the supply's column stands at the centre, so no vdd track crosses the cell beside
+  psb (psb to vdd 4.1 fF, from 12.6). Wiring now: psb 38 fF (was 55), holdb 42 (65), top 24
+  (45), tie gates 12.4 (35), top-switch gates 10.2 (24), boot node 14.6 (40), ap and an 34 and
+  31 off their own plates (50). `residue_hd3` on the extracted cell: -50.7 dBc at ss_cold,
+  -59.8 at tt, -53.4 at ss_hot.
+- **Unit capacitors' tops extract to the substrate.** C_L of 29 units on one plate next to its
+  follower still gave 1.6 fF from gp to the substrate before any wire (each unit's capm edge,
+  whatever the metal 4 over it) and 15 fF to its own plate. Fix: C_L drawn as the schematic's
+  one 8.51 um capacitor, its top contacted under a 2 um metal-4 patch straight above the
+  follower's gate: gp 3.2 fF in all, 1.5 fF of it to its own bottom plate and 1.75 fF off it
+  (limit 2 fF).
+- **C_L's pin under the capacitor (capm.8, capm.11).** C_L lies over channel C; its bottom
+  plate's pin dropped in metal 3 inside the plate, and where its track fell under the
+  capacitor Magic found the via2 under the capm; a pin beside the plate was metal 3 within
+  1.34 um of the capm. Fix: the pin on a 0.8 um tab of the plate beside the capacitor.
+- **Top switches still on when hold starts (drawn_residue_hd3 at ff_hot, not fixed).** At
+  ff_hot the row reads -34.1 dBc: psb rises 0.1 ns later than on the schematic, the ties open
+  at 6.30 ns instead of 6.15 ns and the top-switch gates are still at 1.1 V at 6.50 ns, after
+  holdb has fallen at 6.30-6.35 ns, so the hold switches close on sampling capacitors still
+  tied to the input; t also starts each sample stuck near 2.1 V. The residue is 0.13-0.18 V at
+  every corner (0.30 V on the schematic; 0.30 V on the extracted devices with every wiring
+  capacitor removed, 0.26 V with the phases' and boot nets' alone removed), and the row's
+  margin at ss_cold is 0.7 dB. Left: psb, holdb and top carry 38, 42 and 24 fF of wiring,
+  which the drivers sized for their gates (XIS1N 1/0.5 um, XIS1P 2 um, XNTN1 1 um) cannot move
+  inside the 0.25 ns phase gap. The spans come from the gate switches beside each follower at
+  the cell's ends; drivers sized for 40 fF of wire, or a placement that keeps both sides' gate
+  switches and boot devices within 20 um of the phase drivers, is the next step.
 - **Stage gain and hold level of the extracted stage 1 (not fixed).** `stage_gain` with the drawn
   stage 1 (temporary layout key in adc.toml): gain1 0.676 and hold common mode +275 mV at tt
   (the outputs at 1.21 and 1.32 V), gain1 1.844 with -31.6 mV and 0.29 V between the sides at
