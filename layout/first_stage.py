@@ -676,8 +676,8 @@ def residue(layout):
     def follower(cc, x, yp, side, pins, gate):
         """a side's followers: the PMOS in an n-well on its output, and the deep n-well with
         the gate switches' island in its ring and the NMOS in a p-well of its own on its
-        output; the N side is the mirror image. returns the deep n-well, its hole, the
-        end x and the x of the C_L plate's pin between the two"""
+        output; the N side is the mirror image. returns the deep n-well, its hole and the
+        end x"""
         out = "vop" if side == "p" else "von"
         g, pg = ("gp", "pgp") if side == "p" else ("gn", "pgn")
         fp = ("XMFPP", 32, 0.18, 8, "vss %s %s" % (pg, out))
@@ -743,20 +743,19 @@ def residue(layout):
         if side == "p":
             xw = pwell(x)
             dnw, holes = deep(xw + 5.1)
-            return dnw, holes, dnw.right, (xw + dnw.left) / 2
+            return dnw, holes, dnw.right
         dnw, holes = deep(x)
-        xw = pwell(dnw.right + 5.1)
-        return dnw, holes, xw, (dnw.right + dnw.right + 5.1) / 2
+        return dnw, holes, pwell(dnw.right + 5.1)
 
     wn = max(d[1] / d[3] for d in nrow if isinstance(d, tuple))
     wp = 4.0
 
     def build(cc, y):
         """everything but the routes, at the heights in y; returns the pins and geometry"""
-        yn, yp, yt, yD = y["yn"], y["yp"], y["yt"], y["yD"]
+        yn, yp, yt = y["yn"], y["yp"], y["yt"]
         pins = {"A": [], "Bl": [], "Bu": [], "C": [], "D": []}
         g = {"gates": {"p": [], "n": []}}
-        dnw_p, holes_p, x, gap_p = follower(cc, 0.0, yp, "p", pins, g["gates"]["p"])
+        dnw_p, holes_p, _ = follower(cc, 0.0, yp, "p", pins, g["gates"]["p"])
         x0 = dnw_p.right + 5.1 + 0.9
         scratch = Cell(db.Layout(), "w")
         wn_, _ = lay_row(scratch, nrow, 0.0, 0.0, "n", {k: [] for k in pins})
@@ -767,9 +766,9 @@ def residue(layout):
         for a, b in spans:
             cc.box("nwell", a, yp - wp - 0.9, b, yt + 0.8)
         x1 = x0 + width + 0.4 + 5.1
-        dnw_n, holes_n, x_end, gap_n = follower(cc, x1, yp, "n", pins, g["gates"]["n"])
-        g.update(deeps=[(dnw_p, holes_p), (dnw_n, holes_n)], gaps={"p": gap_p, "n": gap_n},
-                 spans=spans, x_end=x_end, xc=x0 + width / 2)
+        dnw_n, holes_n, x_end = follower(cc, x1, yp, "n", pins, g["gates"]["n"])
+        g.update(deeps=[(dnw_p, holes_p), (dnw_n, holes_n)], gaps={}, spans=spans,
+                 x_end=x_end, xc=x0 + width / 2)
         # the gate nets: switch strip and follower gates joined in metal 2 over the island
         # tops, straight up in metal 4 to the C_L tops just above the deep n-well (C_L's
         # plate lies over channel C, where no other column may pass)
@@ -834,7 +833,6 @@ def residue(layout):
         for side in "pn":   # C_L clear of the boot capacitors
             cl, bt = g["cl"][side], g["boot"][side]
             assert cl.right + 1.5 < bt.left or cl.left - 1.5 > bt.right, side
-        g["top"] = y_rt + PLATE
         return pins, g
 
     heights = {"A": 0, "Bl": 0, "Bu": 0, "C": 0, "D": 0}
