@@ -45,6 +45,7 @@ not yet built, which CI prints.
 | `make layout` | draws the first stage's cells (`layout/first_stage.py`) into `build/layout/` |
 | `make crossings` | each block's shortest bench at the crossed corners of `benches/crossings.toml`, outside CI; results in `doc/crossings.md` |
 | `make mismatch` | the whole transistor ADC at tt on three fixed mismatch seeds, outside CI; results in `doc/mismatch.md` |
+| `make mismatch-stages` | the calibration record and the 21 trip points alone at tt on ten fixed mismatch seeds, outside CI: each stage's gain, DAC steps and hold level and each comparator's trip point, mean and sigma; results in `doc/mismatch.md` |
 | `make demo` | runs the whole transistor ADC at tt on a 64-sample sine and prints its words beside the ideal ones, with a plot in `build/demo/words.png`; its four ngspice runs (calibration, trip points, two halves of the conversion) go side by side: 12 minutes on a machine with four free cores, 39 CPU-minutes, more than the 15 minutes on one core planned |
 
 They install their Python packages (`requirements.txt`, KLayout's Python module among them)
