@@ -40,3 +40,59 @@ stage 1 of seed 11 (1.693). The hold common mode misses its +-25 mV window in ev
 moves by 40-50 mV from seed to seed, so device mismatch (in the tie switches and the
 comparators' kick-back) adds to the corner spread of design review L2, and the row stays
 pending.
+
+## Stages and comparators on ten seeds
+
+The calibration record (32 shuffled levels through the whole converter, stage fits as in the
+`adc` bench, without the next stage's kick-back terms) and the deck of the 21 trip points, at tt
+with the kit's `tt_mm` section on ten fixed seeds, schematic cells (comparator included); no
+conversion. These are the stage and comparator figures that the model's DNL rows are to read
+over mismatch. Made by `make mismatch-stages` on commit 94b2317, the same cells as the `adc`
+bench's (three seeds at a time; each seed's calibration took 780-800 s and its trip points
+360-380 s):
+
+    for seed in 21 22 23 24 25 26 27 28 29 30:
+        python3 benches/adc_bench.py --rate 80e6 --seed $seed --stages-only
+
+Seeds 21, 22, 23, 24, 25, 26, 27, 28, 29, 30: mean and sample sigma, and the seed furthest out.
+
+| stage | G | D+ (mV) | D- (mV) | code-0 hold level (mV) |
+|---|---|---|---|---|
+| 1 | 1.7070 +- 0.0126 (27) | 305.2 +- 1.8 (21) | 304.2 +- 2.4 (27) | -13.0 +- 11.8 (24) |
+| 2 | 1.7350 +- 0.0044 (28) | 296.8 +- 0.9 (28) | 296.4 +- 0.7 (28) | -9.3 +- 13.9 (21) |
+| 3 | 1.7349 +- 0.0088 (27) | 289.2 +- 1.5 (29) | 289.2 +- 1.2 (22) | 16.1 +- 16.5 (21) |
+| 4 | 1.7304 +- 0.0045 (28) | 281.6 +- 1.1 (29) | 281.7 +- 1.1 (25) | 3.9 +- 17.0 (21) |
+| 5 | 1.7347 +- 0.0069 (24) | 274.9 +- 1.1 (21) | 275.0 +- 1.2 (25) | 20.2 +- 19.2 (24) |
+| 6 | 1.7294 +- 0.0087 (22) | 267.7 +- 1.1 (22) | 267.4 +- 1.0 (22) | 3.4 +- 18.8 (21) |
+| 7 | 1.7479 +- 0.0071 (24) | 262.6 +- 0.8 (29) | 262.8 +- 0.8 (30) | 36.6 +- 23.1 (21) |
+
+| comparator | trip point (mV) | sigma (mV) | seed furthest out |
+|---|---|---|---|
+| t1u | 83.0 | 2.70 | 28 |
+| t1l | -80.9 | 5.88 | 22 |
+| t2u | 77.1 | 4.08 | 27 |
+| t2l | -82.4 | 5.62 | 29 |
+| t3u | 78.8 | 3.45 | 21 |
+| t3l | -76.5 | 6.23 | 26 |
+| t4u | 71.5 | 6.62 | 24 |
+| t4l | -74.0 | 5.94 | 29 |
+| t5u | 74.8 | 6.28 | 22 |
+| t5l | -71.8 | 6.32 | 30 |
+| t6u | 72.2 | 5.59 | 22 |
+| t6l | -72.1 | 5.86 | 24 |
+| t7u | 70.3 | 4.95 | 28 |
+| t7l | -67.9 | 3.48 | 25 |
+| f1 | -212.1 | 6.90 | 21 |
+| f2 | -135.8 | 6.61 | 24 |
+| f3 | -64.6 | 4.05 | 21 |
+| f4 | 5.9 | 4.05 | 25 |
+| f5 | 71.3 | 5.93 | 22 |
+| f6 | 141.7 | 7.34 | 22 |
+| f7 | 214.6 | 9.01 | 23 |
+
+Stages 2-7 hold 1.70-1.9 on every seed (lowest 1.709, stage 6); stage 1 ranges 1.687-1.728
+with a sigma of 0.013, and two of the ten seeds put it under 1.70 (pending, mismatch_hold_cm names the stage-1 gain too). The DAC steps scatter by 1-2 mV, and the
+hold level by 12-23 mV a stage about a mean that climbs from -13 mV at stage 1 to +37 mV at
+stage 7: the +-25 mV window is not held over mismatch (pending, mismatch_hold_cm). The
+threshold comparators' trip points scatter by 2.7-6.6 mV, inside the comparator deck's 7.3-7.7
+mV sigma of offset on the schematic, and the flash's by 4.1-9.0 mV.
