@@ -160,7 +160,8 @@ part is not built yet says so and stands in ``signoff/pending``.
      - The calibration record, the trip points and the conversion in two 32-sample parts run
        side by side; the transistor decks carry no logic, and the correction logic runs under
        d_cosim on the recorded bits. The block characterisation decks are not built.
-     - ``adc`` prints each deck's points and seconds: 14 min at tt by ``signoff sim``
+     - ``adc`` prints each deck's points and seconds: 14 min at tt by ``signoff sim``,
+       31-34 min a corner and 45 min for the whole CI run of commit 94b2317
        (``doc/bench_times.md``). Characterisation decks pending.
    * - L8
      - The VCM pin droops 36-47 mV under its 10 uA.

@@ -19,7 +19,21 @@ with the weights fitted from the calibration.
 | same | tt | convert_a, 43 cycles | 10,089 | 805 |
 | same | tt | convert_b, 43 cycles | 10,078 | 791 |
 
-The bench took 14 minutes from start to its figures. With the logic in the transistor deck, a
+The bench took 14 minutes from start to its figures. In the clean-clone CI run of commit
+94b2317 (`signoff run` on both configurations, 8 cores; the first 13 minutes shared with one
+`make mismatch-stages` seed, two ngspice runs), the five whole-ADC benches ran together with
+the block decks, about 20 ngspice runs on 8 cores:
+
+| run | corner | calibrate, s | trip_points, s | convert_a, s | convert_b, s | bench, min |
+|---|---|---|---|---|---|---|
+| `adc` | tt | 1,992 | 685 | 2,037 | 2,016 | 34 |
+| `adc` | ss_cold | 1,973 | 697 | 2,044 | 2,051 | 34 |
+| `adc` | ss_hot | 1,848 | 656 | 1,982 | 1,943 | 33 |
+| `adc` | ff_hot | 1,883 | 684 | 1,912 | 1,926 | 32 |
+| `adc100` | tt | 1,830 | 654 | 1,861 | 1,838 | 31 |
+
+That CI run took 2,684 s (45 minutes) from `make test` to its end, with `signoff/adc.toml`'s
+spec check 2,461 s of it: under the plan's 75 minutes, and every whole-ADC bench under its 40. With the logic in the transistor deck, a
 12-cycle piece of the same conversion took 5,391 accepted points and 379 s; without it,
 2,807 points and 224 s (runs by hand on copies of the CI's tt deck, four at once): the logic's
 output bridges set breakpoints that nearly double the points. Its SNDR at tt is 41.24 dB where

@@ -4,9 +4,9 @@ A 7-bit, 80 MS/s pipelined ADC macro in SKY130 for droop telemetry. Seven 1.5-bi
 open-loop source-follower residue amplifiers and a 3-bit flash; digital stage weights.
 Every figure below is a simulation and names its run. The comparator is drawn, and every
 bench of the converter simulates its extracted layout; every other block is simulated as a
-schematic with estimated wire loads. The first residue stage is drawn too, but its extracted
-cell does not work yet and the converter keeps its schematic. No figure comes from the model,
-which is not built yet.
+schematic with estimated wire loads. The first residue stage is drawn too; its extracted cell
+meets the residue HD3 row at three corners of four but gives about half the schematic's residue,
+so the converter keeps its schematic. No figure comes from the model, which is not built yet.
 
 ## Conditions
 
@@ -24,7 +24,7 @@ Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -10 C, res and cap high), ss_hot
 
 ## Block figures
 
-From the clean-clone CI run of `signoff run signoff/adc.toml` (commit 00885f3). The comparator's
+From the clean-clone CI run of `signoff run signoff/adc.toml` (commit 94b2317). The comparator's
 rows are on its extracted layout, with the stage encoder as a schematic; every other row is on
 schematics. The table was made by `python3 doc/datasheet_tables.py VALUES ROW...` from that run's
 `spec/values.csv`; a range is the least and greatest value printed at one corner (one a loop
@@ -59,14 +59,17 @@ the same converter, fitted stage by stage, with the step that each next stage's 
 leave on a residue as they decide (their kick-back) taken apart and folded into that stage's
 weights. The LMS engine and the model are not built yet, so these are figures after a
 foreground trim. Gains and hold levels are those of the same fit (code-0 conversions for the
-hold level).
+hold level). From the clean-clone CI run of commit 94b2317: the calibration record, the trip
+points and the two 32-sample halves of the conversion ran side by side, 31-34 minutes a corner
+in that run; the SNDR scatters by a few tenths of a dB with the simulator's time points
+(`doc/bench_times.md`).
 
 | row | unit | netlist | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| conversion | dB | schematic | 42.07 | 41.74 | 42.79 | 42.15 |
-| conversion_typical | dB | schematic | 42.07 |  |  |  |
-| power | mW | schematic | 3.854 |  |  |  |
-| rate_100msps | dB | schematic | 42.41 |  |  |  |
+| conversion | dB | schematic | 41.24 | 42.39 | 42.53 | 41.42 |
+| conversion_typical | dB | schematic | 41.24 |  |  |  |
+| power | mW | schematic | 3.832 |  |  |  |
+| rate_100msps | dB | schematic | 41.83 |  |  |  |
 | stage1_gain |  | schematic | 1.68 | 1.729 | 1.71 | 1.617 |
 | stage2_gain |  | schematic | 1.682 | 1.747 | 1.68 | 1.626 |
 | stage3_gain |  | schematic | 1.705 | 1.747 | 1.727 | 1.712 |
@@ -100,15 +103,26 @@ schematic); `doc/plot_loops.py` draws it from that bench's output.
 | cell | area (um2) | DRC | LVS | extracted |
 |---|---|---|---|---|
 | comparator | 880 | zero errors | match | meets its rows at every corner |
-| stage1_residue | 17,917 | zero errors | match (against its drawn-structure netlist) | fails: residue HD3 -40.8 to -18.3 dBc |
+| stage1_residue | 14,484 | zero errors | match (against its drawn-structure netlist) | residue HD3 met at tt, ss_cold and ss_hot, missed at ff_hot; residue about half the schematic's |
 
-From the CI run of `signoff run signoff/first_stage.toml`. The comparator's input and threshold
-pairs are interdigitated in common centroid with dummies at the row ends, and its latch pairs
-are matched units. The first residue stage draws its sampling, DAC, lift, level-shift and
-flying capacitors from one 5.24 fF MIM unit in common centroid with a ring of dummies, and its
-NMOS followers in one deep n-well; its channel routing puts 25-85 fF on nets budgeted at 1-2 fF
-(8.6 and 8.0 fF on the follower gates against 2), so the converter keeps the schematic until
-the stage is floorplanned again.
+From the clean-clone CI run of `signoff run signoff/first_stage.toml` (commit 94b2317), each
+drawn cell alone on its extracted layout:
+
+| row | unit | netlist | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| drawn_comparator_decision | ns | layout | 0.8036 | 1.092 | 1.066 | 0.6562 |
+| drawn_residue_hd3 | dBc | layout | -59.79 | -50.7 | -53.42 | -34.06 |
+
+The comparator's input and threshold pairs are interdigitated in common centroid with dummies
+at the row ends, and its latch pairs are matched units. The first residue stage is placed by
+function: each side, mirrored about the phase drivers at the centre, runs from its boot devices
+and switches through its DAC slices and flying-capacitor switches to its follower, with C_L
+straight above the follower (gate nets 1.75 fF off their own plates, against 2). Its sampling,
+DAC, lift and level-shift capacitors come from one 5.24 fF MIM unit in common centroid with
+dummies, and its NMOS followers sit in one deep n-well. Not yet working: the local phases carry
+38-42 fF of wiring and their drivers, sized for gate load, leave the top switches on 0.2 ns into
+hold at ff_hot (-34.1 dBc), and the extracted residue is 0.13-0.18 V where the schematic's is
+0.30 V (`signoff sim` runs of the extracted cell; `doc/failures.md`).
 
 ![comparator layout](comparator_layout.png)
 
@@ -117,4 +131,5 @@ the stage is floorplanned again.
 ## Crossed corners and mismatch
 
 Each block's shortest bench at seven crossed corners is in `doc/crossings.md`, and the whole
-converter on three mismatch seeds at tt in `doc/mismatch.md` (41.6-42.5 dB, schematic).
+converter on three mismatch seeds at tt in `doc/mismatch.md` (41.6-42.5 dB, schematic), with
+the stage gains, DAC steps, hold levels and trip points on ten seeds (`make mismatch-stages`).
