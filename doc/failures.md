@@ -326,6 +326,61 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   the hold of a full-swing conversion: the residue overshoots by about 0.3 V before it settles.
   Settled at +-0.15 V a side the gates stay within 69 mV over VDDA and 191 mV under VSSA. Not
   fixed: the switch junctions on both gate nodes forward-bias for about 0.3 ns each hold.
+- **Cause of the gate excursions at hold start.** In the waveforms of `follower_headroom` at
+  ss_cold (conversion 10, hold from 131.25 ns) there are two events, one per row figure. (1) The
+  PMOS gate under VSSA: the gate switch (MH3) closed on the same holdb edge as the stack switches
+  and the DAC and lift step, so the gate node, precharged to vg (1.635 V), met the top of C_a
+  while it still sat at its sampled level (0.65-0.85 V), 0.1-0.2 ns before the step lifted it.
+  The gate was pulled 0.2-0.25 V under its final level (gn 1.20 V against 1.45 V), the output
+  followed and, through the followers' C_gs, pulled the weakly tied gate further: pgn reached
+  -0.46 V 0.44 ns into hold. (2) The NMOS gate over VDDA: 0.5 ns into hold the next stage ends its
+  reset and closes its top switches, so 0.5 pF of plates reset to VDDA land on the output
+  (0.7-0.95 V): the output jumps 0.3-0.45 V over its final level on both sides, and the gate,
+  held only through the 0.5 um gate switch, rides up with it on the followers' C_gs (gp 2.03 V,
+  0.32 V over VDDA, 0.86 ns into hold). Charge the gate gives back to the stack meanwhile leaves
+  it low after the kick, a second, slower dip of the PMOS gate about 1.7 ns into hold.
+- **Attempt 1: gate switches on a delayed phase, 2 um (not kept).** holdg, an inverter on hold
+  with a 1/1 um pull-down, falls 0.25 ns after holdb and drives MH3 at 2 um. `follower_headroom`,
+  junction_forward (mV, before -> after): tt 276 -> 181, ss_cold 471 -> 283, ss_hot 281 -> 189,
+  ff_hot 200 -> 158; follower_current_high 1.04 -> 1.04, 1.15 -> 1.15, 1.22 -> 1.23, 0.95 ->
+  0.94. It breaks gain and settling: `stage_gain` G1/G2/G7 at ff_hot 1.714/1.694/1.694 ->
+  1.666/1.646/1.646 (ss_hot G1 1.763 -> 1.720); `residue_settling` 3.96 -> 4.68 ns at ss_hot and
+  2.63 -> 3.35 ns at ff_hot; `residue_hd3` -68.7 -> -61.8 dBc at ss_hot, -75.3 -> -58.5 dBc at
+  ff_hot; `memory` 0.089 -> 0.021% at ss_hot, 0.117 -> 0.123% at ff_hot. Cause: both junctions
+  and the channel of a 2 um switch sit on the gate node in hold, about 4 fF more C_x. Not kept.
+- **Attempt 2: gate switches on the delayed phase, 0.5 um (not adopted yet).** The same holdg,
+  MH3 left at 0.5 um. The PMOS gate no longer dips: pgate_under_vssa 276 -> 119 (tt), 471 -> 288
+  (ss_cold), 281 -> 115 (ss_hot), 14 -> -117 mV (ff_hot). The NMOS gate over VDDA (the load's
+  kick) stays: 269 -> 264, 318 -> 309, 264 -> 254, 200 -> 197 mV, so junction_forward reads 264,
+  309, 254 and 197 mV, still over 250 at three corners; follower_current_high 1.04, 1.15, 1.22,
+  0.95 (unchanged). At ss_cold the settled PMOS gate alone is
+  243 mV under VSSA, so that corner cannot meet the row by a cleaner transient. Other rows:
+  `residue_settling` 3.96 -> 3.90 ns (ss_hot), 2.63 -> 2.59 ns (ff_hot); `stage_gain` G1 1.714 ->
+  1.712 (ff_hot), 1.763 -> 1.763 (ss_hot); `residue_hd3` -68.7 -> -75.7 dBc (ss_hot), -75.3 ->
+  -64.5 dBc (ff_hot); `memory` 0.089 -> 0.081% (ss_hot), 0.117 -> 0.125% (ff_hot). Not fixed: the
+  kick of the next stage's VDDA-reset plates; holding the gate against it needs a stiffer gate
+  switch, which costs the gain (attempt 1), so the kick has to be met at its source (the next
+  stage's reset level or top-switch edge). Run on copies of the cells; the cells stay as they
+  were until the drawn stage 1 has the holdg inverter (its LVS would fail without it) and the
+  whole converter has been run with the change.
+- **Follower current at ss_hot is read on a transient of the bias lines.** In `follower_headroom`
+  at ss_hot the flying and level-shift capacitors start from V_batt = 1.70 V (fitted at tt); the
+  steady V_batt there is about 1.40 V. Hold current over four times the replica's at code 0,
+  by conversion, in a 500 ns run with the input at VCM: 4.24 (0), 2.25 (4), 1.56 (8), 1.20 (12,
+  the deck's read at 160 ns), 1.01 (16), 0.88 (22), 0.85 (28), 0.91 (38). vbn moves from 0.20 to
+  0.32 V and back with it, so the deck's 1.22 is not a steady figure, and the bias generator's vbn
+  loop rings with a period longer than 0.5 us when the flying capacitors load it. At ss_cold
+  V_batt moves only from 1.70 to 1.65 V by the read, so the 1.15 there is close to steady. Started instead
+  from V_batt = 1.395 V, the same run reads 0.88 (0), 1.03 (12), 1.12 (28), 1.10 (38): the two
+  starts bracket the steady ratio at ss_hot between about 0.91 and 1.10 after 0.5 us, and the
+  row is not decided by this deck until it starts at the bias lines' steady state at each
+  corner or runs for microseconds. Not fixed (deck unchanged): a V_batt start fitted per corner
+  moves the read without making it steady; the slow, lightly damped vbn loop under the
+  flying-capacitor load belongs to the bias generator.
+- **Slower top switches in the next stage (tried by hand, not kept).** With the load stage's
+  top-gate pull-up (MBP9, MBN9) at 1 um and 0.5 um instead of 4 um, on top of attempt 2, the NMOS
+  gate still rose 320 and 293 mV over VDDA at ss_cold (309 without): spreading the kick over a
+  slower edge does not take the charge of the VDDA-reset plates off the output.
 
 ## Comparator kick-back in the converter
 
