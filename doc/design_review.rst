@@ -2,7 +2,8 @@ Design review
 =============
 
 Cases found by reviewing the architecture before design (R1-R12), by a second reading of the
-plan and the specification (S1-S4), and by the review of the first landing (L1-L8). Each row names the run or test that covers it; a case whose
+plan and the specification (S1-S4), by the review of the first landing (L1-L8), and by the
+project's own runs since (P1). Each row names the run or test that covers it; a case whose
 part is not built yet says so and stands in ``signoff/pending``.
 
 .. list-table::
@@ -144,7 +145,9 @@ part is not built yet says so and stands in ``signoff/pending``.
      - review record
      - A headroom deck for stages 1, 2 and 7.
      - ``follower_headroom``: rows ``follower_vds_margin``, ``junction_forward``,
-       ``follower_current_low`` and ``follower_current_high``.
+       ``follower_current_low`` and ``follower_current_high``. The last two stand pending:
+       the gates pass the rails at hold start (two attempts in ``doc/failures.md``), and at
+       ss_hot the current is read on a transient of the bias lines (see P1).
    * - L6
      - Loop stability not shown; a loop out of its range shows no overshoot.
      - specification check
@@ -169,3 +172,12 @@ part is not built yet says so and stands in ``signoff/pending``.
      - A two-stage buffer drives the VCM pin from the ladder tap.
      - ``bias_startup`` prints VCM with 10 uA drawn and pushed; ``loop_stability`` holds the
        buffer's loop, loaded and unloaded; ``make crossings``.
+   * - P1
+     - Under the residue stages' flying capacitors the vbn loop rings with a period over 0.5 us
+       at ss_hot (vbn 0.20-0.32 V, follower current ratio 0.85-1.20 over the first 0.5 us),
+       which the small-signal load of ``loop_stability`` does not show.
+     - risk to follower_current_high, hold level
+     - None yet; found in 500 ns runs of ``follower_headroom`` by hand at ss_hot with two
+       starts of the flying capacitors (``doc/failures.md``).
+     - Those runs only; ``loop_stability`` does not cover it. Pending
+       (``follower_current_high``).
