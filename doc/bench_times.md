@@ -14,7 +14,7 @@ with the weights fitted from the calibration.
 
 | run | corner | deck | accepted points | seconds |
 |---|---|---|---|---|
-| `signoff sim signoff/adc.toml adc --corner tt` (extracted comparators; a layout helper's runs on the same 8 cores) | tt | calibrate, 32 conversions | 9,718 | 758 |
+| `signoff sim signoff/adc.toml adc --corner tt` (extracted comparators; layout and extraction runs sharing the same 8 cores) | tt | calibrate, 32 conversions | 9,718 | 758 |
 | same | tt | trip_points | 5,660 | 206 |
 | same | tt | convert_a, 43 cycles | 10,089 | 805 |
 | same | tt | convert_b, 43 cycles | 10,078 | 791 |
