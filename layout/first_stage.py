@@ -503,11 +503,15 @@ P2N = {"vip": "vin", "ap": "an", "abp": "abn", "xp": "xn", "b0p": "b0n", "sap": 
 
 def mirrored(devs):
     """the N side's devices: the P side's in reverse order, nets exchanged, each island
-    turned round (drain and source strips swap ends)"""
+    turned round (drain and source strips swap ends); a well group keeps its place as one
+    item, on the other side's well net, with its devices mirrored"""
     out = []
     for d in reversed(devs):
         if d == "tap":
             out.append(d)
+            continue
+        if d[0] == "well":
+            out.append(("well", P2N[d[1]], mirrored(d[2])))
             continue
         name, w, l, nf, nets = d
         out.append((name + "'", w, l, nf, " ".join(P2N.get(n, n) for n in nets.split()), True))
@@ -586,16 +590,8 @@ def residue(layout):
     # the sampling switches and ties turned over: their plates' columns end one channel up
     turned = {"XMSAP", "XMSXP", "XMTAP", "XMTBP"}
 
-    def mirror_row(devs):
-        out = []
-        for d in reversed(devs):
-            if isinstance(d, tuple) and d[0] == "well":
-                out.append(("well", P2N[d[1]], mirrored(d[2])))
-            else:
-                out += mirrored([d])
-        return out
-    nrow = nmos_p + nmos_c + mirror_row(nmos_p)
-    prow = pmos_p + pmos_c + mirror_row(pmos_p)
+    nrow = nmos_p + nmos_c + mirrored(nmos_p)
+    prow = pmos_p + pmos_c + mirrored(pmos_p)
     # the sampling array in common centroid, a b b' a' a' b' b a | a b b' a' a' b' b a,
     # a side's flying capacitor at its own end
     cols = [
