@@ -320,7 +320,7 @@ def convert_part(corner, period, name, first, count, warm=WARM):
                                                                           + math.radians(phase))) + 64)))
              for m in range(first, first + count)]
     return {"name": name, "warm": warm, "count": count, "stop": stop, "codes": codes, "counts": counts,
-            "ideal": ideal, "power_mw": power_mw}
+            "ideal": ideal, "power_mw": power_mw, "time": time, "trace": trace}
 
 
 def replay(corner, period, part):
@@ -347,7 +347,7 @@ def replay(corner, period, part):
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
              f"wrdata {name}_words.txt " + " ".join(f"v({node})" for node in outputs),
              ".endc", ".end"]
-    time, trace = read_table(corner.folder / f"{name}.txt", LOGIC_BITS)
+    time, trace = part["time"], part["trace"]
     with open(corner.folder / f"{name}_bits.txt", "w") as handle:
         for i, when in enumerate(time):
             handle.write(f"{when:.6e} " + " ".join(f"{trace[b][i]:.5f}" for b in LOGIC_BITS) + "\n")
