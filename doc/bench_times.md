@@ -33,7 +33,10 @@ the block decks, about 20 ngspice runs on 8 cores:
 | `adc100` | tt | 1,830 | 654 | 1,861 | 1,838 | 31 |
 
 That CI run took 2,684 s (45 minutes) from `make test` to its end, with `signoff/adc.toml`'s
-spec check 2,461 s of it: under the plan's 75 minutes, and every whole-ADC bench under its 40. With the logic in the transistor deck, a
+spec check 2,461 s of it: under the plan's 75 minutes, and every whole-ADC bench under its 40.
+A second clean-clone CI run, on commit 6a98bc3 (two refactors after it: the layout script's
+mirroring, the bench's replay reading each part's record once), took 2,578 s on an otherwise
+idle machine and printed the same figures. With the logic in the transistor deck, a
 12-cycle piece of the same conversion took 5,391 accepted points and 379 s; without it,
 2,807 points and 224 s (runs by hand on copies of the CI's tt deck, four at once): the logic's
 output bridges set breakpoints that nearly double the points. Its SNDR at tt is 41.24 dB where
