@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all setup rtl layout unit signoff pending test demo mismatch mismatch-stages crossings clean
+.PHONY: all setup rtl layout unit signoff pending test demo characterise mismatch mismatch-stages crossings clean
 
 all: rtl
 
@@ -47,6 +47,11 @@ demo: setup
 	@echo "words beside the ideal ones: $(BUILD)/demo/words.txt, plot: $(BUILD)/demo/words.png"
 	@cat $(BUILD)/demo/words.txt
 
+# the characterisation decks at tt, typical models, cells as written; outside CI
+characterise: setup
+	mkdir -p $(BUILD)/characterise
+	SIGNOFF_DIR=$(BUILD)/characterise $(PYTHON) benches/characterise.py --rate 80e6 | tee $(BUILD)/characterise/figures.txt
+
 # the whole transistor ADC at tt on three fixed mismatch seeds, side by side; outside CI
 MISMATCH_SEEDS := 11 12 13
 
@@ -58,14 +63,14 @@ mismatch: setup
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	grep -H "sndr_db\|holdcm\|gain[0-9] \|adc_bench:" $(BUILD)/mismatch/seed*.log; exit $$status
 
-# the calibration record and the 21 trip points alone, at tt on ten fixed mismatch seeds, three
-# seeds at a time (two ngspice runs each); outside CI
+# the characterisation decks alone (calibration record, trip points, the two stage-dynamics
+# decks), at tt on ten fixed mismatch seeds, two seeds at a time (four ngspice runs each); outside CI
 MISMATCH_STAGE_SEEDS := 21 22 23 24 25 26 27 28 29 30
 
 mismatch-stages: setup
 	mkdir -p $(BUILD)/mismatch_stages
-	printf '%s\n' $(MISMATCH_STAGE_SEEDS) | xargs -P 3 -I{} sh -c \
-	    '$(PYTHON) benches/adc_bench.py --rate 80e6 --seed {} --stages-only > $(BUILD)/mismatch_stages/seed{}.log 2>&1'
+	printf '%s\n' $(MISMATCH_STAGE_SEEDS) | xargs -P 2 -I{} sh -c \
+	    '$(PYTHON) benches/adc_bench.py --rate 80e6 --seed {} --characterise-only > $(BUILD)/mismatch_stages/seed{}.log 2>&1'
 	$(PYTHON) doc/mismatch_stages.py $(addprefix $(BUILD)/mismatch_stages/seed,$(addsuffix .log,$(MISMATCH_STAGE_SEEDS)))
 
 CROSSED := ss_hv_cold,ff_lv_hot,ff_hv_cold,ss_rc_low,ff_rc_high,sf_lv_cold,fs_lv_cold

@@ -160,12 +160,14 @@ part is not built yet says so and stands in ``signoff/pending``.
      - CI time: 47 min a corner for the whole-ADC bench (56-68 with the extracted
        comparators; one corner past its 75-minute limit on the CI machine).
      - plan not feasible as it stands
-     - The calibration record, the trip points and the conversion in two 32-sample parts run
-       side by side; the transistor decks carry no logic, and the correction logic runs under
-       d_cosim on the recorded bits. The block characterisation decks are not built.
-     - ``adc`` prints each deck's points and seconds: 14 min at tt by ``signoff sim``,
-       31-34 min a corner and 45 min for the whole CI run of commit 94b2317
-       (``doc/bench_times.md``). Characterisation decks pending.
+     - The characterisation decks (the calibration record through the whole converter, the
+       trip points, and two stage-dynamics decks that drive each stage alone) and the
+       conversion in two 32-sample parts run side by side; the transistor decks carry no
+       logic, and the correction logic runs under d_cosim on the recorded bits. G and D+-
+       stay from the converter's own record: stages 1-6 alone read G and D+- 1.8-4.8% above
+       it at tt (``doc/failures.md``, characterisation decks).
+     - ``adc`` prints every deck's points and seconds and every stage's figures;
+       ``make characterise`` the same decks alone at tt. Times in ``doc/bench_times.md``.
    * - L8
      - The VCM pin droops 36-47 mV under its 10 uA.
      - risk

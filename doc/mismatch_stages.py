@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Markdown tables of the stage and comparator scatter over fixed mismatch seeds, from the logs
-of `adc_bench.py --stages-only --seed N` (make mismatch-stages)."""
+of `adc_bench.py --characterise-only --seed N` (make mismatch-stages)."""
 
 import re
 import sys

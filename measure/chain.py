@@ -57,6 +57,60 @@ def fit_stage(inputs, residues, codes, k, next_codes=None):
     return fit
 
 
+def fit_dynamics(inputs, residues, codes, previous, k, next_codes=None):
+    """Least squares of r = u + h3 u^3 + eps r_prev + o, with u = G v - D+ [d = +1] + D- [d = -1],
+    over a record of isolated conversions: the cubic acts on the residue after the DAC
+    subtraction (the model's stage equation). With the next stage's codes, two more terms take
+    the step that its comparators' kick-back leaves: + e+ [d_next = +1] + e- [d_next = -1]. A
+    linear fit gives u; the cubic term is then fitted on that u, with every other term refitted."""
+    inputs, residues, previous = (np.asarray(a, float) for a in (inputs, residues, previous))
+    codes = np.asarray(codes)
+    if not inputs.shape == residues.shape == previous.shape == codes.shape:
+        raise ValueError(f"stage {k}: inputs, residues, previous residues and codes differ in length")
+    counts = {code: int(np.sum(codes == code)) for code in (-1, 0, 1)}
+    if min(counts.values()) < 3:
+        raise ValueError(f"stage {k} saw too few of some code in the record: {counts}")
+    up, down = (codes == 1).astype(float), (codes == -1).astype(float)
+    base = [inputs, -up, down, np.ones_like(inputs), previous]
+    if next_codes is not None:
+        next_codes = np.asarray(next_codes)
+        if next_codes.shape != codes.shape:
+            raise ValueError(f"stage {k}: {next_codes.size} next-stage codes against {codes.size} codes")
+        following = {code: int(np.sum(next_codes == code)) for code in (-1, 1)}
+        if min(following.values()) < 2:
+            raise ValueError(f"stage {k + 1} saw too few of some code in the record: {following}")
+        base += [(next_codes == 1).astype(float), (next_codes == -1).astype(float)]
+    cubic = np.zeros_like(inputs)
+    for _ in range(3):
+        matrix = np.column_stack(base + [cubic])
+        solution, *_ = np.linalg.lstsq(matrix, residues, rcond=None)
+        gain, dplus, dminus = solution[:3]
+        cubic = (gain * inputs - dplus * up + dminus * down) ** 3
+    matrix = np.column_stack(base + [cubic])
+    solution, *_ = np.linalg.lstsq(matrix, residues, rcond=None)
+    names = ("gain", "dplus", "dminus", "offset", "eps") + (("kick_plus", "kick_minus") if next_codes is not None else ()) + ("h3",)
+    fit = {name: float(value) for name, value in zip(names, solution)}
+    fit["misfit"] = float(np.max(np.abs(matrix @ solution - residues)))
+    return fit
+
+
+def memory_pct(previous_a, previous_b, residue_a, residue_b):
+    """Memory in percent: the change of a residue for the same input over the change of the
+    residue before it."""
+    step = previous_a - previous_b
+    if abs(step) < 1e-6:
+        raise ValueError("the previous residues do not differ: no memory can be read")
+    return 100 * (residue_a - residue_b) / step
+
+
+def settling_pct(fast, slow):
+    """Settling error in percent: the residue at the run's rate against the same conversion held
+    twice as long, relative to the latter."""
+    if abs(slow) < 1e-6:
+        raise ValueError("the settled residue is zero: no settling error can be read")
+    return 100 * (fast - slow) / slow
+
+
 def code0_common_mode(common_modes, codes, k):
     """Mean hold common mode of the conversions that left stage k at code 0."""
     common_modes, codes = np.asarray(common_modes, float), np.asarray(codes)

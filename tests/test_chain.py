@@ -129,3 +129,75 @@ def test_nearest_edge_and_its_bound():
         chain.nearest(edges, 5.0, 0.5)
     with pytest.raises(ValueError):
         chain.nearest(np.array([]), 1.0, 0.5)
+
+
+LEVELS = [0.9, 0.06, -0.9, 0.06, -0.62, 0.38, -0.15, 0.75, -0.45, 0.15,
+          -0.75, 0.45, 0.62, -0.38, -0.06, 0.0, 0.52, -0.52, -0.9, 0.9]
+
+
+def dynamic_record(gain=1.75, dplus=0.28, dminus=0.27, offset=0.003, eps=0.002, h3=-0.08,
+                   kick_plus=0.0, kick_minus=0.0, full=0.316):
+    v = np.array(LEVELS) * full
+    codes = np.where(v > full / 4, 1, np.where(v < -full / 4, -1, 0))
+    u = gain * v - dplus * (codes == 1) + dminus * (codes == -1)
+    next_codes = np.where(u > full / 4, 1, np.where(u < -full / 4, -1, 0))
+    residues, previous, last = [], [], 0.01
+    for n in range(len(v)):
+        r = u[n] + h3 * u[n] ** 3 + eps * last + offset + kick_plus * (next_codes[n] == 1) + kick_minus * (next_codes[n] == -1)
+        previous.append(last)
+        residues.append(r)
+        last = r
+    return v, np.array(residues), codes, np.array(previous), next_codes
+
+
+def test_fit_dynamics_known_answer():
+    v, r, codes, previous, next_codes = dynamic_record()
+    fit = chain.fit_dynamics(v, r, codes, previous, 1, next_codes)
+    assert fit["gain"] == pytest.approx(1.75, rel=1e-3)
+    assert (fit["dplus"], fit["dminus"]) == pytest.approx((0.28, 0.27), rel=1e-3)
+    assert fit["eps"] == pytest.approx(0.002, abs=1e-4)
+    assert fit["h3"] == pytest.approx(-0.08, rel=0.02)
+    assert fit["misfit"] < 1e-5
+
+
+def test_fit_dynamics_keeps_each_term_s_sign_and_size():
+    for h3, eps, kicks in ((0.12, -0.003, (0.004, -0.002)), (-0.12, 0.003, (-0.002, 0.004))):
+        v, r, codes, previous, next_codes = dynamic_record(h3=h3, eps=eps, kick_plus=kicks[0], kick_minus=kicks[1])
+        fit = chain.fit_dynamics(v, r, codes, previous, 2, next_codes)
+        assert fit["h3"] == pytest.approx(h3, rel=0.02)
+        assert fit["eps"] == pytest.approx(eps, abs=1e-4)
+        assert (fit["kick_plus"], fit["kick_minus"]) == pytest.approx(kicks, abs=1e-4)
+
+
+def test_fit_dynamics_without_the_next_stage():
+    v, r, codes, previous, _ = dynamic_record()
+    fit = chain.fit_dynamics(v, r, codes, previous, 7)
+    assert "kick_plus" not in fit
+    assert fit["h3"] == pytest.approx(-0.08, rel=0.02)
+
+
+def test_fit_dynamics_refuses_a_short_or_garbled_record():
+    v, r, codes, previous, next_codes = dynamic_record()
+    with pytest.raises(ValueError, match="differ in length"):
+        chain.fit_dynamics(v, r[:-1], codes, previous, 1)
+    with pytest.raises(ValueError, match="stage 3 saw too few"):
+        chain.fit_dynamics(v, r, np.where(codes == 1, 0, codes), previous, 3)
+    with pytest.raises(ValueError, match="next-stage codes"):
+        chain.fit_dynamics(v, r, codes, previous, 1, next_codes[:-1])
+    with pytest.raises(ValueError, match="stage 2 saw too few"):
+        chain.fit_dynamics(v, r, codes, previous, 1, np.zeros_like(next_codes))
+
+
+def test_memory_and_settling_known_answers_in_both_orders():
+    assert chain.memory_pct(0.5, -0.5, 0.101, 0.099) == pytest.approx(0.2)
+    assert chain.memory_pct(-0.5, 0.5, 0.101, 0.099) == pytest.approx(-0.2)
+    assert chain.settling_pct(0.495, 0.5) == pytest.approx(-1.0)
+    assert chain.settling_pct(-0.495, -0.5) == pytest.approx(-1.0)
+    assert chain.settling_pct(0.505, 0.5) == pytest.approx(1.0)
+
+
+def test_memory_and_settling_refuse_an_empty_reading():
+    with pytest.raises(ValueError, match="previous residues"):
+        chain.memory_pct(0.2, 0.2, 0.1, 0.1)
+    with pytest.raises(ValueError, match="settled residue"):
+        chain.settling_pct(0.01, 0.0)

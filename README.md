@@ -45,7 +45,8 @@ not yet built, which CI prints.
 | `make layout` | draws the first stage's cells (`layout/first_stage.py`) into `build/layout/` |
 | `make crossings` | each block's shortest bench at the crossed corners of `benches/crossings.toml`, outside CI; results in `doc/crossings.md` |
 | `make mismatch` | the whole transistor ADC at tt on three fixed mismatch seeds, outside CI; results in `doc/mismatch.md` |
-| `make mismatch-stages` | the calibration record and the 21 trip points alone at tt on ten fixed mismatch seeds, outside CI: each stage's gain, DAC steps and hold level and each comparator's trip point, mean and sigma; results in `doc/mismatch.md` |
+| `make characterise` | the characterisation decks alone at tt, outside CI: every stage's gain, DAC steps, hold level, third-order term, memory, settling error and follower headroom, and the 21 trip points (`doc/model.md` says which deck makes each) |
+| `make mismatch-stages` | the characterisation decks at tt on ten fixed mismatch seeds, outside CI: each stage's gain, DAC steps and hold level and each comparator's trip point, mean and sigma; results in `doc/mismatch.md` |
 | `make demo` | runs the whole transistor ADC at tt on a 64-sample sine and prints its words beside the ideal ones, with a plot in `build/demo/words.png`; its four ngspice runs (calibration, trip points, two halves of the conversion) go side by side: 12 minutes on a machine with four free cores, 39 CPU-minutes, more than the 15 minutes on one core planned |
 
 They install their Python packages (`requirements.txt`, KLayout's Python module among them)
@@ -83,6 +84,10 @@ are too slow at ff_hot; the converter keeps its schematic.
 
 The weights of the transistor runs come from a foreground trim: a 32-level calibration record
 through the same converter at the same corner, fitted stage by stage, with the step that each
-next stage's comparators leave on a residue as they decide taken apart. The production trim
+next stage's comparators leave on a residue as they decide taken apart. It is one of the
+characterisation decks (`benches/characterise.py`), which also give each stage's third-order
+term, memory, settling error and follower headroom from decks that drive the stages one by one;
+those isolated stages read their gain a few percent above the converter's, so the gain and DAC
+steps stay the converter's own (`doc/failures.md`, characterisation decks). The production trim
 (sign-data LMS on the model) replaces it once built. Open items, among them the stage gains and
 hold levels of the converter, are listed in `signoff/pending`.

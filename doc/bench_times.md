@@ -3,7 +3,28 @@
 Times of the long benches on one thread, with the accepted time points of each transient, as
 the whole-ADC bench prints them (`NAME_points`, `NAME_seconds` for each of its decks).
 
-## Whole-ADC bench, current structure
+## Whole-ADC bench with the characterisation decks
+
+Six ngspice processes run side by side: the four characterisation decks (the calibration
+record, the 21 trip points, and the two stage-dynamics decks, odd and even stages under test)
+and the conversion's two parts. `signoff sim signoff/adc.toml adc --corner tt` (extracted
+comparators), on 8 cores shared with three other benches' runs (load average 10-17):
+
+| deck | accepted points | seconds |
+|---|---|---|
+| calibrate, 32 conversions | 9,718 | 1,540 |
+| trip_points | 5,660 | 580 |
+| dynamics_odd, stages 1, 3, 5, 7 under test, 30 cycles | 7,485 | 1,211 |
+| dynamics_even, stages 2, 4, 6 under test, 30 cycles | 7,463 | 996 |
+| convert_a, 43 cycles | 10,089 | 1,594 |
+| convert_b, 43 cycles | 10,078 | 1,583 |
+
+The bench took 27 minutes from start to its figures. The dynamics decks are off the critical
+path, but they add about 40% to the bench's CPU time. `make characterise` (the four decks alone,
+typical models, schematic cells) took 12 minutes on the same shared machine: calibrate 707 s,
+trip points 262 s, dynamics 540 and 377 s.
+
+## Whole-ADC bench, before the dynamics decks
 
 Four ngspice processes run side by side: the calibration record (32 levels through the whole
 converter), the 21 trip points, and the 64-sample conversion in two parts of 32 samples

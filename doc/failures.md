@@ -488,3 +488,36 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   run stops ("no such vector as 'ifol'") and residue_settling, hold_common_mode and
   follower_current are not measured. Not fixed here: the deck needs a current it can see in an
   extracted cell.
+
+## Characterisation decks
+
+- **Isolated stages do not read the converter's gain.** The stage-dynamics decks drive each
+  stage alone, loaded by a copy of the next stage with its comparators, on the real clock
+  generator, bias generator and ladder. In `signoff sim signoff/adc.toml adc --corner tt`
+  (extracted comparators, schematic stages) stages 1-6 alone read G and D+- 1.8-4.8% above the
+  converter's calibration record (stage 2: 1.750 and 300.8 mV alone, 1.682 and 288.3 mV in the
+  converter; stage 1: 1.711 and 310.2 mV, 1.680 and 303.4 mV), while D/G agrees within 0.5%
+  in every stage and stage 7, loaded by the flash in both, agrees within 1%: the converter
+  attenuates the held residue of stages 1-6 by a common factor that the isolated deck does not
+  have. Its cause is not found. One part of it, seen in the even stages' records
+  (`make characterise` at tt, schematic comparators): the next stage's strobe (`so`) kicks
+  their residue 0.6-0.7 ns before it is sampled and the residue still rings by 5-10 mV with a
+  0.25 ns period when p1 falls, while the odd stages' residue, kicked by `se`, is back within
+  0.2 mV 0.3 ns before p2 falls; reading stage 2 at 30 ps, 0.3 ns and 1 ns before p1 falls
+  gives 1.792, 1.616 and 1.787. Fix for the weights: G, D+ and D- of every stage come from the
+  converter's own calibration record (a deck of the characterisation that runs beside the
+  conversion); the isolated decks give h3, memory, settling error and headroom, and print
+  their own fit (`alone_gain{k}`) so the difference stays visible. Not fixed in the circuit.
+- **The third-order term is loosely fitted.** h3 reads -0.14 to -0.77 /V^2 in `make
+  characterise` (schematic comparators) and +0.22 to +0.39 /V^2 in the sign-off run at tt
+  (extracted comparators), where the fits' misfit is 1.0-4.5 mV: over the residues' +-0.18 V
+  the cubic term is at most 1-3 mV, the size of the misfit. The model is to carry it as a
+  small term with that spread; a wider residue range (an input past the thresholds with the
+  code forced) would pin it better.
+- **An earlier `so` strobe (tried, not adopted).** `so` taken from ckb and p1m by one NOR and
+  one driver, two gate delays earlier than the NAND on ckf and its two inverters: the kick
+  starts 0.1 ns earlier, but the even stages' residue still rings through 0.1 ns before p1
+  falls, and their isolated gain stays 1.788-1.792 (dynamics_even at tt on a copy of the cells).
+  The ringing lasts about 0.6 ns after an odd-stage strobe against 0.4 ns after an even-stage
+  one; its cause (the follower held in p1 against the one held in p2, or the load's sampling
+  switches) is not found yet.

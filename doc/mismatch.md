@@ -54,6 +54,9 @@ bench's (three seeds at a time; each seed's calibration took 780-800 s and its t
     for seed in 21 22 23 24 25 26 27 28 29 30:
         python3 benches/adc_bench.py --rate 80e6 --seed $seed --stages-only
 
+(The option is now `--characterise-only`, and it runs the two stage-dynamics decks too; the
+table below was made before they existed and has not been made again with them.)
+
 Seeds 21, 22, 23, 24, 25, 26, 27, 28, 29, 30: mean and sample sigma, and the seed furthest out.
 
 | stage | G | D+ (mV) | D- (mV) | code-0 hold level (mV) |
