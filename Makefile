@@ -42,7 +42,7 @@ test: rtl unit layout
 
 demo: setup
 	mkdir -p $(BUILD)/demo
-	SIGNOFF_DIR=$(BUILD)/demo $(PYTHON) benches/adc_bench.py --rate 80e6 --words $(BUILD)/demo/words.txt
+	SIGNOFF_DIR=$(BUILD)/demo $(PYTHON) benches/adc_bench.py --rate 80e6 --weights-decks-only --words $(BUILD)/demo/words.txt
 	$(PYTHON) doc/plot_words.py $(BUILD)/demo/words.txt $(BUILD)/demo/words.png
 	@echo "words beside the ideal ones: $(BUILD)/demo/words.txt, plot: $(BUILD)/demo/words.png"
 	@cat $(BUILD)/demo/words.txt

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from characterise import (BITS, DECKS, WARM, Corner, adc_instance, characterise, clock_source,  # noqa: E402
+from characterise import (BITS, DECKS, WARM, WEIGHT_DECKS, Corner, adc_instance, characterise, clock_source,  # noqa: E402
                           ngspice, print_stages, print_statistics, run_deck, sample, values)
 from measure import spectrum, weights  # noqa: E402
 from measure.chain import read_table, rtl_words  # noqa: E402
@@ -151,12 +151,16 @@ def main():
     parser.add_argument("--seed", type=int, help="mismatch on this fixed seed (outside the sign-off only)")
     parser.add_argument("--characterise-only", action="store_true",
                         help="the characterisation decks only: stage and comparator figures, no conversion")
+    parser.add_argument("--weights-decks-only", action="store_true",
+                        help="of the characterisation, only the decks that the weights need (the calibration "
+                             "record and the trip points), without the stage-dynamics decks")
     args = parser.parse_args()
     corner = Corner(args.seed)
     period = 1 / args.rate
     parts_to_run = () if args.characterise_only else PARTS
-    with ThreadPoolExecutor(max_workers=len(DECKS) + len(parts_to_run)) as pool:
-        collect = characterise(corner, period, pool)
+    decks = WEIGHT_DECKS if args.weights_decks_only else DECKS
+    with ThreadPoolExecutor(max_workers=len(decks) + len(parts_to_run)) as pool:
+        collect = characterise(corner, period, pool, with_dynamics=not args.weights_decks_only)
         part_jobs = [pool.submit(convert_part, corner, period, name, first, count) for name, first, count in parts_to_run]
         stages, trips, expected = collect()
         parts = [job.result() for job in part_jobs]
@@ -167,7 +171,7 @@ def main():
     table = weights.weights([stage["trim"] for stage in stages], flash_step, flash_centre, corner.lsb)
     for name, value in table.items():
         print(f"coef_{name} = {value:.4f}")
-    decks = (*DECKS, *(name for name, _, _ in parts_to_run))
+    decks = (*decks, *(name for name, _, _ in parts_to_run))
     if args.characterise_only:
         print_statistics(corner, decks)
         return

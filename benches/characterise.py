@@ -426,17 +426,19 @@ def dynamics(corner, period, name, stages):
     return read_dynamics(corner, period, name, stages, readable)
 
 
-def characterise(corner, period, pool):
-    """Submit every characterisation deck to the pool; returns a function that waits for them
-    and gives the in-chain stage fits, the trip points and each stage's dynamics."""
+def characterise(corner, period, pool, with_dynamics=True):
+    """Submit the characterisation decks to the pool; returns a function that waits for them
+    and gives the in-chain stage fits, the trip points and (unless left out) each stage's
+    dynamics."""
+    groups = GROUPS if with_dynamics else {}
     jobs = {"calibrate": pool.submit(calibrate, corner, period),
             "trip_points": pool.submit(trip_points, corner),
-            **{name: pool.submit(dynamics, corner, period, name, stages) for name, stages in GROUPS.items()}}
+            **{name: pool.submit(dynamics, corner, period, name, stages) for name, stages in groups.items()}}
 
     def collect():
         stages = jobs["calibrate"].result()
         trips, expected = jobs["trip_points"].result()
-        for name in GROUPS:
+        for name in groups:
             for k, found in jobs[name].result().items():
                 stages[k - 1]["dynamics"] = found
         return stages, trips, expected
@@ -444,6 +446,7 @@ def characterise(corner, period, pool):
 
 
 DECKS = ("calibrate", "trip_points", *GROUPS)
+WEIGHT_DECKS = ("calibrate", "trip_points")
 
 
 def print_stages(corner, stages, trips):
@@ -457,6 +460,8 @@ def print_stages(corner, stages, trips):
             print(f"kick{k}_plus_mv = {stage['trim']['kick_plus'] * 1e3:.3f}")
             print(f"kick{k}_minus_mv = {stage['trim']['kick_minus'] * 1e3:.3f}")
         print(f"holdcm{k}_mv = {(stage['hold_cm'] - corner.vcm) * 1e3:.2f}")
+        if "dynamics" not in stage:
+            continue
         alone = stage["dynamics"]
         print(f"alone_gain{k} = {alone['gain']:.4f}")
         print(f"alone_dplus{k}_mv = {alone['dplus'] * 1e3:.3f}")
