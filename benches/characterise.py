@@ -196,8 +196,9 @@ def fit_record(corner, period, time, trace):
         records.append((np.array(inputs), np.array(residues), np.array(codes), cms))
         previous = residues
     # the next stage's comparators decide on this residue before it is sampled, and their
-    # kick-back leaves a step on it: the weights come from a fit that takes that step apart,
-    # the printed gain and steps from the plain stage fit
+    # kick-back leaves a step on it that goes with the next stage's code: the stage's gain and
+    # DAC steps, and the weights, come from the fit that takes that step apart ("trim"); the
+    # plain fit, which lumps the step into the gain, is printed beside it
     stages = []
     for k, (inputs, residues, codes, cms) in enumerate(records, 1):
         stage = fit_stage(inputs, residues, codes, k)
@@ -451,14 +452,17 @@ WEIGHT_DECKS = ("calibrate", "trip_points")
 
 def print_stages(corner, stages, trips):
     for k, stage in enumerate(stages, 1):
-        print(f"gain{k} = {stage['gain']:.4f}")
-        print(f"dplus{k}_mv = {stage['dplus'] * 1e3:.3f}")
-        print(f"dminus{k}_mv = {stage['dminus'] * 1e3:.3f}")
-        print(f"offset{k}_mv = {stage['offset'] * 1e3:.3f}")
-        print(f"misfit{k}_mv = {stage['misfit'] * 1e3:.3f}")
-        if "kick_plus" in stage["trim"]:
-            print(f"kick{k}_plus_mv = {stage['trim']['kick_plus'] * 1e3:.3f}")
-            print(f"kick{k}_minus_mv = {stage['trim']['kick_minus'] * 1e3:.3f}")
+        fit = stage["trim"]
+        print(f"gain{k} = {fit['gain']:.4f}")
+        print(f"dplus{k}_mv = {fit['dplus'] * 1e3:.3f}")
+        print(f"dminus{k}_mv = {fit['dminus'] * 1e3:.3f}")
+        print(f"offset{k}_mv = {fit['offset'] * 1e3:.3f}")
+        print(f"misfit{k}_mv = {fit['misfit'] * 1e3:.3f}")
+        if "kick_plus" in fit:
+            print(f"kick{k}_plus_mv = {fit['kick_plus'] * 1e3:.3f}")
+            print(f"kick{k}_minus_mv = {fit['kick_minus'] * 1e3:.3f}")
+        print(f"plain_gain{k} = {stage['gain']:.4f}")
+        print(f"plain_misfit{k}_mv = {stage['misfit'] * 1e3:.3f}")
         print(f"holdcm{k}_mv = {(stage['hold_cm'] - corner.vcm) * 1e3:.2f}")
         if "dynamics" not in stage:
             continue
@@ -481,7 +485,17 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rate", type=float, default=80e6)
     parser.add_argument("--seed", type=int, help="mismatch on this fixed seed (outside the sign-off only)")
+    parser.add_argument("--refit", metavar="FOLDER",
+                        help="fit the calibration record in FOLDER/calibration.txt again and print its stage "
+                             "figures; no deck runs")
     args = parser.parse_args()
+    if args.refit:
+        os.environ.setdefault("SIGNOFF_DIR", args.refit)
+        corner = Corner()
+        time, trace = read_table(Path(args.refit) / "calibration.txt", NODES)
+        stages = fit_record(corner, 1 / args.rate, time, trace)
+        print_stages(corner, stages, {})
+        return
     corner = Corner(args.seed)
     with ThreadPoolExecutor(max_workers=len(DECKS)) as pool:
         stages, trips, _ = characterise(corner, 1 / args.rate, pool)()

@@ -164,8 +164,8 @@ part is not built yet says so and stands in ``signoff/pending``.
        trip points, and two stage-dynamics decks that drive each stage alone) and the
        conversion in two 32-sample parts run side by side; the transistor decks carry no
        logic, and the correction logic runs under d_cosim on the recorded bits. G and D+-
-       stay from the converter's own record: stages 1-6 alone read G and D+- 1.8-4.8% above
-       it at tt (``doc/failures.md``, characterisation decks).
+       come from the converter's own record, with the next stage's kick-back step fitted
+       apart; the isolated stages agree with them within 1.3% at tt.
      - ``adc`` prints every deck's points and seconds and every stage's figures;
        ``make characterise`` the same decks alone at tt. Times in ``doc/bench_times.md``.
    * - L8

@@ -86,8 +86,8 @@ The weights of the transistor runs come from a foreground trim: a 32-level calib
 through the same converter at the same corner, fitted stage by stage, with the step that each
 next stage's comparators leave on a residue as they decide taken apart. It is one of the
 characterisation decks (`benches/characterise.py`), which also give each stage's third-order
-term, memory, settling error and follower headroom from decks that drive the stages one by one;
-those isolated stages read their gain a few percent above the converter's, so the gain and DAC
-steps stay the converter's own (`doc/failures.md`, characterisation decks). The production trim
+term, memory, settling error and follower headroom from decks that drive the stages one by one
+(at tt their gain and DAC steps agree with the converter's within 1.3%; `doc/model.md` says
+which deck makes each figure). The production trim
 (sign-data LMS on the model) replaces it once built. Open items, among them the stage gains and
 hold levels of the converter, are listed in `signoff/pending`.

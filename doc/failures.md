@@ -491,23 +491,31 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
 
 ## Characterisation decks
 
-- **Isolated stages do not read the converter's gain.** The stage-dynamics decks drive each
-  stage alone, loaded by a copy of the next stage with its comparators, on the real clock
-  generator, bias generator and ladder. In `signoff sim signoff/adc.toml adc --corner tt`
-  (extracted comparators, schematic stages) stages 1-6 alone read G and D+- 1.8-4.8% above the
-  converter's calibration record (stage 2: 1.750 and 300.8 mV alone, 1.682 and 288.3 mV in the
-  converter; stage 1: 1.711 and 310.2 mV, 1.680 and 303.4 mV), while D/G agrees within 0.5%
-  in every stage and stage 7, loaded by the flash in both, agrees within 1%: the converter
-  attenuates the held residue of stages 1-6 by a common factor that the isolated deck does not
-  have. Its cause is not found. One part of it, seen in the even stages' records
-  (`make characterise` at tt, schematic comparators): the next stage's strobe (`so`) kicks
-  their residue 0.6-0.7 ns before it is sampled and the residue still rings by 5-10 mV with a
-  0.25 ns period when p1 falls, while the odd stages' residue, kicked by `se`, is back within
-  0.2 mV 0.3 ns before p2 falls; reading stage 2 at 30 ps, 0.3 ns and 1 ns before p1 falls
-  gives 1.792, 1.616 and 1.787. Fix for the weights: G, D+ and D- of every stage come from the
-  converter's own calibration record (a deck of the characterisation that runs beside the
-  conversion); the isolated decks give h3, memory, settling error and headroom, and print
-  their own fit (`alone_gain{k}`) so the difference stays visible. Not fixed in the circuit.
+- **The printed stage gain lumped the next stage's kick-back into it.** The stage-dynamics
+  decks drive each stage alone, loaded by a copy of the next stage with its comparators, on the
+  real clock generator, bias generator and ladder. In `signoff sim signoff/adc.toml adc --corner
+  tt` (extracted comparators, schematic stages) stages 1-6 alone read G and D+- 1.8-4.8% above
+  the gain and steps that the bench printed from the converter's calibration record (stage 2:
+  1.750 and 300.8 mV alone, 1.682 and 288.3 mV printed), with D/G equal within 0.5%. Cause: the
+  printed figures came from the plain fit r = G v - D(d) + o, while the next stage's comparators
+  leave a step of 3-5 mV on the residue that goes with their own decision, pulling large
+  residues in; the plain fit takes that step as a lower gain and smaller DAC steps. The fit that
+  takes the step apart (two terms on the next stage's code), which the weights already used,
+  gives 1.709, 1.747, 1.750, 1.735, 1.762, 1.735 and 1.734 for stages 1-7 on the same record,
+  and the isolated stages agree with it within 1.2% in G and 1.3% in D+-. Fix: the bench prints
+  the stage's gain, DAC steps and misfit from that fit (`gain{k}`, rows `stage{k}_gain`) and the
+  plain fit beside it (`plain_gain{k}`). Refitted so, CI commit 6a98bc3's records meet 1.70 in
+  every stage at tt, ss_cold and ss_hot; at ff_hot stages 1, 2, 4 and 6 read 1.670, 1.601,
+  1.596 and 1.574 (misfit 2.7-4.8 mV), lower than the plain fit's 1.617-1.631, so those rows
+  stay pending.
+- **Even stages sampled while the next stage's kick still rings.** In the even stages'
+  isolated records (`make characterise` at tt, schematic comparators) the next stage's strobe
+  (`so`) kicks their residue 0.6-0.7 ns before it is sampled and the residue still rings by
+  5-10 mV with a 0.25 ns period when p1 falls, while the odd stages' residue, kicked by `se`,
+  is back within 0.2 mV 0.3 ns before p2 falls; reading stage 2 at 30 ps, 0.3 ns and 1 ns before
+  p1 falls gives G = 1.792, 1.616 and 1.787. The gain the next stage takes depends on where in
+  the ringing it samples; this is the likely cause of the even stages' low gain and large
+  misfit at ff_hot. Not fixed.
 - **The third-order term is loosely fitted.** h3 reads -0.14 to -0.77 /V^2 in `make
   characterise` (schematic comparators) and +0.22 to +0.39 /V^2 in the sign-off run at tt
   (extracted comparators), where the fits' misfit is 1.0-4.5 mV: over the residues' +-0.18 V

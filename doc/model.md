@@ -30,8 +30,8 @@ printed by them under the name given.
 
 | parameter | printed as | deck | how |
 |---|---|---|---|
-| G, D+, D-, o of stage k | `gain{k}`, `dplus{k}_mv`, `dminus{k}_mv`, `offset{k}_mv` | `calibrate`: 32 levels over +-0.9 of full scale through the whole converter | least squares of r = G v - D+ [d = +1] + D- [d = -1] + o on each stage's residue at the end of its hold, its input being the previous stage's residue |
-| next stage's kick-back step | `kick{k}_plus_mv`, `kick{k}_minus_mv` | `calibrate` | two more terms on the next stage's code; the weights take these apart |
+| G, D+, D-, o of stage k | `gain{k}`, `dplus{k}_mv`, `dminus{k}_mv`, `offset{k}_mv` | `calibrate`: 32 levels over +-0.9 of full scale through the whole converter | least squares of r = G v - D+ [d = +1] + D- [d = -1] + o + e+ [d_next = +1] + e- [d_next = -1] on each stage's residue at the end of its hold, its input being the previous stage's residue |
+| next stage's kick-back step | `kick{k}_plus_mv`, `kick{k}_minus_mv` | `calibrate` | e+ and e- of the same fit; the plain fit without them is printed as `plain_gain{k}` |
 | code-0 hold common mode | `holdcm{k}_mv` | `calibrate` | mean of (r+ + r-)/2 over the code-0 conversions, against VCM |
 | 21 trip points | `trip_t{k}u_mv`, `trip_t{k}l_mv`, `trip_f{i}_mv` | `trip_points`: each comparator alone on a slow ramp with a strobe staircase, on the ladder's taps | the input at the first strobe that latches the other way |
 | h3 | `h3_{k}_per_v2` | `dynamics_odd`, `dynamics_even`: each stage driven alone from a source like the previous follower (stage 1 from the pin), loaded by a copy of the next stage with its comparators (stage 7 by the flash), on the real clock generator, bias generator and ladder; 20 levels at the run's rate | the cubic term of r = u + h3 u^3 + eps r_prev + o + e+ [d_next = +1] + e- [d_next = -1], u = G v - D(d) |
@@ -40,8 +40,10 @@ printed by them under the name given.
 | follower headroom | `headroom{k}_mv` | `dynamics_*` | least V_DS - V_DSAT of the four followers over the settled part of every hold (2 ns after its start to its end); stage 1 only while its cell is the schematic (an extracted cell renumbers its devices) |
 
 The stage fits of the dynamics decks are printed too (`alone_gain{k}`, `alone_dplus{k}_mv`,
-`alone_dminus{k}_mv`, `alone_misfit{k}_mv`) to show where an isolated stage agrees with the
-same stage in the converter: the gain and DAC steps come from the converter's own record.
+`alone_dminus{k}_mv`, `alone_misfit{k}_mv`) to show that an isolated stage agrees with the
+same stage in the converter: at tt (`signoff sim signoff/adc.toml adc --corner tt`, extracted
+comparators) within 1.2% in G and 1.3% in D+- for every stage. The gain and DAC steps the
+model takes are the converter's own.
 
 The third-order term is loosely fitted: over the residues' +-0.18 V it amounts to 1-3 mV, the
 size of the fits' misfit, and its sign differed between the schematic and the extracted
