@@ -29,7 +29,11 @@ XENC upp lon upq loqb ph dp dm dap dan vdd 0 stage_encoder
 CDP dp 0 10f $ logic bridge
 CDM dm 0 10f
 
-XDUT vip vin vop von dap dan ps ph pr vg vbp vbn vb vdd 0 stage1_residue
+* the stage's own supply through a 0 V source, read the same way on the schematic and on an
+* extracted cell: mid-sampling its two followers are its only static path (47.06 uA a follower
+* from the supply against 47.02 uA from the devices at tt); in hold it carries more than theirs
+VIDUT vdd vdd_dut 0
+XDUT vip vin vop von dap dan ps ph pr vg vbp vbn vb vdd_dut 0 stage1_residue
 
 * stage-2 load: a copy of the next stage, code 0, with its own load and comparator inputs
 XS2 vop von l2p l2n 0 0 ph ps pr2 vg vbp vbn vb vdd 0 residue_stage scale=0.975
@@ -39,7 +43,7 @@ XL2P l2p 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 $ 2 C_u
 XL2N l2n 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
 
 .tran 20p 187.5n
-.save v(vop) v(von) v(vdd) v(vcm) v(vg) v(vb) v(vbp) v(vbn) @m.xdut.xmfnp.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmfnn.msky130_fd_pr__nfet_01v8_lvt[id] v(xdut.t) v(xdut.gkp) v(xdut.gkn) v(ps)
+.save v(vop) v(von) v(vdd) v(vcm) v(vg) v(vb) v(vbp) v(vbn) i(vidut) v(xdut.t) v(xdut.gkp) v(xdut.gkn) v(ps)
 
 .control
 set num_threads=1
@@ -68,20 +72,19 @@ end
 echo settle_ns = $&worst
 echo settle_worst_conversion = $&worstk
 
-* code-0 hold level against the ladder's vcm, and follower current, conversion 10 (input 0)
+* code-0 hold level against the ladder's vcm, and the stage's supply current, conversion 10 (input 0)
 meas tran vcmv avg v(vcm) from=130n to=137n
 meas tran vop10 find v(vop) at=137.2n
 meas tran von10 find v(von) at=137.2n
 let hold_cm_mv = ((vop10 + von10)/2 - vcmv)*1e3
 echo hold_cm_mv = $&hold_cm_mv
-let ifol = @m.xdut.xmfnp.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xmfnn.msky130_fd_pr__nfet_01v8_lvt[id]
+let ifol = i(vidut)
 meas tran ihold avg ifol from=136.7n to=137.2n
 meas tran isamp avg ifol from=130.5n to=131n
-let iratio = ihold/isamp
-echo follower_ratio = $&iratio
-echo ifollower_ratio = $&iratio
 let iq_ua = isamp/2*1e6
 echo iq_ua = $&iq_ua
+let ihold_supply_ua = ihold*1e6
+echo ihold_supply_ua = $&ihold_supply_ua
 meas tran samp_cm avg v(vop) from=130.5n to=131n
 let samp_cm_mv = (samp_cm - vcmv)*1e3
 echo samp_cm_mv = $&samp_cm_mv

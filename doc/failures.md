@@ -483,11 +483,15 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   xn with 5 fF each, holdb has 65 fF of wiring, and the two sides see different couplings.
   The level shifts of a floating stack follow every such femtofarad; the schematic's
   estimates had none of them.
-- **residue_settling cannot judge an extracted stage 1.** The deck reads the followers' drain
+- **residue_settling cannot judge an extracted stage 1.** The deck read the followers' drain
   current by device name (@m.xdut.xmfnp...), and the extracted netlist renumbers devices, so the
-  run stops ("no such vector as 'ifol'") and residue_settling, hold_common_mode and
-  follower_current are not measured. Not fixed here: the deck needs a current it can see in an
-  extracted cell.
+  run stopped ("no such vector as 'ifol'") and residue_settling and hold_common_mode were not
+  measured. Fix: the stage takes its supply through a 0 V source and the deck reads that
+  current, mid-sampling, where the two followers are the stage's only static path (47.06 uA a
+  follower against 47.02 uA from the devices, tt, schematic); in hold the supply carries about
+  15% more than the followers, so the deck no longer prints a hold-to-sampling follower ratio.
+  The follower current rows stay on `follower_headroom` (against the bias replica, design
+  review L5), and `make crossings` now runs that deck for them.
 
 ## Characterisation decks
 
