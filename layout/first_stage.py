@@ -552,15 +552,16 @@ def residue(layout):
         ("XMBP3", 2, 0.15, 1, "bpb gkp vip"), ("XMBP2", 1, 0.15, 1, "bpb psb vss"),
         ("XMBP8", 2, 0.15, 1, "bpmt psb vss"), ("XMBP7", 2, 0.15, 1, "gkp vdd bpmt"),
         "tap",
-        ("XMBP12", 1, 0.15, 1, "gtp bppt bpm"), ("XMBP13", 2, 0.15, 1, "bpm psb vss"),
+        ("XMBP12", 2, 0.15, 1, "gtp bppt bpm"), ("XMBP13", 3, 0.15, 1, "bpm psb vss"),
         ("XMBP10", 0.6, 0.15, 1, "bppt top vss"), ("XMBP5", 0.6, 0.15, 1, "bppk ps vss"),
         ("XMTAP", 3, 0.15, 1, "abp gkp t"), ("XMTBP", 3, 0.15, 1, "b0p gkp t"),
         "tap",
     ]
     nmos_c = [
-        ("XIH2N", 2, 0.15, 1, "hold holdb vss"), ("XIH1N", 2, 0.15, 1, "holdb ph vss"),
-        ("XIS2N", 1, 0.15, 1, "psd psb vss"), ("XIS1N", 1, 0.5, 1, "psb ps vss"),
-        ("XNTN1", 1, 0.15, 1, "top psb vss"), ("XNTN2", 1, 0.15, 1, "top pr vss"),
+        ("XIH3N", 2, 0.5, 1, "holdg hold vss"),
+        ("XIH2N", 6, 0.15, 2, "hold holdb vss"), ("XIH1N", 4, 0.15, 1, "holdb ph vss"),
+        ("XIS2N", 1, 0.15, 1, "psd psb vss"), ("XIS1N", 4, 0.5, 1, "psb ps vss"),
+        ("XNTN1", 4, 0.15, 1, "top psb vss"), ("XNTN2", 1, 0.15, 1, "top pr vss"),
         ("XIRN", 4, 0.15, 1, "prb pr vss"),
     ]
     # pmos, bodies on vdd, outer end first; the boot pmos in an n-well on the boot node
@@ -573,15 +574,16 @@ def residue(layout):
         ("XMRXP", 8, 0.15, 2, "xp prb vdd"), ("XMRCP", 8, 0.15, 2, "b0p prb vdd"),
         ("XMH2P", 2, 0.15, 1, "xp holdb abp"), ("XMH1P", 2, 0.15, 1, "b0p holdb vb"),
         "tap",
-        ("well", "bpt", [("XMBP1", 0.5, 0.5, 1, "bpt gkp vdd"),
+        ("well", "bpt", [("XMBP1", 2, 0.15, 1, "bpt gkp vdd"),
                          ("XMBP4", 2, 0.15, 1, "gkp bppk bpt"),
                          ("XMBP9", 4, 0.15, 2, "gtp bppt bpt"),
-                         ("XMBP11", 2, 0.15, 1, "bppt top vdd"),
+                         ("XMBP11", 4, 0.15, 1, "bppt top vdd"),
                          ("XMBP6", 2, 0.15, 1, "bppk ps vdd")]),
     ]
     pmos_c = [
-        ("XIH2P", 4, 0.15, 1, "hold holdb vdd"), ("XIH1P", 4, 0.15, 1, "holdb ph vdd"),
-        ("XIS2P", 2, 0.15, 1, "psd psb vdd"), ("XIS1P", 2, 0.15, 1, "psb ps vdd"),
+        ("XIH3P", 4, 0.15, 1, "holdg hold vdd"),
+        ("XIH2P", 6, 0.15, 2, "hold holdb vdd"), ("XIH1P", 8, 0.15, 2, "holdb ph vdd"),
+        ("XIS2P", 2, 0.15, 1, "psd psb vdd"), ("XIS1P", 8, 0.15, 2, "psb ps vdd"),
         ("XNTP1", 4, 0.15, 1, "ntm psb vdd"), ("XNTP2", 4, 0.15, 1, "top pr ntm"),
         "tap",
         ("XIRP", 8, 0.15, 2, "prb pr vdd"), ("XMRT", 2, 0.15, 1, "t top vdd"),
@@ -592,18 +594,18 @@ def residue(layout):
 
     nrow = nmos_p + nmos_c + mirrored(nmos_p)
     prow = pmos_p + pmos_c + mirrored(pmos_p)
-    # the sampling array in common centroid, a b b' a' a' b' b a | a b b' a' a' b' b a,
-    # a side's flying capacitor at its own end
+    # the sampling array, each side's half over its own switches: b a a b b a a b in common
+    # centroid on the P half, its mirror image on the N half, so that no plate track crosses
+    # to the other side; a side's flying capacitor at its own end. No hold group leaves beside
+    # a C_a column (a plate's second group comes down in metal 2 on its right)
     cols = [
         ("fpp", [("fnp", 12)]), ("fpp", [("fnp", 12)]), ("fpp", [("fnp", 5)]),
-        ("ap", [("abp", 12)]), ("xp", [("sap", 5), ("hold", 7)]),
-        ("xn", [("sbn", 5), ("b0n", 7)]), ("an", [("abn", 12)]),
-        ("an", [("abn", 12)]), ("xn", [("b0n", 10), ("hold", 2)]),
-        ("xp", [("b0p", 12)]), ("ap", [("abp", 12)]),
-        ("ap", [("abp", 12)]), ("xp", [("b0p", 10), ("hold", 2)]),
-        ("xn", [("b0n", 12)]), ("an", [("abn", 12)]),
-        ("an", [("abn", 12)]), ("xn", [("san", 5), ("hold", 7)]),
-        ("xp", [("sbp", 5), ("b0p", 7)]), ("ap", [("abp", 12)]),
+        ("xp", [("hold", 7), ("sap", 5)]), ("ap", [("abp", 12)]), ("ap", [("abp", 12)]),
+        ("xp", [("b0p", 12)]), ("xp", [("hold", 2), ("b0p", 10)]),
+        ("ap", [("abp", 12)]), ("ap", [("abp", 12)]), ("xp", [("sbp", 5), ("b0p", 7)]),
+        ("xn", [("sbn", 5), ("b0n", 7)]), ("an", [("abn", 12)]), ("an", [("abn", 12)]),
+        ("xn", [("hold", 2), ("b0n", 10)]), ("xn", [("b0n", 12)]),
+        ("an", [("abn", 12)]), ("an", [("abn", 12)]), ("xn", [("hold", 7), ("san", 5)]),
         ("fpn", [("fnn", 5)]), ("fpn", [("fnn", 12)]), ("fpn", [("fnn", 12)]),
     ]
     nrows = 12
@@ -678,7 +680,7 @@ def residue(layout):
         g, pg = ("gp", "pgp") if side == "p" else ("gn", "pgn")
         fp = ("XMFPP", 32, 0.18, 8, "vss %s %s" % (pg, out))
         fn = ("XMFNP", 8, 0.25, 2, "vdd %s %s" % (g, out))
-        sw = ("ap holdb gp psb vg" if side == "p" else "vg psb gn holdb an").split()
+        sw = ("ap holdg gp psb vg" if side == "p" else "vg psb gn holdg an").split()
 
         def pwell(x):
             wx = x
@@ -866,7 +868,7 @@ def residue(layout):
 
     # the edges that set the sampling instant, the boot nodes and the gate-side plates
     # keep clear of other nets
-    fast = {"ps", "psb", "top", "pr", "prb", "holdb", "psd", "gkp", "gtp", "bpt", "bppk",
+    fast = {"ps", "psb", "top", "pr", "prb", "holdb", "holdg", "psd", "gkp", "gtp", "bpt", "bppk",
             "bppt", "ap"}
     fast |= {P2N.get(n, n) for n in fast}
     # first pass: the track counts; x does not depend on the heights
