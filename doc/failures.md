@@ -464,25 +464,67 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   plate's pin dropped in metal 3 inside the plate, and where its track fell under the
   capacitor Magic found the via2 under the capm; a pin beside the plate was metal 3 within
   1.34 um of the capm. Fix: the pin on a 0.8 um tab of the plate beside the capacitor.
-- **Top switches still on when hold starts (drawn_residue_hd3 at ff_hot, not fixed).** At
-  ff_hot the row reads -34.1 dBc: psb rises 0.1 ns later than on the schematic, the ties open
-  at 6.30 ns instead of 6.15 ns and the top-switch gates are still at 1.1 V at 6.50 ns, after
-  holdb has fallen at 6.30-6.35 ns, so the hold switches close on sampling capacitors still
-  tied to the input; t also starts each sample stuck near 2.1 V. The residue is 0.13-0.18 V at
-  every corner (0.30 V on the schematic; 0.30 V on the extracted devices with every wiring
-  capacitor removed, 0.26 V with the phases' and boot nets' alone removed), and the row's
-  margin at ss_cold is 0.7 dB. Left: psb, holdb and top carry 38, 42 and 24 fF of wiring,
-  which the drivers sized for their gates (XIS1N 1/0.5 um, XIS1P 2 um, XNTN1 1 um) cannot move
-  inside the 0.25 ns phase gap. The spans come from the gate switches beside each follower at
-  the cell's ends; drivers sized for 40 fF of wire, or a placement that keeps both sides' gate
-  switches and boot devices within 20 um of the phase drivers, is the next step.
-- **Stage gain and hold level of the extracted stage 1 (not fixed).** `stage_gain` with the drawn
-  stage 1 (temporary layout key in adc.toml): gain1 0.676 and hold common mode +275 mV at tt
-  (the outputs at 1.21 and 1.32 V), gain1 1.844 with -31.6 mV and 0.29 V between the sides at
-  ff_hot. The clock nets couple into the floating stack: hold reaches abn with 10 fF and xp and
-  xn with 5 fF each, holdb has 65 fF of wiring, and the two sides see different couplings.
-  The level shifts of a floating stack follow every such femtofarad; the schematic's
-  estimates had none of them.
+- **Top switches still on when hold starts (drawn_residue_hd3 at ff_hot).** At ff_hot the row
+  read -34.1 dBc: psb rose 0.1 ns later than on the schematic, the ties opened at 6.30 ns
+  instead of 6.15 ns and the top-switch gates were still at 1.1 V at 6.50 ns, after holdb had
+  fallen at 6.30-6.35 ns, so the hold switches closed on sampling capacitors still tied to the
+  input; t also started each sample stuck near 2.1 V. The residue was 0.13-0.18 V at every
+  corner (0.30 V on the schematic). Cause: psb, holdb and top carry 38, 42 and 24 fF of wiring,
+  which drivers sized for their gates (XIS1N 1/0.5 um, XIS1P 2 um, XNTN1 1 um) cannot move
+  inside the 0.25 ns phase gap. Fix: the drivers sized for their wire (next two notes).
+- **First sizes for the wire: tt fell to -33.9 dBc.** Each driver scaled by its load's growth
+  (XIS1N 2/0.5 um, XIS1P 4 um, XNTN1 2.5 um, XIH1N/P 4/8 um, XIH2N/P 3/6 um, XIH3N/P 2/0.5 and
+  4 um) mended ff_hot (-53.2 dBc, residue 0.227 V) but tt read -33.9 dBc, its residue 0.21 V
+  flattened at the peaks. In an own deck on the extracted cell at tt (held 0.17 V input): the
+  top-switch gates fell at 43.92 ns, 0.1 ns after holdb, because psb, top and the boot's pt
+  each took twice the schematic's time; the tie gates reached 2.16 V (2.44 V on the drawn
+  structure without wiring); hold fell 0.25 ns after ph under 75 fF of wiring plus the lift
+  capacitors, so holdg rose 0.33 ns after ph and the gate switches were still on when the
+  reset began. Fix: XIS1N 4/0.5 um, XIS1P 8 um, XNTN1 4 um, XIH2N 6 um, and in each boot XMBP11
+  4 um, XMBP12 2 um, XMBP13 3 um: at ff_hot the top gates fall at 43.72 ns, 0.1 ns before
+  holdb. At ss_cold both still cross mid-rail within 10 ps of each other; a holdb driver
+  halved to 2 um changed the residue by 0.1 mV, and a faster top chain (XIS1P 12 um, XNTN1
+  6 um, XMBP11 6 um, XMBP12 3 um, XMBP13 4 um) opened the tops before the ties and lost 9% of
+  the residue: not adopted.
+- **Weak boot refill (drawn_residue_hd3 at ss_cold).** XMBP1 and XMBN1 (L = 0.5 um, W = 0.5
+  and then 1 um) left the boot top 0.2 V under vdd at the end of hold with 50 fF of boot
+  wiring, and the boost, 0.65 V instead of 0.88 V, brought the tie gates to 2.18 V against a t
+  of 1.19 V at ss_cold: the ties barely conducted, t climbed cycle by cycle and the residue at
+  a held input fell from 0.249 to 0.229 V over four cycles. Fix: 2 um at L = 0.15 um: tie
+  gates 2.41 V, residue 0.265 V and steady. A 400 fF boot capacitor gave the same; not adopted
+  (area).
+- **Sampling columns of both sides spread over the whole array.** The common centroid over
+  both halves (a b b' a' a' b' b a twice) gave ap, abp and xp channel-D tracks 38-44 um long,
+  9 fF from xp to xn, and hold reached xp with 8.7 fF but xn with 4.8, abn with 4.5 but abp
+  with 2.0 (its lanes ran beside C_a columns). Fix: each side's columns over its own half,
+  b a a b b a a b on the P half and its mirror image on the N half, no hold group leaving
+  beside a C_a column: ap 25 fF off its own plate (34), abp 35 (42), hold 55 fF in all (75),
+  hold to xp and xn 4.9 and 4.7 fF, to abp and abn 1.5 and 1.4 fF, xp to xn 1.3 fF; the cell
+  is 14,299 um2 (14,484).
+- **Extracted residue 82-86% of the schematic's, hold level 0.27 V low (not fixed).** With the
+  sizes and array above, `residue_hd3` on the extracted cell reads -71.5 dBc at tt, -66.4 at
+  ss_cold, -64.6 at ss_hot and -68.3 at ff_hot, with a 0.235-0.256 V residue (0.30 V on the
+  schematic). `stage_gain` with the drawn stage 1 (temporary layout key in adc.toml) gives
+  gain1 1.450 and a hold level of -269 mV at tt, gain1 1.380 and -262 mV at ff_hot (the
+  schematic stage 2 beside it: 1.738 and 1.685), and 15-18 mV of output offset at code 0
+  (before: 0.676 and +275 mV at tt, 1.844 with 0.29 V between the sides at ff_hot; the clock
+  couplings into the stack are now balanced, see above). Cause, from an own deck at tt
+  (held 0.17 V input) on the extracted netlist with groups of wiring capacitors taken off:
+  without the phases' and boot nets' 347 fF the residue goes from 0.259 to 0.272 V and the
+  hold level from 0.69 to 0.74 V; without the 379 fF on the sampling and gate nets (ap, abp,
+  xp, b0p, t, the DAC slices, the flying capacitors, gp and pgp) to 0.300 V and 0.93 V, the
+  drawn structure's 0.302 V and 0.97 V. That part is mostly the array's own metal: the metal-3
+  plates of abp and b0p carry 35 and 36 fF off their own capacitors, 10 fF of each to the
+  substrate; ap 25 fF, t 18 fF, pgp 16 fF. On the stack's nodes these cost gain, and on the
+  floating bottom plates they raise t during sampling (1.21 V against 1.08 V), which the stack
+  doubles into the hold level. Tried on the netlist, not adopted: moving units from C_b0 to
+  C_l lifts the hold level by 12 mV a unit with no gain change (23 units would be needed);
+  xp on the metal-3 plate of C_b gives +1.5% residue and +5 mV. Next: the followers and their
+  gate switches beside the phase drivers (ap runs 40 um in channel C to the gate switch at the
+  cell's end, psb and holdg 122 um across the cell), and the schematic given the array's
+  plate parasitics so that the stack is re-centred there. The offset at code 0 follows the
+  couplings that still differ between the sides: the tie gate reaches b0n with 1.6 fF and b0p
+  with 0.2 fF, abn-b0n 10.7 fF against abp-b0p 8.9 fF.
 - **residue_settling cannot judge an extracted stage 1.** The deck reads the followers' drain
   current by device name (@m.xdut.xmfnp...), and the extracted netlist renumbers devices, so the
   run stops ("no such vector as 'ifol'") and residue_settling, hold_common_mode and
