@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all setup rtl layout unit signoff pending test demo characterise mismatch mismatch-stages crossings clean
+.PHONY: all setup rtl layout layout-png unit signoff pending test demo characterise mismatch mismatch-stages crossings clean
 
 all: rtl
 
@@ -19,6 +19,11 @@ layout: $(BUILD)/layout/comparator.gds $(BUILD)/layout/stage1_residue.gds
 
 $(BUILD)/layout/comparator.gds $(BUILD)/layout/stage1_residue.gds: layout/first_stage.py
 	$(PYTHON) layout/first_stage.py $@
+
+# the layout plots in doc/, made again from the drawn cells
+layout-png: layout
+	klayout -zz -rd gds=$(BUILD)/layout/comparator.gds -rd png=doc/comparator_layout.png -r layout/snapshot.py
+	klayout -zz -rd gds=$(BUILD)/layout/stage1_residue.gds -rd png=doc/stage1_residue_layout.png -r layout/snapshot.py
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
