@@ -562,6 +562,14 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   p1 falls gives G = 1.792, 1.616 and 1.787. The gain the next stage takes depends on where in
   the ringing it samples; this is the likely cause of the even stages' low gain and large
   misfit at ff_hot. Not fixed.
+- **At ff_hot the even stages' kick-back step has the other sign.** The kick-aware fit of CI
+  commit 6a98bc3's ff_hot record gives stages 1, 3 and 5 the usual inward step when the next
+  stage decides (-5.9 to -3.0 mV for its +1 code, +4.3 to +6.3 mV for its -1 code) and gains of
+  1.670-1.791, but stages 2, 4 and 6, whose residue the `so`-strobed comparators of stages 3, 5
+  and 7 read, an outward step (+2.5 to +3.5 mV and -1.5 to -4.0 mV) with gains of 1.574-1.601
+  and 4.4-4.8 mV of misfit. A step that changes sign with the corner is what a residue still
+  ringing from the kick when it is sampled gives (previous note): the next stage takes it at a
+  different point of the ringing. Not fixed.
 - **The third-order term is loosely fitted.** h3 reads -0.14 to -0.77 /V^2 in `make
   characterise` (schematic comparators) and +0.22 to +0.39 /V^2 in the sign-off run at tt
   (extracted comparators), where the fits' misfit is 1.0-4.5 mV: over the residues' +-0.18 V
