@@ -562,6 +562,15 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   p1 falls gives G = 1.792, 1.616 and 1.787. The gain the next stage takes depends on where in
   the ringing it samples; this is the likely cause of the even stages' low gain and large
   misfit at ff_hot. Not fixed.
+- **The ringing is the next stage's comparators' kick.** The even stages' dynamics deck at tt
+  (`make characterise`'s models, schematic cells) run again with each load stage's comparators
+  and encoder taken out (its residue network alone at code 0, 10 fF for the comparator inputs):
+  the residue of stages 2, 4 and 6 no longer moves in the last nanosecond of hold (98.93-98.99
+  mV from 1 ns to 0.1 ns before p1 falls), and G reads 1.7655-1.7679 whether it is read 30 ps,
+  0.3 ns or 1 ns before p1 falls (1.792, 1.616 and 1.787 with the comparators). The misfit
+  stays 3.6 mV, so it does not come from the kick. Next: less kick-back from the comparator
+  (neutralising capacitors across its input pair, or a small preamplifier), or an earlier
+  strobe of stages 3, 5 and 7 by more than the two gate delays tried.
 - **At ff_hot the even stages' kick-back step has the other sign.** The kick-aware fit of CI
   commit 6a98bc3's ff_hot record gives stages 1, 3 and 5 the usual inward step when the next
   stage decides (-5.9 to -3.0 mV for its +1 code, +4.3 to +6.3 mV for its -1 code) and gains of
