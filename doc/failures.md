@@ -348,7 +348,7 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   2.63 -> 3.35 ns at ff_hot; `residue_hd3` -68.7 -> -61.8 dBc at ss_hot, -75.3 -> -58.5 dBc at
   ff_hot; `memory` 0.089 -> 0.021% at ss_hot, 0.117 -> 0.123% at ff_hot. Cause: both junctions
   and the channel of a 2 um switch sit on the gate node in hold, about 4 fF more C_x. Not kept.
-- **Attempt 2: gate switches on the delayed phase, 0.5 um (not adopted yet).** The same holdg,
+- **Attempt 2: gate switches on the delayed phase, 0.5 um (adopted).** The same holdg,
   MH3 left at 0.5 um. The PMOS gate no longer dips: pgate_under_vssa 276 -> 119 (tt), 471 -> 288
   (ss_cold), 281 -> 115 (ss_hot), 14 -> -117 mV (ff_hot). The NMOS gate over VDDA (the load's
   kick) stays: 269 -> 264, 318 -> 309, 264 -> 254, 200 -> 197 mV, so junction_forward reads 264,
@@ -360,9 +360,20 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   -64.5 dBc (ff_hot); `memory` 0.089 -> 0.081% (ss_hot), 0.117 -> 0.125% (ff_hot). Not fixed: the
   kick of the next stage's VDDA-reset plates; holding the gate against it needs a stiffer gate
   switch, which costs the gain (attempt 1), so the kick has to be met at its source (the next
-  stage's reset level or top-switch edge). Run on copies of the cells; the cells stay as they
-  were until the drawn stage 1 has the holdg inverter (its LVS would fail without it) and the
-  whole converter has been run with the change.
+  stage's reset level or top-switch edge). First run on copies of the cells, then put in both
+  cells and run by `signoff sim` on the schematic at four corners, before -> after:
+  junction_forward 276.5 -> 263.6 (tt), 470.9 -> 309.1 (ss_cold), 281.3 -> 253.6 (ss_hot),
+  200.3 -> 197.2 mV (ff_hot); follower_vds_margin 533 -> 533, 536 -> 536, 497 -> 498, 527 ->
+  528 mV; follower_current_low/high 1.037/1.041 -> 1.037/1.042, 1.145/1.148 -> 1.147/1.149,
+  1.218/1.222 -> 1.220/1.223, 0.941/0.947 -> 0.942/0.948; `residue_settling` 2.88 -> 2.86, 3.61
+  -> 3.59, 3.96 -> 3.90, 2.63 -> 2.59 ns; `residue_hd3` -63.1 -> -71.3, -60.8 -> -59.5, -68.7 ->
+  -75.7, -75.3 -> -64.5 dBc; `memory` 0.109 -> 0.108, 0.114 -> 0.098, 0.089 -> 0.081, 0.117 ->
+  0.125%; `stage_gain` G1/G2/G7 1.742/1.731/1.731 -> 1.742/1.731/1.731 (tt), 1.773/1.764/1.763
+  -> 1.774/1.764/1.763 (ss_cold), 1.763/1.754/1.754 -> 1.763/1.754/1.754 (ss_hot),
+  1.714/1.694/1.694 -> 1.712/1.692/1.692 (ff_hot), its hold levels within 1 mV of before (ss_hot -23.8/-30.0/-32.0, ff_hot
+  +31.8/+19.9/+13.6 mV). No row that passed before fails; G2 and G7 at ff_hot stay under 1.70 as
+  before. The drawn stage 1 (its LVS netlist `stage1_residue_drawn` and its layout) does not
+  have the holdg inverter yet, and the whole converter has not been run with it.
 - **Follower current at ss_hot is read on a transient of the bias lines.** In `follower_headroom`
   at ss_hot the flying and level-shift capacitors start from V_batt = 1.70 V (fitted at tt); the
   steady V_batt there is about 1.40 V. Hold current over four times the replica's at code 0,
