@@ -143,10 +143,13 @@ part is not built yet says so and stands in ``signoff/pending``.
    * - L5
      - Follower headroom and current were claimed, not measured.
      - review record
-     - A headroom deck for stages 1, 2 and 7.
+     - A headroom deck for stages 1, 2 and 7; the gate switches close on a delayed hold phase
+       (holdg), so the follower gates meet a lifted stack.
      - ``follower_headroom``: rows ``follower_vds_margin``, ``junction_forward``,
        ``follower_current_low`` and ``follower_current_high``. The last two stand pending:
-       the gates pass the rails at hold start (two attempts in ``doc/failures.md``), and at
+       ``junction_forward`` reads 254-309 mV at tt, ss_cold and ss_hot, where the next stage's
+       reset plates and boot capacitor draw charge from the output at hold start (three
+       attempts in ``doc/failures.md``; the third, not adopted yet, gave 115-277 mV), and at
        ss_hot the current is read on a transient of the bias lines (see P1).
    * - L6
      - Loop stability not shown; a loop out of its range shows no overshoot.

@@ -374,6 +374,58 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   +31.8/+19.9/+13.6 mV). No row that passed before fails; G2 and G7 at ff_hot stay under 1.70 as
   before. The drawn stage 1 (its LVS netlist `stage1_residue_drawn` and its layout) does not
   have the holdg inverter yet, and the whole converter has not been run with it.
+- **Attempt 3: the next stage's lift capacitors reset with its plates (not adopted yet;
+  ss_cold still over, gain at ff_hot lower).** Cause, from the current into the load stage in a copy of
+  `follower_headroom` at ss_cold (conversion 10): when the load's tops switch on, the plates reset to VDDA give the output
+  -39 and -87 fC (P, N side, 0.5-0.95 ns into hold), about -63 fC common mode. Most of it sits on
+  the top plate's ground-referred capacitors, the two DAC slices (0.21 C_u, against VSSA) and the
+  lift capacitor (0.19 C_u, against the hold node, 0 in sampling). Fix: the lift capacitors get a
+  node of their own, driven by an OAI gate that holds it at VDDA in hold and through the reset and
+  pulls it to 0 on `top`, as the tops switch on; C_l then steps down onto the input while the
+  slices come down from VDDA, and the two charges nearly cancel (0.16 V_in against 0.21
+  (VDDA - V_in)): with C_l still 0.19 C_u, -6 fC common mode at tops-on and the NMOS gate 211
+  mV over VDDA at ss_cold (311 before).
+  Steps that did not work: the lift released three gates after `top` (an inverter and two NAND
+  gates) fell 0.1 ns after the tops were on, and the gate still rose 305 mV; with the lift off the
+  hold node, holdg fell 0.1 ns earlier and met a stack not yet lifted (PMOS gate 288 -> 319 mV),
+  so holdg is now made by three inverters, the first with a 1/0.5 um pull-down, the other two
+  squaring its edge: it falls 0.25 ns after holdb at ss_cold within 30 ps (a single inverter with
+  L = 2 or 1.5 um: 269 and 284 mV, three inverters with L = 2 um, too late: 269 mV). The change
+  also lowered the tie node t from 106 to 74 mV over the input common mode at ss_cold, and the
+  code-0 hold level in `follower_headroom` moved by +43, +22, +47 and +8 mV (ss_cold, tt, ss_hot,
+  ff_hot), its spread over corners from 58 to 18 mV; C_l is now 0.158 C_u in stage 1 and 0.168 C_u
+  in stages 2-7, with C_b0 larger by the same (C_b unchanged), which puts the code-0 hold level of
+  stages 1, 2 and 7 at -10.1 to +5.5 mV at the four corners in that deck (was -34.6 to +31.5).
+  `signoff sim` on the schematic, holdg cells -> these (tt/ss_cold/ss_hot/ff_hot) junction_forward
+  263.6/309.1/253.6/197.2 -> 115.3/277.1/162.5/50.5 mV; (NMOS gate over VDDA 111/186/162/50, PMOS
+  gate under VSSA 115/277/83/-120 mV); follower_vds_margin 533/536/498/528 -> 547/526/482/557 mV;
+  follower_current_low/high 1.037/1.042 -> 1.035/1.036, 1.147/1.149 -> 1.160/1.161, 1.220/1.223 ->
+  1.221/1.225, 0.942/0.948 -> 0.928/0.930; `residue_settling` 2.85/3.59/3.90/2.59 ->
+  2.77/3.45/3.92/2.68 ns; `residue_hd3` -71.3/-59.5/-75.7/-64.5 -> -67.8/-69.5/-65.8/-72.9 dBc;
+  `memory` 0.108/0.098/0.081/0.125 -> 0.122/0.083/0.094/0.115%; `stage_gain` G1
+  1.742/1.774/1.763/1.712 -> 1.751/1.777/1.768/1.701; `stage_gain` G2 1.731/1.764/1.754/1.692 ->
+  1.737/1.768/1.758/1.685; `stage_gain` G7 1.731/1.763/1.754/1.692 -> 1.736/1.768/1.758/1.684; its
+  code-0 hold levels (stages 1/2/7) +14.8/+4.9/+1.0 -> +4.3/+3.2/+0.1, -14.5/-22.0/-23.4 ->
+  -1.7/-0.5/-0.7, -23.8/-30.0/-32.0 -> -7.6/-4.7/-5.3, +31.8/+19.9/+13.6 -> +5.9/+3.5/-2.3 mV. The
+  price is gain at ff_hot: G1 1.712 -> 1.701, G2 and G7 1.692 -> 1.685 (tt and the ss corners gain
+  0.004-0.009); its cause is not found yet.
+  In a copy of `chain_cm` (the converter with inputs at VCM, plain deck) stage 1 moved from +6.4
+  to -5.3 mV at ss_cold and from -59.9 to -76.9 mV at ff_hot, stages 2-7 by -7 to -17 mV: the
+  converter's spread over corners (L2) is not the load's tops-on charge and stays.
+  Not adopted yet: the whole converter has not been run with it, the drawn stage 1 has neither
+  the lift driver nor the new capacitor sizes, and G1 at ff_hot keeps 1 mV of margin in
+  `stage_gain`. The cells on main keep attempt 2.
+- **What still holds the PMOS gate 277 mV under VSSA at ss_cold (attempt 3's cells).** The load's boot capacitor at
+  the start of its sampling: the tie-gate pull-down (MB7-8, on the slow psb) fights the pull-up MB4
+  for 0.15 ns and drains the boot capacitor; its bottom plate goes to -0.3 V, and when the tie
+  gates rise the input gives 34 fC (a single load stage driven from 100 ohm at ss_cold, 0.2-0.5 ns
+  into its sampling). The previous output drops 0.2-0.28 V while its gate switch (0.5 um, about
+  0.4 ns to the stack) holds the gate only loosely: in the copy of the deck, 58 mV of dip on
+  210 mV settled. Tried: the tie
+  gates pulled up only after psb has fallen (MB5 in series with a device on psd): the draw moves to
+  the tops-on, where it lands before the lift falls (PMOS gate 424 mV); MB8 and MB2 on a fast ps
+  inverter: the draw stays 34 fC. Not fixed: a capacitor from the input to a node that rises with
+  psd and falls only in the load's hold (a latch set by psd, reset by hold) would cancel it.
 - **Follower current at ss_hot is read on a transient of the bias lines.** In `follower_headroom`
   at ss_hot the flying and level-shift capacitors start from V_batt = 1.70 V (fitted at tt); the
   steady V_batt there is about 1.40 V. Hold current over four times the replica's at code 0,
