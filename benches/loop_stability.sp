@@ -7,8 +7,17 @@ XB vdd 0 vcm vg vbp vbn vb bias_gen
 * real loads of the seven stages
 * vg: gate nodes and flying-capacitor tops of the four stages sampling at a time
 CLVG vg 0 3p
-* vbn: flying-capacitor bottoms of the seven stages holding
-CLVBN vbn 0 1p
+* vbn: the fourteen flying capacitors C_F (two a stage), each on vbp - vbn in hold and across its level-shift
+* capacitor C_L' in sampling. Charge balance a cycle (T = 12.5 ns): the share leaves
+* V_L[n+1] = (C_L' V_L[n] + C_F V_batt[n])/(C_F + C_L'), and the next hold draws C_F (V_batt - V_L[n+1]) from vbn.
+* Averaged, each is C_F + C_L' in series with T C_L'/(C_F (C_F + C_L')), between vbn and vbp, up to about f/10.
+* C_L' = C_L (150 fF) + about 40 fF on the PMOS gate node (its 30 fF gate, switch junctions, bottom plate).
+* A transient of the seven real stages switching at ss_hot gives the same kick response within 15%.
+.param tck=12.5n cf=150f clp=190f nf=14
+RLFN vbn lfn {tck*clp/(cf*(cf+clp))/nf}
+CLFN lfn vbp {nf*(cf+clp)}
+* the route and the fourteen switch junctions
+CLVBN vbn 0 0.2p
 * vb: the fourteen C_b0 bottoms, 2.1 pF, reset to vdd and shared with vb in each hold: 1 pF on vb and 6.25 kohm to vdd
 CLVB vb 0 1p
 RLVB vb vdd 6.25k

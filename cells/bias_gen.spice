@@ -20,7 +20,7 @@ XMRNSA sn vn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=
 XMRNSB sn vn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMRPSA sp vpd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ two 6.25 uA sources
 XMRPSB sp vpd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMRP vss vbn sp sp sky130_fd_pr__pfet_01v8 L=0.18 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ one follower finger, 1.56 uA/um, body on source
+XMRP vss vbn sp sp sky130_fd_pr__pfet_01v8 L=0.18 W=8.5 as=2.465 ad=2.465 ps=17.58 pd=17.58 $ body on source; 6% over a follower finger: the pair's midpoint sits 65-215 mV over the followers' output, and at 8 um the hold current ran 0.95-1.11 times the replica's
 XMRM vdd vbp sm sm sky130_fd_pr__nfet_01v8_lvt L=0.25 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ second NMOS replica, gate on vbp: sm = vbp - V_GSn
 XMRMSA sm vn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ two 6.25 uA sinks
 XMRMSB sm vn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -48,12 +48,12 @@ XMOB1 obd sp obt vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=
 XMOB2 obo sm obt vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMOB3 obd obd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMOB4 obo obd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMOB5 vbno obo vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ pmos output at twice the mirror's density: its gate sits at obd, no systematic offset at any corner
-XMOB6 vbno vn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 6 uA sink, in triode at ss_cold (vbn 65 mV) and still sinks 3 uA
+XMOB5 vbno obo vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ pmos output, 10/1 for the 12.5 uA sink: its gate sits at obd with its drain near vss, regulation error under 0.5 mV at four corners
+XMOB6 vbno vn vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 12.5 uA sink: twice the output stage's gm puts its pole above the flying capacitors' 4.8 pF on vbn; in triode at ss_cold (vbn 62 mV)
 XCOBC obz obo sky130_fd_pr__cap_mim_m3_1 W=39 L=39 $ 3 pF miller: unity gain well under the output pole
-XROBZ vbno obz vss sky130_fd_pr__res_high_po_0p35 l=20 $ 20 kohm: moves the miller zero into the left half plane
+XROBZ vbno obz vss sky130_fd_pr__res_high_po_0p35 l=30 $ 30 kohm: the miller zero (LHP) near the output pole under the flying-capacitor load; phase margin 80-90 deg
 Vstbvbn vbn vbno 0 $ stb probe
-XCVBN vbn vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pF
+XCVBN vbn vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pF: the flying capacitors' kick at each hold start stays under 2 mV pp (ss_hot)
 
 * vb replica of the stack: m = (vdd/30 + vcm/15 + vb/4)/(1/30+1/15+1/4+1/8) equals 15/22 vg, so vb = (1.023 vg - 0.105 vdd - 0.21 vcm)/0.79.
 * the stage's lift capacitor and the 2.3% on vg (37 mV) cancel the offset that the parasitics of t and the switches leave

@@ -177,7 +177,15 @@ part is not built yet says so and stands in ``signoff/pending``.
        at ss_hot (vbn 0.20-0.32 V, follower current ratio 0.85-1.20 over the first 0.5 us),
        which the small-signal load of ``loop_stability`` does not show.
      - risk to follower_current_high, hold level
-     - None yet; found in 500 ns runs of ``follower_headroom`` by hand at ss_hot with two
-       starts of the flying capacitors (``doc/failures.md``).
-     - Those runs only; ``loop_stability`` does not cover it. Pending
-       (``follower_current_high``).
+     - The loop's real load is the fourteen flying capacitors with the level-shift capacitors
+       behind them, averaged C_F + C_L' in series with T C_L'/(C_F (C_F + C_L')) to vbp, 4.8 pF
+       in all: 44 deg of phase margin at tt, ss_hot and ff_hot. The output stage now runs at
+       12.5 uA (sink 4/1 um, PMOS 10/1 um) with a 30 kOhm Miller zero resistor: 82-90 deg, and a
+       seven-stage transient at ss_hot no longer rings. The 0.85-1.20 excursion was the deck's
+       start, 0.28 V over V_batt at ss_hot: ``follower_headroom`` now starts its capacitors at
+       the bias generator's operating point at each corner, and a 6% wider PMOS replica centres
+       the hold current on the replica's over corners (0.93-1.08; failures record, bias
+       generator, second cut).
+     - ``loop_stability`` loads vbn with that averaged model at every corner, row
+       ``loop_stability``; ``follower_headroom``, rows ``follower_current_low`` and
+       ``follower_current_high``.

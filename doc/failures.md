@@ -217,6 +217,49 @@ simulations of the named bench at the named corner.
   with empty level-shift and flying capacitors pull vbn 160 mV down, and the 5 uA source needs
   microseconds to recover. The stage-gain deck starts those nodes near their charge; the
   whole-ADC benches run several warm-up cycles.
+- **vbn loop rang under the flying capacitors (design review P1).** `loop_stability` loaded vbn
+  with 1 pF, the flying capacitors of the stages holding. A change of V_batt has to recharge each
+  flying capacitor C_F and, through it, the level-shift capacitor C_L' it shares with each
+  sampling phase (C_L 150 fF and about 40 fF on the PMOS gate node): averaged over cycles each is
+  C_F + C_L' in series with T C_L'/(C_F (C_F + C_L')) between vbn and vbp, 4.8 pF and 3.3 kOhm
+  for the fourteen. With that load the vbn loop had 44 deg of phase margin at tt, ss_hot and
+  ff_hot (54 deg at ss_cold; 61-70 deg with 1 pF): the output pole of the 4/1 um PMOS at 6 uA
+  sat near the 1 MHz unity gain. A transient of the bias generator under the seven real stages
+  at ss_hot (inputs at VCM, ideal phases, 0.1 pC drawn from vbn in 20 ns; cycle averages) rang
+  as the averaged model does: V_batt +12.8 mV, then -4.3 mV 375 ns later and still -2.2 mV
+  575 ns after the kick (model +12.1 and -3.8 mV at the same times). Fix: the output stage at
+  twice the current (sink 4/1 um, 12.5 uA; PMOS 10/1 um, which keeps the regulation error under
+  0.5 mV at the four corners) and the Miller zero resistor at 30 kOhm. The same transient now peaks at 9.4 mV,
+  undershoots 1.3 mV and is within 0.3 mV at 575 ns (model 9.0 and 1.2 mV); `loop_stability`
+  with the averaged load prints 43.7, 54.7, 44.6 and 43.8 deg for the old loop (tt, ss_cold,
+  ss_hot, ff_hot) and 85.3, 89.8, 87.4 and 82.8 deg for the new, and 71-103 deg with the
+  averaged load from 0.4 to 1.9 times the estimate (7-21 capacitors, C_L' 95-285 fF). Power
+  +11 uW (429 uW with the ladder at tt, `bias_startup`). In `chain_cm` (the converter, 250 ns
+  from an uncharged start) vbn sat 23 mV (tt) and 38 mV (ff_hot) over its operating point with
+  the old loop and sits 6-9 mV over it with the new one; at ss_cold it reads 11 mV under, not
+  yet explained (the ideal-phase seven-stage deck settles there within 1 mV by 150 ns).
+  Not adopted: a 6 pF Miller capacitor (56-66 deg, a kick settles to 3% in 0.9 us), the zero
+  resistor alone at 40 kOhm (66-73 deg, 17% undershoot) or 60 kOhm (the zero falls under unity
+  gain: a slow tail), three times the output current (+22 uW for 2-10 deg more).
+- **follower_headroom started its capacitors from a V_batt fitted at tt.** The start
+  1.502 - 2.2 (VDDA - 1.8) gave 1.70 V at both 1.71 V corners, where the bias generator holds
+  1.653 V (ss_cold) and 1.420 V (ss_hot); at ss_hot ten flying and level-shift capacitor pairs
+  0.28 V over their charge kicked vbn by about 1 pC, and the read at 160 ns fell on the
+  recovery (1.22; 0.85-1.20 over 0.5 us). Fix: the deck takes vg and V_batt from its own
+  operating point at each corner and starts the capacitors there; ss_hot then reads 1.078, and
+  the seven-stage transient with the old bias generator reaches 1.075 by 300 ns and stays: the
+  start, not the loop, made the deck's 1.22.
+- **Hold current over the replica's at ss_cold.** With the loop fixed and the start set per
+  corner, `follower_headroom` read 1.044 (tt), 1.106 (ss_cold), 1.078 (ss_hot) and 0.960
+  (ff_hot): steady figures, so ss_cold missed 1.1. A static check (one follower pair with its
+  NMOS gate at vg and its PMOS gate V_batt under it, against four times the replica NMOS) gives
+  1.029, 1.102, 1.074 and 0.946: the error is the replicas'. The replica pair's midpoint
+  (vbp - V_GSn) sits 65-215 mV over the followers' output, so the replica NMOS has that much
+  less V_DS and the replica PMOS that much more V_SD than the followers; the spread over
+  corners (0.95-1.11) is that of the chosen vbp, which keeps vbn off VSSA at ss_cold. Fix: the
+  PMOS replica 8.5 um (6% wide) lowers V_batt by 4-5 mV and centres the ratio:
+  `follower_headroom` reads 1.010-1.014 (tt), 1.072-1.075 (ss_cold), 1.042-1.047 (ss_hot) and
+  0.926-0.933 (ff_hot); the seven-stage transient holds 1.042 at ss_hot.
 
 ## Whole converter and its bench
 
