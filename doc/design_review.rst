@@ -146,11 +146,12 @@ part is not built yet says so and stands in ``signoff/pending``.
      - A headroom deck for stages 1, 2 and 7; the gate switches close on a delayed hold phase
        (holdg), so the follower gates meet a lifted stack.
      - ``follower_headroom``: rows ``follower_vds_margin``, ``junction_forward``,
-       ``follower_current_low`` and ``follower_current_high``. The last two stand pending:
-       ``junction_forward`` reads 254-309 mV at tt, ss_cold and ss_hot, where the next stage's
+       ``follower_current_low`` and ``follower_current_high``. ``junction_forward`` stands
+       pending: it reads 254-309 mV at tt, ss_cold and ss_hot, where the next stage's
        reset plates and boot capacitor draw charge from the output at hold start (three
-       attempts in ``doc/failures.md``; the third, not adopted yet, gave 115-277 mV), and at
-       ss_hot the current is read on a transient of the bias lines (see P1).
+       attempts in ``doc/failures.md``; the third, not adopted yet, gave 115-277 mV). The
+       follower current is met at every corner once the deck starts from the bias generator's
+       own operating point (see P1).
    * - L6
      - Loop stability not shown; a loop out of its range shows no overshoot.
      - specification check
