@@ -56,8 +56,9 @@ XL2N l2n 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7
 CF7P vop7 0 40f
 CF7N von7 0 40f
 
-* level-shift and flying capacitors start near their final charge (V_batt fitted to vdd from bias_startup)
-.param vgi=1.645 vbi={1.502-(vdd-1.8)*2.2}
+* level-shift and flying capacitors start at their final charge: vg and V_batt = vbp - vbn from an operating point of
+* this deck at its own corner (set by alterparam before the transient); a V_batt fitted at tt started ss_hot 0.28 V high
+.param vgi=1.645 vbi=1.502
 .ic v(x1.gp)={vgi} v(x1.gn)={vgi} v(x1.pgp)={vgi-vbi} v(x1.pgn)={vgi-vbi} v(x1.fpp)={vdd} v(x1.fpn)={vdd} v(x1.fnp)={vdd-vbi} v(x1.fnn)={vdd-vbi}
 .ic v(x2.gp)={vgi} v(x2.gn)={vgi} v(x2.pgp)={vgi-vbi} v(x2.pgn)={vgi-vbi} v(x2.fpp)={vdd} v(x2.fpn)={vdd} v(x2.fnp)={vdd-vbi} v(x2.fnn)={vdd-vbi}
 .ic v(x7.gp)={vgi} v(x7.gn)={vgi} v(x7.pgp)={vgi-vbi} v(x7.pgn)={vgi-vbi} v(x7.fpp)={vdd} v(x7.fpn)={vdd} v(x7.fnp)={vdd-vbi} v(x7.fnn)={vdd-vbi}
@@ -65,10 +66,18 @@ CF7N von7 0 40f
 .ic v(xs2.gp)={vgi} v(xs2.gn)={vgi} v(xs2.pgp)={vgi-vbi} v(xs2.pgn)={vgi-vbi} v(xs2.fpp)={vdd} v(xs2.fpn)={vdd} v(xs2.fnp)={vdd-vbi} v(xs2.fnn)={vdd-vbi}
 
 .tran 20p 187.5n
-.save v(vop1) v(von1) v(vop2) v(von2) v(vop7) v(von7) v(vdd) v(vcm)
+.save v(vop1) v(von1) v(vop2) v(von2) v(vop7) v(von7) v(vdd) v(vcm) v(vg) v(vbp) v(vbn)
 
 .control
 set num_threads=1
+op
+let start_vg_v = v(vg)
+let start_vbatt_v = v(vbp) - v(vbn)
+echo start_vg_v = $&start_vg_v
+echo start_vbatt_v = $&start_vbatt_v
+alterparam vgi = $&start_vg_v
+alterparam vbi = $&start_vbatt_v
+reset
 run
 let r1v = 0.1755*v(vdd)[0]
 let d1 = v(vop1) - v(von1)

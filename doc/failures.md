@@ -641,6 +641,12 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   The follower current rows stay on `follower_headroom` (against the bias replica, design
   review L5), and `make crossings` now runs that deck for them.
 
+- **stage_gain started from a V_batt fitted at tt.** Its level-shift and flying capacitors
+  started at V_batt = 1.502 - 2.2 (VDD - 1.8) V, 0.28 V over the bias generator's own 1.42 V at
+  ss_hot, as `follower_headroom` did (bias generator, second cut). Fix: the deck starts them at
+  vg and V_batt from its own operating point at each corner (alterparam before the
+  transient). At ss_hot: gain1 1.763 -> 1.764, code-0 hold level of stage 1 -23.8 -> -12.0 mV.
+
 ## Characterisation decks
 
 - **The printed stage gain lumped the next stage's kick-back into it.** The stage-dynamics
