@@ -261,6 +261,12 @@ simulations of the named bench at the named corner.
   `follower_headroom` reads 1.010-1.014 (tt), 1.072-1.075 (ss_cold), 1.042-1.047 (ss_hot) and
   0.926-0.933 (ff_hot); the seven-stage transient holds 1.042 at ss_hot.
 
+- **stage_gain started from a V_batt fitted at tt.** Its level-shift and flying capacitors
+  started at V_batt = 1.502 - 2.2 (VDD - 1.8) V, 0.28 V over the bias generator's own 1.42 V at
+  ss_hot, as `follower_headroom` did (bias generator, second cut). Fix: the deck starts them at
+  vg and V_batt from its own operating point at each corner (alterparam before the
+  transient). At ss_hot: gain1 1.763 -> 1.764, code-0 hold level of stage 1 -23.8 -> -12.0 mV.
+
 ## Whole converter and its bench
 
 - **Stage bits inconsistent with the residues** in the first whole-ADC calibration (a stage gave
@@ -640,12 +646,6 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   15% more than the followers, so the deck no longer prints a hold-to-sampling follower ratio.
   The follower current rows stay on `follower_headroom` (against the bias replica, design
   review L5), and `make crossings` now runs that deck for them.
-
-- **stage_gain started from a V_batt fitted at tt.** Its level-shift and flying capacitors
-  started at V_batt = 1.502 - 2.2 (VDD - 1.8) V, 0.28 V over the bias generator's own 1.42 V at
-  ss_hot, as `follower_headroom` did (bias generator, second cut). Fix: the deck starts them at
-  vg and V_batt from its own operating point at each corner (alterparam before the
-  transient). At ss_hot: gain1 1.763 -> 1.764, code-0 hold level of stage 1 -23.8 -> -12.0 mV.
 
 ## Characterisation decks
 
