@@ -90,3 +90,23 @@ commit a3dc844 (old bias generator, the deck's capacitors started from a V_batt 
 read 0.15 of the replica's at ss_hv_cold and 0.65 at ff_hv_cold: that was the deck's start,
 0.3-0.4 V off the bias generator's own V_batt there, not the circuit. junction_forward misses
 at five of the seven corners, as at the locked ones (`signoff/pending`, adc:spec:junction_forward).
+
+## Stage gain again
+
+`stage_gain` started its flying capacitors from a V_batt fitted at tt as well; it now starts them
+at the bias generator's own operating point at each corner. Run on commit ef7df68:
+
+    signoff sim benches/crossings.toml stage_gain -j 2 \
+        --corner ss_hv_cold,ff_lv_hot,ff_hv_cold,ss_rc_low,ff_rc_high,sf_lv_cold,fs_lv_cold \
+        --out build/crossings_sg
+
+| figure, limit | ss_hv_cold | ff_lv_hot | ff_hv_cold | ss_rc_low | ff_rc_high | sf_lv_cold | fs_lv_cold |
+|---|---|---|---|---|---|---|---|
+| stage-1 gain, 1.65-1.9 | 1.764 | 1.721 | 1.737 | 1.732 | 1.759 | 1.746 | 1.742 |
+| stage-7 gain, 1.65-1.9 | 1.746 | 1.712 | 1.714 | 1.720 | 1.743 | 1.733 | 1.733 |
+| stage-1 code-0 hold level (mV), this deck | +7.0 | +30.0 | +59.8 | -34.5 | +66.9 | +9.5 | -8.2 |
+
+The stage-1 gain of 1.613 at ss_hv_cold in the table above was the deck's start, not the
+circuit: every crossed corner now holds 1.72-1.76. The hold level in this deck still spreads
+over 101 mV (the hold common-mode rows of the table above come from `residue_settling`, which
+was not run again).
