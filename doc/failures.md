@@ -705,10 +705,12 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   one; its cause (the follower held in p1 against the one held in p2, or the load's sampling
   switches) is not found yet.
 - **Memory reads larger in the stage-dynamics deck than in the memory deck.** At tt
-  (`signoff sim signoff/adc.toml adc --corner tt`) the dynamics decks read stage 1's memory as
-  -0.20% and stages 2-7's as -0.15 to -0.19% (0.06 of full scale after +0.9 and after -0.9),
-  where the `memory` deck behind row memory_eps reads 0.117% at its worst corner for stage 1.
-  The memory deck clocks the stage with ideal phases and sets the DAC code from a source 1.5 ns
-  into hold; the dynamics decks use the clock generator, the comparators and the encoder. Not
-  resolved: the row stays on the memory deck, and the converter-like figure sits at the row's
-  0.2% limit.
+  (`signoff sim signoff/adc.toml adc --corner tt`, commit fecdd7b) the dynamics decks read stage
+  1's memory as -0.20% and stages 2-7's as -0.15 to -0.19% (0.06 of full scale after +0.9 and
+  after -0.9), where the `memory` deck behind row memory_eps reads 0.117% at its worst corner
+  for stage 1. The memory deck clocks the stage with ideal phases and sets the DAC code from a
+  source 1.5 ns into hold; the dynamics decks use the clock generator, the comparators and the
+  encoder. With the bias generator of design review P1 and the delayed gate phase (commit
+  f7005b4, the same run at tt) the dynamics decks read -0.10 to -0.15%. The row stays on the
+  memory deck; the converter-like figure is printed by the `adc` bench at every corner
+  (`eps{k}_pct`).
