@@ -5,8 +5,8 @@ open-loop source-follower residue amplifiers and a 3-bit flash; digital stage we
 Every figure below is a simulation and names its run. The comparator is drawn, and every
 bench of the converter simulates its extracted layout; every other block is simulated as a
 schematic with estimated wire loads. The first residue stage is drawn too; its extracted cell
-meets the residue HD3 row at three corners of four but gives about half the schematic's residue,
-so the converter keeps its schematic. No figure comes from the model, which is not built yet.
+meets the residue HD3 row at every corner but gives 0.78-0.85 of the schematic's residue, so the
+converter keeps its schematic. No figure comes from the model, which is not built yet.
 
 ## Conditions
 
@@ -119,10 +119,13 @@ function: each side, mirrored about the phase drivers at the centre, runs from i
 and switches through its DAC slices and flying-capacitor switches to its follower, with C_L
 straight above the follower (gate nets 1.75 fF off their own plates, against 2). Its sampling,
 DAC, lift and level-shift capacitors come from one 5.24 fF MIM unit in common centroid with
-dummies, and its NMOS followers sit in one deep n-well. Not yet working: the local phases carry
-38-42 fF of wiring and their drivers, sized for gate load, leave the top switches on 0.2 ns into
-hold at ff_hot (-34.1 dBc), and the extracted residue is 0.13-0.18 V where the schematic's is
-0.30 V (`signoff sim` runs of the extracted cell; `doc/failures.md`).
+dummies, and its NMOS followers sit in one deep n-well; its phase and boot drivers are sized
+for the wire they drive, and each side's sampling columns lie over its own half of the array.
+It meets the residue HD3 row at every corner on extraction, but its extracted residue is
+0.235-0.256 V where the schematic's is 0.30 V: with the drawn stage 1 in the converter's
+`stage_gain` deck its gain is 1.45 at tt and its hold level 0.27 V low, from the capacitor
+array's own plate metal on the stack's nodes (`signoff sim` runs of the extracted cell;
+`doc/failures.md`, residue stage layout). The converter keeps the schematic of this cell.
 
 ![comparator layout](comparator_layout.png)
 
