@@ -43,6 +43,7 @@ not yet built, which CI prints.
 |---|---|
 | `make test` | what CI runs: builds the logic and the layout, runs the unit tests, `signoff run` on both configurations, prints `signoff/pending` |
 | `make layout` | draws the first stage's cells (`layout/first_stage.py`) into `build/layout/` |
+| `make layout-png` | draws them again and makes the two layout plots in `doc/` from them |
 | `make crossings` | each block's shortest bench at the crossed corners of `benches/crossings.toml`, outside CI; results in `doc/crossings.md` |
 | `make mismatch` | the whole transistor ADC at tt on three fixed mismatch seeds, outside CI; results in `doc/mismatch.md` |
 | `make characterise` | the characterisation decks alone at tt, outside CI: every stage's gain, DAC steps, hold level, third-order term, memory, settling error and follower headroom, and the 21 trip points (`doc/model.md` says which deck makes each) |
