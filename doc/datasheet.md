@@ -93,8 +93,9 @@ stand in `signoff/pending` (design review L2 and L3, and the comparator's kick-b
 ## Bias generator and VCM buffer
 
 The bias generator's three regulation loops and the VCM buffer's loop, broken at each output
-by Tian's injection at a 0 V probe with the loads of seven stages, at tt (`loop_stability`,
-schematic); `doc/plot_loops.py` draws it from that bench's output.
+by Tian's injection at a 0 V probe with the loads of seven stages (vbn with the flying
+capacitors' averaged load, design review P1), at tt (`loop_stability`, schematic, in the
+clean-clone CI run of commit 626a880); `doc/plot_loops.py` draws it from that bench's output.
 
 ![loop gains at tt](bias_loops_tt.png)
 
@@ -103,15 +104,15 @@ schematic); `doc/plot_loops.py` draws it from that bench's output.
 | cell | area (um2) | DRC | LVS | extracted |
 |---|---|---|---|---|
 | comparator | 880 | zero errors | match | meets its rows at every corner |
-| stage1_residue | 14,484 | zero errors | match (against its drawn-structure netlist) | residue HD3 met at tt, ss_cold and ss_hot, missed at ff_hot; residue about half the schematic's |
+| stage1_residue | 14,299 | zero errors | match (against its drawn-structure netlist) | residue HD3 met at every corner; residue 0.78-0.85 of the schematic's |
 
-From the clean-clone CI run of `signoff run signoff/first_stage.toml` (commit 94b2317), each
-drawn cell alone on its extracted layout:
+From the clean-clone CI run of `signoff run signoff/first_stage.toml` (commit 626a880; SIGNOFF
+PASS), each drawn cell alone on its extracted layout:
 
 | row | unit | netlist | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
 | drawn_comparator_decision | ns | layout | 0.8036 | 1.092 | 1.066 | 0.6562 |
-| drawn_residue_hd3 | dBc | layout | -59.79 | -50.7 | -53.42 | -34.06 |
+| drawn_residue_hd3 | dBc | layout | -69.27 | -67.85 | -66.02 | -63.55 |
 
 The comparator's input and threshold pairs are interdigitated in common centroid with dummies
 at the row ends, and its latch pairs are matched units. The first residue stage is placed by
