@@ -122,6 +122,8 @@ def replay(corner, period, part):
             for m in range(warm, warm + part["count"])]
 
 
+PROCESSES = 4
+
 # the record splits into two parts that run side by side with the calibration: each part's warm
 # cycles convert the samples before it, so the pipeline holds the same history as in one record
 PARTS = (("convert_a", 0, SAMPLES // 2), ("convert_b", SAMPLES // 2, SAMPLES - SAMPLES // 2))
@@ -159,9 +161,16 @@ def main():
     period = 1 / args.rate
     parts_to_run = () if args.characterise_only else PARTS
     decks = WEIGHT_DECKS if args.weights_decks_only else DECKS
-    with ThreadPoolExecutor(max_workers=len(decks) + len(parts_to_run)) as pool:
-        collect = characterise(corner, period, pool, with_dynamics=not args.weights_decks_only)
-        part_jobs = [pool.submit(convert_part, corner, period, name, first, count) for name, first, count in parts_to_run]
+    # at most PROCESSES ngspice runs at once: each takes about 1 GB, and the sign-off runs five
+    # whole-ADC benches together on a 24 GB machine; the conversion's parts start right after
+    # the calibration and the trip points, the dynamics decks as those finish
+    part_jobs = []
+    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        def submit_parts():
+            part_jobs.extend(pool.submit(convert_part, corner, period, name, first, count)
+                             for name, first, count in parts_to_run)
+        collect = characterise(corner, period, pool, with_dynamics=not args.weights_decks_only,
+                               before_dynamics=submit_parts)
         stages, trips, expected = collect()
         parts = [job.result() for job in part_jobs]
     print_stages(corner, stages, trips)

@@ -427,14 +427,17 @@ def dynamics(corner, period, name, stages):
     return read_dynamics(corner, period, name, stages, readable)
 
 
-def characterise(corner, period, pool, with_dynamics=True):
+def characterise(corner, period, pool, with_dynamics=True, before_dynamics=None):
     """Submit the characterisation decks to the pool; returns a function that waits for them
     and gives the in-chain stage fits, the trip points and (unless left out) each stage's
-    dynamics."""
+    dynamics. before_dynamics, if given, submits the caller's own decks ahead of the dynamics
+    decks, so that a pool of few workers starts those first."""
     groups = GROUPS if with_dynamics else {}
     jobs = {"calibrate": pool.submit(calibrate, corner, period),
-            "trip_points": pool.submit(trip_points, corner),
-            **{name: pool.submit(dynamics, corner, period, name, stages) for name, stages in groups.items()}}
+            "trip_points": pool.submit(trip_points, corner)}
+    if before_dynamics:
+        before_dynamics()
+    jobs.update({name: pool.submit(dynamics, corner, period, name, stages) for name, stages in groups.items()})
 
     def collect():
         stages = jobs["calibrate"].result()
