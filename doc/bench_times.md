@@ -3,6 +3,16 @@
 Times of the long benches on one thread, with the accepted time points of each transient, as
 the whole-ADC bench prints them (`NAME_points`, `NAME_seconds` for each of its decks).
 
+## Clean-clone CI runs with the characterisation decks
+
+- Commit 626a880 (six ngspice processes a whole-ADC bench): exit 2 after 2,971 s. The
+  `first_stage.toml` configuration passed (SIGNOFF PASS); in `adc.toml` every block deck ran,
+  but the calibration deck of every `adc` corner was killed by the machine (exit code -9, out of
+  memory: 28 ngspice runs of about 1 GB on 24 GB) about 45 minutes in, so no converter figure
+  was read. The bench now runs at most four ngspice processes at once (failure note, whole
+  converter and its bench).
+- Commit ecb6468 (that fix): started at 02:55 UTC; its time is not recorded here.
+
 ## Whole-ADC bench with the characterisation decks
 
 Six ngspice processes run side by side: the four characterisation decks (the calibration

@@ -311,6 +311,15 @@ simulations of the named bench at the named corner.
   0.3 V residue (0.3 mV); 32 levels cannot resolve it. Not adopted: the model's third-order and
   memory terms need their own decks (characterisation, pending).
 
+- **Out of memory in the sign-off (CI run of commit 626a880).** With the two stage-dynamics
+  decks added, each whole-ADC bench ran six ngspice processes at once; with four such benches
+  and `adc100` (four) the sign-off held 28 ngspice runs of about 1 GB each (0.95 GB by ngspice's
+  own rusage) on a 24 GB machine, and the calibration deck of every corner was killed (exit
+  code -9) after 45 minutes: no converter figure, SIGNOFF FAIL, exit 2 after 2,971 s. Fix: the
+  bench runs at most four ngspice processes at once (20 in the sign-off, as in the last run
+  that passed); the conversion's two parts start with the calibration and the trip points,
+  and the dynamics decks take the places of the first two to finish.
+
 ## Residue stages, third cut (not adopted)
 
 The cut below (C_u 350 fF in stage 1, 300 fF in stages 2-7) met the gain rows in `stage_gain` but
