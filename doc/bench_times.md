@@ -15,10 +15,12 @@ the whole-ADC bench prints them (`NAME_points`, `NAME_seconds` for each of its d
 
 ## Whole-ADC bench with the characterisation decks
 
-Six ngspice processes run side by side: the four characterisation decks (the calibration
-record, the 21 trip points, and the two stage-dynamics decks, odd and even stages under test)
-and the conversion's two parts. `signoff sim signoff/adc.toml adc --corner tt` (extracted
-comparators), on 8 cores shared with three other benches' runs (load average 10-17):
+Six ngspice decks: the four characterisation decks (the calibration record, the 21 trip
+points, and the two stage-dynamics decks, odd and even stages under test) and the conversion's
+two parts; since commit ecb6468 at most four run at once (the dynamics decks start as the trip
+points and the calibration finish). The times below are from a run with all six at once,
+`signoff sim signoff/adc.toml adc --corner tt` (extracted comparators), on 8 cores shared with
+three other benches' runs (load average 10-17):
 
 | deck | accepted points | seconds |
 |---|---|---|
