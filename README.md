@@ -57,31 +57,34 @@ read_slang, Magic and netgen (for the sign-off's DRC, LVS and extraction), the s
 
 ## Results
 
-Figures from the clean-clone CI run of `signoff run` on both configurations (commit 94b2317).
-The comparator is simulated from its extracted layout in every bench; every other block is a
-schematic with estimated wire loads. No figure here comes from the model, which is not built
+Block and drawn-cell figures from the clean-clone CI run of `signoff run` on both
+configurations on commit 626a880 (its block decks and `first_stage.toml` ran to the end, SIGNOFF
+PASS for the drawn cells; its whole-ADC benches were stopped by the machine's memory, fixed
+since: `doc/failures.md`); whole-converter figures from the clean-clone CI run of commit
+94b2317, the last whose whole-ADC benches ran to the end. The comparator is simulated from its
+extracted layout in every bench; every other block is a schematic with estimated wire loads. No figure here comes from the model, which is not built
 yet. Worst corner unless a corner is named; the per-corner tables are in `doc/datasheet.md`.
 
 | row | limit | figure | from |
 |---|---|---|---|
 | comparator offset sigma, 30 seeds | <= 12 mV | 5.30 mV (tt; 7.7 mV on the schematic) | `comparator_offset`, extracted comparator |
 | comparator decision at 10 mV | <= 1.5 ns | 1.09 ns (ss_cold) | `comparator_decision`, extracted comparator |
-| first-stage settling to 0.5%, decision included | <= 5 ns | 3.96 ns (ss_hot) | `residue_settling`, schematic stage, extracted comparators |
-| first-stage residue HD3 | <= -50 dBc | -60.8 dBc (ss_cold) | `residue_hd3`, schematic |
-| bias start-up after a 10 us ramp | <= 5 us | 1.25 us (ss_hot) | `bias_startup`, schematic |
-| phase margin of every loop | >= 45 deg | 60.7 deg (tt) | `loop_stability`, schematic |
+| first-stage settling to 0.5%, decision included | <= 5 ns | 3.92 ns (ss_hot) | `residue_settling`, schematic stage, extracted comparators |
+| first-stage residue HD3 | <= -50 dBc | -58.7 dBc (ss_cold) | `residue_hd3`, schematic |
+| bias start-up after a 10 us ramp | <= 5 us | 1.38 us (ss_cold) | `bias_startup`, schematic |
+| phase margin of every loop | >= 45 deg | 62.1 deg (ff_hot) | `loop_stability`, schematic |
 | SNDR at tt, 80 MS/s, foreground weights | >= 40 dB | 41.24 dB (tt) | `adc`, extracted comparators |
 | SNDR at every corner | >= 38 dB | 41.24 dB (tt) | `adc`, extracted comparators |
 | power at tt, 80 MS/s (analog supply) | <= 7 mW | 3.83 mW (tt) | `adc`, extracted comparators |
 | SNDR at 100 MS/s (stretch) | >= 40 dB | 41.83 dB (tt) | `adc100`, extracted comparators |
 | drawn comparator, decision alone | <= 1.5 ns | 1.09 ns (ss_cold) | `first_stage`, extracted |
-| drawn stage1_residue, HD3 alone | <= -50 dBc | -34.1 dBc (ff_hot): not met; -50.7 to -59.8 dBc at the other corners | `first_stage`, extracted |
+| drawn stage1_residue, HD3 alone | <= -50 dBc | -63.6 dBc (ff_hot) | `first_stage`, extracted |
 | model SNDR, DNL, missing codes, agreement | | not built yet | pending |
 
-Areas of the drawn cells: comparator.area_um2 = 880, stage1_residue.area_um2 = 14,484. The
-drawn first residue stage, placed by function, passes DRC and LVS and keeps its follower gate
-nets under 2 fF, but its extracted residue is about half the schematic's and its local phases
-are too slow at ff_hot; the converter keeps its schematic.
+Areas of the drawn cells: comparator.area_um2 = 880, stage1_residue.area_um2 = 14,299. The
+drawn first residue stage, placed by function, passes DRC and LVS, keeps its follower gate nets
+under 2 fF and meets its HD3 row at every corner, but its extracted residue is 0.78-0.85 of the
+schematic's (gain 1.45 at tt in the converter's stage deck); the converter keeps its schematic.
 
 The weights of the transistor runs come from a foreground trim: a 32-level calibration record
 through the same converter at the same corner, fitted stage by stage, with the step that each

@@ -24,28 +24,29 @@ Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -10 C, res and cap high), ss_hot
 
 ## Block figures
 
-From the clean-clone CI run of `signoff run signoff/adc.toml` (commit 94b2317). The comparator's
-rows are on its extracted layout, with the stage encoder as a schematic; every other row is on
-schematics. The table was made by `python3 doc/datasheet_tables.py VALUES ROW...` from that run's
-`spec/values.csv`; a range is the least and greatest value printed at one corner (one a loop
-for the phase margin), and the offset is the sigma of 30 mismatch seeds. The sign-off labels a
-run "schematic" while any block in it is not drawn, so its netlist column says schematic here
-for the comparator's rows too.
+From the clean-clone CI run of `signoff run signoff/adc.toml` on commit 626a880, whose block
+decks all ran (its whole-ADC benches were stopped by the machine's memory; see below). The
+comparator's rows are on its extracted layout, with the stage encoder as a schematic; every
+other row is on schematics. The table was made by `python3 doc/datasheet_tables.py VALUES
+ROW...` from that run's `spec/values.csv`; a range is the least and greatest value printed at
+one corner (one a loop for the phase margin), and the offset is the sigma of 30 mismatch seeds.
+The sign-off labels a run "schematic" while any block in it is not drawn, so its netlist column
+says schematic here for the comparator's rows too.
 
 | row | unit | netlist | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
 | comparator_offset | mV | schematic | 5.295 | 5.173 | 5.147 | 5.273 |
 | comparator_decision | ns | schematic | 0.8036 | 1.092 | 1.066 | 0.6562 |
 | threshold_cm | mV | schematic |  | 8.203 |  | 4.023 |
-| residue_settling | ns | schematic | 2.883 | 3.615 | 3.955 | 2.634 |
-| residue_hd3 | dBc | schematic | -63.07 | -60.82 | -68.69 | -75.27 |
-| memory_eps | % | schematic | 0.1091 | 0.1137 | 0.08921 | 0.1166 |
-| follower_vds_margin | mV | schematic | 532.8 | 535.7 | 497.1 | 527.1 |
-| junction_forward | mV | schematic | 276.5 | 470.9 | 281.3 | 200.3 |
-| follower_current_low |  | schematic | 1.036 | 1.145 | 1.218 | 0.9409 |
-| follower_current_high |  | schematic | 1.041 | 1.148 | 1.222 | 0.9475 |
-| bias_startup | us | schematic | 0.7945 | 1.165 | 1.25 | 0.5195 |
-| loop_stability | deg | schematic | 60.71 to 106.7 | 67.99 to 107.6 | 61.73 to 111.3 | 60.84 to 102.6 |
+| residue_settling | ns | schematic | 2.875 | 3.615 | 3.915 | 2.392 |
+| residue_hd3 | dBc | schematic | -64.47 | -58.68 | -70.3 | -63.07 |
+| memory_eps | % | schematic | 0.1049 | 0.1013 | 0.07307 | 0.1135 |
+| follower_vds_margin | mV | schematic | 532.8 | 533.9 | 493.5 | 526.9 |
+| junction_forward | mV | schematic | 263.9 | 310.1 | 255.2 | 197.6 |
+| follower_current_low |  | schematic | 1.01 | 1.074 | 1.043 | 0.9268 |
+| follower_current_high |  | schematic | 1.015 | 1.076 | 1.048 | 0.9332 |
+| bias_startup | us | schematic | 0.7945 | 1.385 | 1.25 | 0.5195 |
+| loop_stability | deg | schematic | 65.69 to 106.7 | 67.99 to 107.6 | 64.17 to 111.3 | 62.13 to 102.6 |
 
 The comparator's offset sigma is 7.3-7.7 mV at every corner on its schematic (30 seeds, run
 with `signoff sim --schematic`); the extracted cell draws afresh.
@@ -59,7 +60,10 @@ the same converter, fitted stage by stage, with the step that each next stage's 
 leave on a residue as they decide (their kick-back) taken apart and folded into that stage's
 weights. The LMS engine and the model are not built yet, so these are figures after a
 foreground trim. Gains and hold levels are those of the same fit (code-0 conversions for the
-hold level). From the clean-clone CI run of commit 94b2317: the calibration record, the trip
+hold level). From the clean-clone CI run of commit 94b2317, the last one whose whole-ADC benches
+ran to the end (before the delayed gate phase, the bias generator of design review P1 and the
+kick-aware gain fit; with those, `signoff sim signoff/adc.toml adc --corner tt` on commit f7005b4
+gave 41.44 dB, 3.85 mW and stage gains 1.713-1.758): the calibration record, the trip
 points and the two 32-sample halves of the conversion ran side by side, 31-34 minutes a corner
 in that run; the SNDR scatters by a few tenths of a dB with the simulator's time points
 (`doc/bench_times.md`).
@@ -85,8 +89,12 @@ in that run; the SNDR scatters by a few tenths of a dB with the simulator's time
 | stage6_hold_cm | mV | schematic | -29.16 | 34.5 | -2.3 | -84.81 |
 | stage7_hold_cm | mV | schematic | 14.62 | 54.96 | 34.82 | -17.78 |
 
-The stage gains of stages 1, 2, 4 and 6 miss the project's 1.70 (and the specification's 1.65
-at ff_hot), and every stage's code-0 hold level misses its +-25 mV window at some corner: both
+The gains in this table are the plain fit of that run, which lumps the next stage's kick-back
+step into the gain; the same records fitted with the step apart give 1.709-1.801 at tt, ss_cold
+and ss_hot and 1.574-1.670 for stages 1, 2, 4 and 6 at ff_hot (`doc/failures.md`,
+characterisation decks). Stages 1, 2, 4 and 6 miss the project's 1.70 at ff_hot (and the
+specification's 1.65, stages 2, 4 and 6), and every stage's code-0 hold level misses its +-25 mV
+window at some corner: both
 stand in `signoff/pending` (design review L2 and L3, and the comparator's kick-back in
 `doc/failures.md`). The conversion meets its rows at every corner.
 
