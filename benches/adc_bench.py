@@ -122,7 +122,7 @@ def replay(corner, period, part):
             for m in range(warm, warm + part["count"])]
 
 
-PROCESSES = 4
+PROCESSES = 3
 
 # the record splits into two parts that run side by side with the calibration: each part's warm
 # cycles convert the samples before it, so the pipeline holds the same history as in one record
@@ -162,8 +162,9 @@ def main():
     parts_to_run = () if args.characterise_only else PARTS
     decks = WEIGHT_DECKS if args.weights_decks_only else DECKS
     # at most PROCESSES ngspice runs at once: each takes about 1 GB, and the sign-off runs five
-    # whole-ADC benches together on a 24 GB machine; the conversion's parts start right after
-    # the calibration and the trip points, the dynamics decks as those finish
+    # whole-ADC benches together with its block decks on a 24 GB machine (20 runs of these
+    # benches left about 1 GB free); the calibration, the trip points and the conversion's first
+    # part start first, its second part as the trip points finish, the dynamics decks after
     part_jobs = []
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
         def submit_parts():

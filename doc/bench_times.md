@@ -11,13 +11,14 @@ the whole-ADC bench prints them (`NAME_points`, `NAME_seconds` for each of its d
   memory: 28 ngspice runs of about 1 GB on 24 GB) about 45 minutes in, so no converter figure
   was read. The bench now runs at most four ngspice processes at once (failure note, whole
   converter and its bench).
-- Commit ecb6468 (that fix): started at 02:55 UTC; its time is not recorded here.
+- Commit ecb6468 (four at once): 26 ngspice runs with the block decks and 22.7 of 24 GB in use
+  30 minutes in; not finished when this was written. The bench now runs at most three at once.
 
 ## Whole-ADC bench with the characterisation decks
 
 Six ngspice decks: the four characterisation decks (the calibration record, the 21 trip
 points, and the two stage-dynamics decks, odd and even stages under test) and the conversion's
-two parts; since commit ecb6468 at most four run at once (the dynamics decks start as the trip
+two parts; at most three run at once (the dynamics decks start as the trip
 points and the calibration finish). The times below are from a run with all six at once,
 `signoff sim signoff/adc.toml adc --corner tt` (extracted comparators), on 8 cores shared with
 three other benches' runs (load average 10-17):

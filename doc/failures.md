@@ -315,10 +315,11 @@ simulations of the named bench at the named corner.
   decks added, each whole-ADC bench ran six ngspice processes at once; with four such benches
   and `adc100` (four) the sign-off held 28 ngspice runs of about 1 GB each (0.95 GB by ngspice's
   own rusage) on a 24 GB machine, and the calibration deck of every corner was killed (exit
-  code -9) after 45 minutes: no converter figure, SIGNOFF FAIL, exit 2 after 2,971 s. Fix: the
-  bench runs at most four ngspice processes at once (20 in the sign-off, as in the last run
-  that passed); the conversion's two parts start with the calibration and the trip points,
-  and the dynamics decks take the places of the first two to finish.
+  code -9) after 45 minutes: no converter figure, SIGNOFF FAIL, exit 2 after 2,971 s. With four
+  at once (commit ecb6468) the next clean-clone run held 26 ngspice runs with the block decks
+  and 22.7 of 24 GB in use 30 minutes in, and the machine stalled. Fix: at most three at once
+  (15 in the whole-ADC benches); the calibration, the trip points and the conversion's first
+  part start first, the second part as the trip points finish, the dynamics decks after.
 
 ## Residue stages, third cut (not adopted)
 
