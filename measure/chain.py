@@ -29,6 +29,18 @@ def read_table(path, names):
     return data[:, 0], found
 
 
+def kick_columns(codes, next_codes, k, least, record):
+    """The two columns of the next stage's kick-back step, [d_next = +1] and [d_next = -1], after
+    checking that the next codes match this stage's and hold each sign at least `least` times."""
+    next_codes = np.asarray(next_codes)
+    if next_codes.shape != codes.shape:
+        raise ValueError(f"stage {k}: {next_codes.size} next-stage codes against {codes.size} codes")
+    following = {code: int(np.sum(next_codes == code)) for code in (-1, 1)}
+    if min(following.values()) < least:
+        raise ValueError(f"stage {k + 1} saw too few of some code in the {record}: {following}")
+    return [(next_codes == 1).astype(float), (next_codes == -1).astype(float)]
+
+
 def fit_stage(inputs, residues, codes, k, next_codes=None):
     """Least squares of r = G v - D+ [d = +1] + D- [d = -1] + o over a calibration record. With
     the next stage's codes, two more terms take the step that its comparators' kick-back leaves
@@ -40,13 +52,7 @@ def fit_stage(inputs, residues, codes, k, next_codes=None):
     up, down = (codes == 1).astype(float), (codes == -1).astype(float)
     columns = [inputs, -up, down, np.ones_like(inputs)]
     if next_codes is not None:
-        next_codes = np.asarray(next_codes)
-        if next_codes.shape != codes.shape:
-            raise ValueError(f"stage {k}: {next_codes.size} next-stage codes against {codes.size} codes")
-        following = {code: int(np.sum(next_codes == code)) for code in (-1, 1)}
-        if min(following.values()) < 3:
-            raise ValueError(f"stage {k + 1} saw too few of some code in the calibration: {following}")
-        columns += [(next_codes == 1).astype(float), (next_codes == -1).astype(float)]
+        columns += kick_columns(codes, next_codes, k, 3, "calibration")
     matrix = np.column_stack(columns).astype(float)
     solution, *_ = np.linalg.lstsq(matrix, residues, rcond=None)
     gain, dplus, dminus, offset = map(float, solution[:4])
@@ -73,13 +79,7 @@ def fit_dynamics(inputs, residues, codes, previous, k, next_codes=None):
     up, down = (codes == 1).astype(float), (codes == -1).astype(float)
     base = [inputs, -up, down, np.ones_like(inputs), previous]
     if next_codes is not None:
-        next_codes = np.asarray(next_codes)
-        if next_codes.shape != codes.shape:
-            raise ValueError(f"stage {k}: {next_codes.size} next-stage codes against {codes.size} codes")
-        following = {code: int(np.sum(next_codes == code)) for code in (-1, 1)}
-        if min(following.values()) < 2:
-            raise ValueError(f"stage {k + 1} saw too few of some code in the record: {following}")
-        base += [(next_codes == 1).astype(float), (next_codes == -1).astype(float)]
+        base += kick_columns(codes, next_codes, k, 2, "record")
     cubic = np.zeros_like(inputs)
     for _ in range(3):
         matrix = np.column_stack(base + [cubic])
