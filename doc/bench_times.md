@@ -12,7 +12,11 @@ the whole-ADC bench prints them (`NAME_points`, `NAME_seconds` for each of its d
   was read. The bench now runs at most four ngspice processes at once (failure note, whole
   converter and its bench).
 - Commit ecb6468 (four at once): 26 ngspice runs with the block decks and 22.7 of 24 GB in use
-  30 minutes in; not finished when this was written. The bench now runs at most three at once.
+  30 minutes in, and the machine stalled; the run was stopped after 29 minutes, before any
+  converter figure, so its result is not known. The bench now runs at most three at once.
+- Commit 7d44b60 (three at once): the clean-clone CI run that the project's landing check
+  makes passed in 2,989 s (50 minutes). Only its verdict and time were kept, not its figures or
+  its per-deck times.
 
 ## Whole-ADC bench with the characterisation decks
 
