@@ -48,8 +48,10 @@ class Corner:
             # fixed seed if one is given, and the cells as written
             pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
             section = f"tt_mm\n.option seed={seed}" if seed else "tt"
+            # the integration method of signoff/adc.toml's [spice] options, which the sign-off
+            # writes into its own header: the trapezoidal default read other figures
             self.header = (f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {section}\n"
-                           f".temp 27\n.param vdd={self.vdd}\n")
+                           f".temp 27\n.param vdd={self.vdd}\n.option method=gear\n")
             self.netlist = "".join(f".include {ROOT}/cells/{cell}.spice\n" for cell in LEAF_CELLS)
             # the sign-off's start-up settings: hsa parameter handling parses the kit 10x faster
             (self.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"

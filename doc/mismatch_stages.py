@@ -14,11 +14,17 @@ STAGES = range(1, 8)
 TRIPS = [f"t{k}{side}" for k in STAGES for side in "ul"] + [f"f{i}" for i in range(1, 8)]
 
 
+def dynamics_names(k):
+    """Stage k's figures from the stage-dynamics decks (the stage driven alone)."""
+    return [f"alone_gain{k}", f"h3_{k}_per_v2", f"eps{k}_pct", f"settle{k}_pct"]
+
+
 def main(paths):
     if not paths:
         raise SystemExit("mismatch_stages: no logs given")
     names = ([f"gain{k}" for k in STAGES] + [f"dplus{k}_mv" for k in STAGES] + [f"dminus{k}_mv" for k in STAGES]
-             + [f"holdcm{k}_mv" for k in STAGES] + [f"trip_{t}_mv" for t in TRIPS])
+             + [f"holdcm{k}_mv" for k in STAGES] + [f"trip_{t}_mv" for t in TRIPS]
+             + [name for k in STAGES for name in dynamics_names(k)])
     runs = {}
     for path in paths:
         seed = re.search(r"seed(\d+)", Path(path).name)
@@ -32,6 +38,15 @@ def main(paths):
     for k in STAGES:
         cells = []
         for name, digits in ((f"gain{k}", 4), (f"dplus{k}_mv", 1), (f"dminus{k}_mv", 1), (f"holdcm{k}_mv", 1)):
+            mean, sigma, furthest = result[name]
+            cells.append(f"{mean:.{digits}f} +- {sigma:.{digits}f} ({furthest})")
+        print(f"| {k} | " + " | ".join(cells) + " |")
+    print("\nEach stage driven alone (the stage-dynamics decks):\n")
+    print("| stage | G alone | h3 (1/V^2) | memory (%) | settling error (%) |")
+    print("|---|---|---|---|---|")
+    for k in STAGES:
+        cells = []
+        for name, digits in zip(dynamics_names(k), (4, 3, 3, 3)):
             mean, sigma, furthest = result[name]
             cells.append(f"{mean:.{digits}f} +- {sigma:.{digits}f} ({furthest})")
         print(f"| {k} | " + " | ".join(cells) + " |")

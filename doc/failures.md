@@ -701,6 +701,16 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   and 4.4-4.8 mV of misfit. A step that changes sign with the corner is what a residue still
   ringing from the kick when it is sampled gives (previous note): the next stage takes it at a
   different point of the ringing. Not fixed.
+- **Runs outside the sign-off integrated by another rule.** The sign-off writes signoff/adc.toml's
+  `[spice]` options (`method=gear klu`) into the header of every run; benches/characterise.py,
+  run outside it (`make characterise`, `make mismatch`, `make mismatch-stages`, `make demo`),
+  wrote only the model section, temperature and supply, so its calibration, dynamics and
+  conversion decks (which set only `klu` themselves) ran on the trapezoidal default. In `make
+  mismatch-stages` so run (seed 21) the settling error read -2.1 to -2.9% in every stage,
+  against -0.4 to -1.0% in the sign-off's runs at tt, and stage 1's gain 1.740. Fix: the header
+  outside the sign-off carries `.option method=gear`: the same seed then reads -0.54 to -1.16%
+  and 1.709. The mismatch records were made again with it; the converter runs of `make
+  mismatch` in doc/mismatch.md were made before the fix.
 - **The third-order term is loosely fitted.** h3 reads -0.14 to -0.77 /V^2 in `make
   characterise` (schematic comparators) and +0.22 to +0.39 /V^2 in the sign-off run at tt
   (extracted comparators), where the fits' misfit is 1.0-4.5 mV: over the residues' +-0.18 V
