@@ -43,39 +43,42 @@ pending.
 
 ## Stages and comparators on ten seeds
 
-The calibration record (32 shuffled levels through the whole converter) and the deck of the 21
-trip points, at tt with the kit's `tt_mm` section on ten fixed seeds, schematic cells
-(comparator included); no conversion. These are the stage and comparator figures that the
-model's DNL rows are to read over mismatch. Records made by `make mismatch-stages` on commit
-94b2317, the same cells as the `adc` bench's (three seeds at a time; each seed's calibration
-took 780-800 s and its trip points 360-380 s):
+The characterisation decks at tt with the kit's `tt_mm` section on ten fixed seeds, schematic
+cells (comparator included), no conversion: the calibration record (32 shuffled levels through
+the whole converter, fitted with the next stage's kick-back step taken apart, as the `adc`
+bench prints), the deck of the 21 trip points, and the two stage-dynamics decks (each stage
+driven alone, loaded by a copy of the next stage). These are the stage and comparator figures
+that the model's DNL rows are to read over mismatch. Made by `make mismatch-stages` on commit
+a714333 (two seeds at a time, 4,666 s for the ten on 8 cores shared with two other workers'
+runs):
 
     for seed in 21 22 23 24 25 26 27 28 29 30:
-        python3 benches/adc_bench.py --rate 80e6 --seed $seed --stages-only
-
-The stage table below is the same records fitted again with the fit that the `adc` bench now
-prints, which takes the step of the next stage's kick-back apart from the stage's gain (the
-trip points are those runs' own):
-
-    for seed in 21 22 23 24 25 26 27 28 29 30:
-        python3 benches/characterise.py --refit build/adc_run/tt_seed$seed > refit/seed$seed.log
-        grep '^trip_' build/mismatch_stages/seed$seed.log >> refit/seed$seed.log
-    python3 doc/mismatch_stages.py refit/seed*.log
-
-(The option `--stages-only` is now `--characterise-only`, and it runs the two stage-dynamics
-decks too; these records were made before they existed.)
+        python3 benches/adc_bench.py --rate 80e6 --seed $seed --characterise-only
+    python3 doc/mismatch_stages.py build/mismatch_stages/seed*.log
 
 Seeds 21, 22, 23, 24, 25, 26, 27, 28, 29, 30: mean and sample sigma, and the seed furthest out.
 
 | stage | G | D+ (mV) | D- (mV) | code-0 hold level (mV) |
 |---|---|---|---|---|
-| 1 | 1.7181 +- 0.0235 (27) | 307.2 +- 3.7 (27) | 306.1 +- 4.4 (27) | -13.0 +- 11.8 (24) |
-| 2 | 1.7608 +- 0.0100 (30) | 301.1 +- 2.0 (27) | 300.6 +- 1.8 (30) | -9.3 +- 13.9 (21) |
-| 3 | 1.7523 +- 0.0113 (24) | 292.2 +- 1.9 (26) | 291.9 +- 1.8 (26) | 16.1 +- 16.5 (21) |
-| 4 | 1.7517 +- 0.0113 (28) | 284.9 +- 2.1 (28) | 285.0 +- 2.0 (28) | 3.9 +- 17.0 (21) |
-| 5 | 1.7469 +- 0.0122 (24) | 277.0 +- 1.5 (24) | 276.7 +- 1.6 (24) | 20.2 +- 19.2 (24) |
-| 6 | 1.7548 +- 0.0123 (23) | 271.6 +- 2.5 (23) | 271.2 +- 2.3 (23) | 3.4 +- 18.8 (21) |
-| 7 | 1.7479 +- 0.0071 (24) | 262.6 +- 0.8 (29) | 262.8 +- 0.8 (30) | 36.6 +- 23.1 (21) |
+| 1 | 1.7063 +- 0.0048 (28) | 307.8 +- 0.9 (28) | 308.1 +- 1.0 (30) | -18.9 +- 10.8 (24) |
+| 2 | 1.7459 +- 0.0041 (23) | 300.7 +- 0.5 (23) | 300.4 +- 0.9 (24) | -20.5 +- 14.3 (24) |
+| 3 | 1.7406 +- 0.0033 (28) | 292.0 +- 0.5 (25) | 291.6 +- 0.5 (25) | -0.1 +- 18.0 (24) |
+| 4 | 1.7434 +- 0.0035 (21) | 285.2 +- 0.8 (21) | 285.2 +- 0.5 (29) | -12.7 +- 16.9 (24) |
+| 5 | 1.7378 +- 0.0026 (30) | 276.9 +- 0.5 (29) | 276.8 +- 0.8 (22) | 3.0 +- 18.0 (24) |
+| 6 | 1.7434 +- 0.0053 (21) | 271.0 +- 0.9 (27) | 270.7 +- 0.7 (26) | -13.6 +- 18.2 (24) |
+| 7 | 1.7348 +- 0.0029 (29) | 262.4 +- 0.5 (26) | 262.4 +- 0.4 (21) | 20.3 +- 21.4 (24) |
+
+Each stage driven alone (the stage-dynamics decks):
+
+| stage | G alone | h3 (1/V^2) | memory (%) | settling error (%) |
+|---|---|---|---|---|
+| 1 | 1.7128 +- 0.0082 (22) | -0.236 +- 0.299 (24) | -0.149 +- 0.095 (29) | -0.587 +- 0.383 (30) |
+| 2 | 1.7454 +- 0.0118 (27) | 0.003 +- 0.292 (24) | -0.105 +- 0.072 (21) | -0.587 +- 0.194 (24) |
+| 3 | 1.7471 +- 0.0058 (23) | 0.005 +- 0.111 (25) | -0.075 +- 0.069 (22) | -0.689 +- 0.331 (29) |
+| 4 | 1.7443 +- 0.0097 (29) | 0.058 +- 0.253 (29) | -0.140 +- 0.107 (22) | -0.632 +- 0.281 (21) |
+| 5 | 1.7509 +- 0.0067 (21) | -0.009 +- 0.119 (23) | -0.087 +- 0.068 (21) | -0.697 +- 0.286 (22) |
+| 6 | 1.7434 +- 0.0128 (30) | 0.177 +- 0.403 (29) | -0.093 +- 0.140 (21) | -0.763 +- 0.378 (22) |
+| 7 | 1.7428 +- 0.0050 (27) | -0.018 +- 0.127 (30) | -0.142 +- 0.088 (28) | -0.777 +- 0.356 (22) |
 
 | comparator | trip point (mV) | sigma (mV) | seed furthest out |
 |---|---|---|---|
@@ -101,13 +104,18 @@ Seeds 21, 22, 23, 24, 25, 26, 27, 28, 29, 30: mean and sample sigma, and the see
 | f6 | 141.7 | 7.34 | 22 |
 | f7 | 214.6 | 9.01 | 23 |
 
-Stages 2-7 hold 1.70-1.9 on every seed; stage 1 ranges 1.687-1.764 with a sigma of 0.024, and
-two of the ten seeds put it under 1.70 (seed 25, 1.687; seed 28, 1.695; pending,
-mismatch_hold_cm names the stage-1 gain too); its fit leaves 5.3-8.5 mV of misfit on these
-records, against 1.6 mV with the extracted comparators at tt in the sign-off. The plain fit
-(the next stage's kick-back lumped into the gain) had put every stage 0.01-0.03 lower. The DAC
-steps scatter by 1.5-4.4 mV, and the
-hold level by 12-23 mV a stage about a mean that climbs from -13 mV at stage 1 to +37 mV at
-stage 7: the +-25 mV window is not held over mismatch (pending, mismatch_hold_cm). The
-threshold comparators' trip points scatter by 2.7-6.6 mV, inside the comparator deck's 7.3-7.7
-mV sigma of offset on the schematic, and the flash's by 4.1-9.0 mV.
+Stages 2-7 hold 1.70-1.9 on every seed (1.730-1.752); stage 1 ranges 1.699-1.713 with a sigma
+of 0.005, and two of the ten seeds put it under 1.70 (seed 27, 1.6994; seed 28, 1.6987;
+pending, mismatch_hold_cm names the stage-1 gain too). Each stage's fit leaves 1.3-2.1 mV of
+misfit. The stages driven alone agree with the converter's fit within 0.4% in the mean (stage
+1: 1.713 alone, 1.706 in the converter). The DAC steps scatter by 0.4-1.0 mV. The hold level
+scatters by 11-21 mV a stage, and over the seeds and stages it spans -42.9 to +60.4 mV: the
++-25 mV window is not held over mismatch (pending, mismatch_hold_cm). The threshold
+comparators' trip points scatter by 2.7-6.6 mV, inside the comparator deck's 7.3-7.7 mV sigma
+of offset on the schematic, and the flash's by 4.1-9.0 mV.
+
+An earlier set of these records (commit 94b2317, the calibration and trip points only) was
+integrated by the trapezoidal rule, where the sign-off integrates by gear (failure note,
+characterisation decks): there stage 1 read 1.687-1.764 with a sigma of 0.024 and 5.3-8.5 mV
+of misfit. The trip points, whose deck set gear itself, are the same in both sets. The
+converter runs at the top of this page were made before that fix too.
