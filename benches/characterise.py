@@ -174,10 +174,9 @@ def fit_record(corner, period, time, trace):
         for m in range(CALIBRATION):
             base = (WARM + m) * period
             guess = base + (k + 1) * period / 2 + 1e-9
-            if k < 7:
-                read = nearest(falls[hold], guess, period / 4) - 30e-12
-            else:
-                read = nearest(flash_strobes, guess - 1e-9, period / 4) - 30e-12
+            end = nearest(falls[hold], guess, period / 4)
+            # stage 7 is read as the flash decides on it: its strobe's last rise in that hold
+            read = (end if k < 7 else flash_strobes[flash_strobes < end][-1]) - 30e-12
             decided = base + (k + 1) * period / 2 - 0.2e-9
             if k == 1:
                 sampled = nearest(falls["p1"], base + period / 2 + 1e-9, period / 4)
@@ -381,7 +380,7 @@ def read_dynamics(corner, period, name, stages, readable):
             change = starts[c] + (0.12 if k % 2 else 0.62) * periods[c]
             sampled = falls[sampling][falls[sampling] > change + 0.2e-9][0]
             held = falls[hold][falls[hold] > sampled + 0.2e-9][0]
-            read = (nearest(strobes, held, periods[c] / 4) if k == 7 else held) - 30e-12
+            read = (strobes[strobes < held][-1] if k == 7 else held) - 30e-12
             v = sample(time, trace[f"i{k}p"], sampled) - sample(time, trace[f"i{k}n"], sampled)
             r = sample(time, trace[f"o{k}p"], read) - sample(time, trace[f"o{k}n"], read)
             up = sample(time, trace[f"d{k}p"], held - 1e-9) > half

@@ -2,7 +2,7 @@
 * clock input
 XMNI0 ckb clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ small: light load on the clock pin
 XMPI0 ckb clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMNI1 ckf ckb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ drives the delay resistor and the so gate
+XMNI1 ckf ckb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ drives the delay resistor
 XMPI1 ckf ckb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * 1 ns edge delay: poly RC, then two inverters
@@ -39,23 +39,56 @@ XMPS1A s1m p1m vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.5
 XMNS1B s1 s1m vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ 1.5 um: 40 fF at the fanout of the p1 driver
 XMPS1B s1 s1m vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
-* strobes: so = not(p1 and clk), se = not(p2 and not clk)
-XMNNAOA soi p1 naos vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMNNAOB naos ckf vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPNAOA soi p1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPNAOB soi ckf vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMNBOA som soi vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPBOA som soi vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMNBOB so som vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 3 um: 150 fF load
-XMPBOB so som vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMNNAEA sei p2 naes vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMNNAEB naes ckb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPNAEA sei p2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPNAEB sei ckb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMNBEA sem sei vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPBEA sem sei vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMNBEB se sem vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 3 um: 150 fF load
-XMPBEB se sem vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 as=1.74 ad=1.74 ps=12.58 pd=12.58
+* strobes of stages 2-7 and the flash: so = not(p1 and not p1d), se = not(p2 and not p2d), with p1d
+* and p2d the phases delayed about 2.6 ns at tt. A comparator resets as its stage starts sampling,
+* as before, but decides about 2.6 ns later instead of on the clock edge 1 ns before the phase
+* falls: about 2 ns into the hold of the residue it reads at ff_hot and 3.6 ns at ss_cold, where
+* that residue has settled to a few mV, and 2.3-4 ns before the residue is sampled, so the
+* follower has recovered from the kick by then (on the clock edge, 0.45-0.6 ns before, it
+* still rang). It stays in evaluation through its own stage's hold: the encoder drives the DAC
+* from its outputs. Tied to the hold's start, the delay's spread over corners moves the strobe
+* later where the residue settles slower (ss) and earlier where the kick rings longer (ff).
+* Two poly RC sections, each sharpened by two inverters
+XRSP1A p1m sp1a vss sky130_fd_pr__res_high_po_0p35 l=22 $ first section, 22k ohm: tau about 1.1 ns with 50 fF
+XCSP1A sp1a vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 50 fF, larger than the inverter gate
+XMNSP1A sp1ab sp1a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ minimum: slow input edge, keep crowbar small
+XMPSP1A sp1ab sp1a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMNSP1B sp1ac sp1ab vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um: drives the second resistor
+XMPSP1B sp1ac sp1ab vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XRSP1B sp1ac sp1d vss sky130_fd_pr__res_high_po_0p35 l=22 $ second section, as the first
+XCSP1B sp1d vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 50 fF
+XMNSP1C sp1e sp1d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ minimum: slow input edge
+XMPSP1C sp1e sp1d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMNSP1D sp1f sp1e vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ sharp edge into the nand
+XMPSP1D sp1f sp1e vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMNNASOA soi p1 nasos vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMNNASOB nasos sp1f vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMPNASOA soi p1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMPNASOB soi sp1f vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMNBSOA som soi vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMPBSOA som soi vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMNBSOB so som vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 3 um: 150 fF load
+XMPBSOB so som vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XRSP2A p2m sp2a vss sky130_fd_pr__res_high_po_0p35 l=22 $ first section, 22k ohm: tau about 1.1 ns with 50 fF
+XCSP2A sp2a vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 50 fF, larger than the inverter gate
+XMNSP2A sp2ab sp2a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ minimum: slow input edge, keep crowbar small
+XMPSP2A sp2ab sp2a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMNSP2B sp2ac sp2ab vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um: drives the second resistor
+XMPSP2B sp2ac sp2ab vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XRSP2B sp2ac sp2d vss sky130_fd_pr__res_high_po_0p35 l=22 $ second section, as the first
+XCSP2B sp2d vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 50 fF
+XMNSP2C sp2e sp2d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ minimum: slow input edge
+XMPSP2C sp2e sp2d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMNSP2D sp2f sp2e vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ sharp edge into the nand
+XMPSP2D sp2f sp2e vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMNNASEA sei p2 nases vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMNNASEB nases sp2f vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMPNASEA sei p2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMPNASEB sei sp2f vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMNBSEA sem sei vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMPBSEA sem sei vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMNBSEB se sem vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 3 um: 150 fF load
+XMPBSEB se sem vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 * reset pulse at the start of p1: p1 and not p1 delayed 0.5 ns
 XRR1 p1m r1d vss sky130_fd_pr__res_high_po_0p35 l=12.0 $ 0.5 ns with 30 fF
@@ -95,6 +128,18 @@ CWP1I p1i vss 2f
 CWP2I p2i vss 2f
 CWP1M p1m vss 2f
 CWP2M p2m vss 2f
+CWSP1A sp1a vss 2f
+CWSP1AB sp1ab vss 2f
+CWSP1AC sp1ac vss 2f
+CWSP1D sp1d vss 2f
+CWSP1E sp1e vss 2f
+CWSP1F sp1f vss 2f
+CWSP2A sp2a vss 2f
+CWSP2AB sp2ab vss 2f
+CWSP2AC sp2ac vss 2f
+CWSP2D sp2d vss 2f
+CWSP2E sp2e vss 2f
+CWSP2F sp2f vss 2f
 CWSOI soi vss 2f
 CWSOM som vss 2f
 CWSEI sei vss 2f

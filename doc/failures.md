@@ -517,8 +517,9 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   units of 3/0.5 um brought the kick to 17.8 mV only. Fix in the bench: the foreground fit
   takes the step that the next stage's decision leaves on each residue apart from the stage's
   gain and folds it into the next stage's weights, which gave 41.6 dB on the same ff_hot
-  record. Not fixed in the circuit: an earlier strobe of stages 2-7, or a kick-back
-  neutralisation in the comparator, is the next step.
+  record. Not fixed in the circuit then; the strobes of stages 2-7 now decide 2-3.7 ns into the
+  hold, 2.2-4 ns before sampling (characterisation decks, "Strobes tied to the start of the
+  hold").
 
 ## Residue stage layout
 
@@ -714,6 +715,67 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   The ringing lasts about 0.6 ns after an odd-stage strobe against 0.4 ns after an even-stage
   one; its cause (the follower held in p1 against the one held in p2, or the load's sampling
   switches) is not found yet.
+- **The kick is a common-mode charge step that the followers take over 1 ns to recover from.**
+  The `dynamics_even` deck of benches/characterise.py run with stage 2 alone and its follower
+  gates, the load's switch gates and plates, and the load's comparator tails and drains saved, on
+  the header and cells that `signoff sim signoff/adc.toml adc --corner tt` (and `ff_hot`) writes
+  (extracted comparators): `so` rises 0.61 ns before p1 falls at tt and 0.45 ns at ff_hot (`se`
+  0.71 and 0.55 ns before p2 falls). At the strobe the load comparators' tails fall from 0.6 V to
+  0 and their drains from 1.8 V to 0 within 0.3 ns; both residue lines drop about 80 mV together
+  within 0.1 ns, and the followers' floating gates (gp, gn and, through C_L, pgp, pgn) fall 60-70
+  mV with them, so the follower restores the common mode only over 1-1.5 ns. The differential
+  residue dips 8.5% (175 to 160 mV: the input pairs' channels put about 50 fF on each line, a
+  charge in proportion to the line's voltage) and rings with a 0.25-0.3 ns period on the way
+  back. The load's bootstrapped switch gates follow the lines and do not ring of their own.
+  Stage 2's G read 30 ps, 0.1, 0.2, 0.3, 0.5 and 1 ns before p1 falls: 1.771, 1.735, 1.626,
+  1.748, 1.640, 1.758 at tt; 1.606, 1.544, 1.653, 1.690, 1.688 (0.5 ns), 1.688 at ff_hot. The
+  odd stages meet the same kick 0.1 ns earlier (`se` has one gate less after the clock edge, p2
+  one inverter more); that, not a different follower, is the likeliest reading of "the ringing
+  lasts longer after `so`".
+- **An earlier strobe through a longer phase delay (tried, not adopted).** With the strobes left
+  on the clock edges, a longer delay from the clock to the phases moves the kick earlier. One RC
+  with 14, 21, 40 and 60 kOhm (`so` 0.95, 1.28, 1.98, 2.48 ns before p1 falls at tt): stage 2's G
+  read 30 ps, 0.3 ns and 1 ns before p1 falls spreads by 0.55%, 1.7%, 0.75% and 0.18% at tt; at
+  60 kOhm and ff_hot (2.0 ns) 1.7033, 1.7020, 1.7139 (0.7%). Two sections of 28 kOhm and 50 fF
+  (3.05 ns at tt, 2.30 ns at ff_hot): stages 2, 4 and 6 within 0.37% at tt and 0.19% at ff_hot.
+  But at ss_cold that delay is 4.24 ns, the strobe comes 1.9 ns into the hold, and the residue is
+  still up to 80 mV from its final value there (stage 2, inputs of +-0.9 of full scale): a
+  quarter of the reference, with no room for the comparator's offset. Cause: tied to the clock
+  edge, the delay's 1.8:1 spread from ss_cold to ff_hot puts the strobe earliest in the hold
+  where the residue settles slowest. It also moves every phase 2.5 ns later against the clock
+  and the logic's capture edges.
+- **Dummy input devices on the strobe (tried, not adopted).** Two lvt devices of 3.6/0.6 um on
+  each input line of every stage, source and drain on the stage's strobe (channel on while the
+  strobe is low, off as it rises), to hand back the charge that the input pairs take: their gate
+  load slowed `so` to a 0.25 ns edge, their charge came back before the tails fell (+80 mV on
+  both lines, then -50 mV), and stage 2's G read 1.7374, 1.7922 and 1.7493 at tt (30 ps, 0.3 ns,
+  1 ns) and 1.5478, 1.6299 and 1.6939 at ff_hot: worse than without them.
+- **A strobe that is the delayed phase itself drops the DAC (first cut of the fix).** `so` = p1
+  delayed 2.6 ns (and `se` = p2 delayed) reset the comparators 2-3.6 ns into their own stage's
+  hold; the encoder drives the DAC slices from the comparators' raw outputs, so the slices let
+  go and stage 2's residue at ss_cold ended at 1.7 times its input with no subtraction (447 mV
+  for 262 mV). Fix: the comparator resets as its stage starts sampling, as before, and stays in
+  evaluation through that stage's hold.
+- **Strobes tied to the start of the hold (fix).** `so` = not(p1 and not p1d), `se` = not(p2 and
+  not p2d), with p1d and p2d the phases delayed by two poly RC sections of 22 kOhm and 50 fF, each
+  sharpened by two inverters (cells/clock_gen.spice). The comparators of stages 3, 5, 7 (and 2, 4,
+  6 and the flash) reset as their stage starts sampling and are strobed 2.65 ns into the hold of the
+  residue they read at tt, 1.98 ns at ff_hot, 3.72 ns at ss_cold: 3.28, 4.00 and 2.21 ns before it
+  is sampled. The corner spread now goes the right way: latest in the hold where the residue
+  settles slowest. `dynamics_even` (stages 2, 4, 6 together, extracted comparators), G read 30 ps,
+  0.3 ns and 1 ns before p1 falls: at tt 1.7516, 1.7508, 1.7469 (stage 2; 4 and 6 within 0.0002 of
+  it), spread 0.27%; at ff_hot 1.7239, 1.7243, 1.7244 (stage 6: 1.7247, 1.7252, 1.7253), spread
+  0.03%, misfit 1.5-1.6 mV against 4.4-4.8 mV in the converter before. Stage 2 alone at ss_cold:
+  1.7754, 1.7746, 1.7873 (the 1 ns read is 1.2 ns after the kick). The residue moves between the
+  strobe and sampling by at most 6.2 mV at tt, 17.2 mV at ff_hot and 1.3 mV at ss_cold (stage 2
+  alone): the trip error the earlier decision costs, against a quarter of the reference (77 mV at
+  stage 2 at tt, 81 mV at ff_hot; with the offset, ladder, common-mode and noise terms of the
+  stage-1 budget, 54 mV, 71 mV at ff_hot). The phase gaps widened from 0.21 to 0.28 ns at tt and
+  from 0.17 to 0.22 ns at ff_hot (p1 5.94 ns wide at tt, 6.01 before); the clock to the phases is
+  unchanged (0.97 ns to p1 falling at tt). The stage-7 read of the benches now takes the flash
+  strobe's last rise in stage 7's hold instead of the one nearest the hold's end, which lies over
+  a quarter period away at ff_hot. The converter at ff_hot is not rerun yet: the isolated stages
+  agreed with its kick-aware fit within 1.2% before.
 - **Memory reads larger in the stage-dynamics deck than in the memory deck.** At tt
   (`signoff sim signoff/adc.toml adc --corner tt`, commit fecdd7b) the dynamics decks read stage
   1's memory as -0.20% and stages 2-7's as -0.15 to -0.19% (0.06 of full scale after +0.9 and
