@@ -323,7 +323,10 @@ def dynamics_deck(corner, period, stages, readable):
         sampling, hold, reset, strobe = stage_phases(k)
         points = [(0.0, 0.0)]
         for c, x in enumerate(levels):
-            change = starts[c] + (0.12 if k % 2 else 0.62) * periods[c]
+            # the input steps 0.12 T after its sampling phase's clock edge, in the slow cycles too:
+            # as the previous stage's residue, which appears as that phase starts, and before the
+            # stage's own comparators are strobed 2-3.7 ns into it
+            change = starts[c] + (0 if k % 2 else periods[c] / 2) + 0.12 * period
             points += [(change, points[-1][1]), (change + 100e-12, x * full)]
         pwl = lambda sign: " ".join(f"{time:.5e} {corner.vcm + sign * value / 2:.6f}" for time, value in points)
         source = ("500", "100f") if k == 1 else ("800", "8f")
@@ -377,7 +380,7 @@ def read_dynamics(corner, period, name, stages, readable):
         sampling, hold, _, _ = stage_phases(k)
         inputs, residues, codes, next_codes, holds = [], [], [], [], []
         for c in range(len(levels) - 1):
-            change = starts[c] + (0.12 if k % 2 else 0.62) * periods[c]
+            change = starts[c] + (0 if k % 2 else periods[c] / 2) + 0.12 * period
             sampled = falls[sampling][falls[sampling] > change + 0.2e-9][0]
             held = falls[hold][falls[hold] > sampled + 0.2e-9][0]
             read = (strobes[strobes < held][-1] if k == 7 else held) - 30e-12

@@ -776,6 +776,13 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   strobe's last rise in stage 7's hold instead of the one nearest the hold's end, which lies over
   a quarter period away at ff_hot. The converter at ff_hot is not rerun yet: the isolated stages
   agreed with its kick-aware fit within 1.2% before.
+- **The slow cycles' input stepped after the new strobe.** The dynamics decks stepped each stage's
+  input at 0.12 or 0.62 of the cycle, so in the two slow cycles (twice the period) 3 ns after its
+  sampling phase's clock edge instead of 1.5 ns; with the strobes 1.98 ns into that phase at
+  ff_hot, stage 2's comparators decided on the previous input there, applied the opposite DAC step
+  and the settling figure read -74%. Fix: the input steps 0.12 T after the sampling phase's clock
+  edge in every cycle, as the previous stage's residue appears as that phase starts; the run's own
+  cycles are as before.
 - **Memory reads larger in the stage-dynamics deck than in the memory deck.** At tt
   (`signoff sim signoff/adc.toml adc --corner tt`, commit fecdd7b) the dynamics decks read stage
   1's memory as -0.20% and stages 2-7's as -0.15 to -0.19% (0.06 of full scale after +0.9 and
