@@ -759,23 +759,32 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
 - **Strobes tied to the start of the hold (fix).** `so` = not(p1 and not p1d), `se` = not(p2 and
   not p2d), with p1d and p2d the phases delayed by two poly RC sections of 22 kOhm and 50 fF, each
   sharpened by two inverters (cells/clock_gen.spice). The comparators of stages 3, 5, 7 (and 2, 4,
-  6 and the flash) reset as their stage starts sampling and are strobed 2.65 ns into the hold of the
-  residue they read at tt, 1.98 ns at ff_hot, 3.72 ns at ss_cold: 3.28, 4.00 and 2.21 ns before it
-  is sampled. The corner spread now goes the right way: latest in the hold where the residue
-  settles slowest. `dynamics_even` (stages 2, 4, 6 together, extracted comparators), G read 30 ps,
-  0.3 ns and 1 ns before p1 falls: at tt 1.7516, 1.7508, 1.7469 (stage 2; 4 and 6 within 0.0002 of
-  it), spread 0.27%; at ff_hot 1.7239, 1.7243, 1.7244 (stage 6: 1.7247, 1.7252, 1.7253), spread
-  0.03%, misfit 1.5-1.6 mV against 4.4-4.8 mV in the converter before. Stage 2 alone at ss_cold:
-  1.7754, 1.7746, 1.7873 (the 1 ns read is 1.2 ns after the kick). The residue moves between the
-  strobe and sampling by at most 6.2 mV at tt, 17.2 mV at ff_hot and 1.3 mV at ss_cold (stage 2
-  alone): the trip error the earlier decision costs, against a quarter of the reference (77 mV at
-  stage 2 at tt, 81 mV at ff_hot; with the offset, ladder, common-mode and noise terms of the
-  stage-1 budget, 54 mV, 71 mV at ff_hot). The phase gaps widened from 0.21 to 0.28 ns at tt and
-  from 0.17 to 0.22 ns at ff_hot (p1 5.94 ns wide at tt, 6.01 before); the clock to the phases is
-  unchanged (0.97 ns to p1 falling at tt). The stage-7 read of the benches now takes the flash
-  strobe's last rise in stage 7's hold instead of the one nearest the hold's end, which lies over
-  a quarter period away at ff_hot. The converter at ff_hot is not rerun yet: the isolated stages
-  agreed with its kick-aware fit within 1.2% before.
+  6 and the flash) reset as their stage starts sampling and are strobed 2.65 ns into the hold of
+  the residue they read at tt, 1.98 ns at ff_hot, 3.72 ns at ss_cold: 3.28, 4.00 and 2.21 ns
+  before it is sampled. The corner spread now goes the right way: latest in the hold where the
+  residue settles slowest. `dynamics_even` (stages 2, 4, 6 together, extracted comparators), G
+  read 30 ps, 0.3 ns and 1 ns before p1 falls: at tt 1.7516, 1.7508, 1.7469 (stage 2; 4 and 6
+  within 0.0002 of it), spread 0.27%; at ff_hot 1.7239, 1.7243, 1.7244 (stage 6: 1.7247, 1.7252,
+  1.7253), spread 0.03%, misfit 1.5-1.6 mV against 4.4-4.8 mV in the converter before. Stage 2
+  alone at ss_cold: 1.7754, 1.7746, 1.7873 (the 1 ns read is 1.2 ns after the kick). The residue
+  moves between the strobe and sampling by at most 6.2 mV at tt, 17.2 mV at ff_hot and 1.3 mV at
+  ss_cold (stage 2 alone): the trip error the earlier decision costs, against a quarter of the
+  reference (77 mV at stage 2 at tt, 81 mV at ff_hot; with the offset, ladder, common-mode and
+  noise terms of the stage-1 budget, 54 mV, 71 mV at ff_hot). The phase gaps widened from 0.21 to
+  0.28 ns at tt and from 0.17 to 0.22 ns at ff_hot (p1 5.94 ns wide at tt, 6.01 before); the clock
+  to the phases is unchanged (0.97 ns to p1 falling at tt). The stage-7 read of the benches now
+  takes the flash strobe's last rise in stage 7's hold instead of the one nearest the hold's end,
+  which lies over a quarter period away at ff_hot. Against the clock-edge strobes, in the same
+  decks at ff_hot (30 ps, 0.3 ns, 1 ns): stages 2, 4, 6 read 1.5928, 1.6172, 1.6842; 1.5837,
+  1.6170, 1.6834; 1.5545, 1.6135, 1.6793, and the odd stages rang too: stage 1 1.6763, 1.7239,
+  1.6709; stage 3 1.6918, 1.7469, 1.6849; stage 5 1.6911, 1.7562, 1.6846. With the fix the odd
+  stages read 1.6689, 1.6695, 1.6696 (stage 1); 1.7003, 1.7008, 1.7009 (stage 3; stage 5 within
+  0.0001) at ff_hot and 1.7135, 1.7130, 1.7092; 1.7567, 1.7562, 1.7525 at tt. Stages 3 and 5
+  settle at 1.700 at ff_hot, on the limit: the converter at ff_hot is not rerun yet, and the
+  isolated stages agreed with its kick-aware fit within 1.2% before. The kick still leaves a slow
+  tail: the settling figure (the residue against the same conversion clocked at half the rate,
+  where the strobe comes 9.5 ns before sampling) reads -0.78 to -0.94% for stages 2-7 at tt,
+  -0.20% before, and -0.51 to -0.58% at ff_hot (stages 2 and 3 alone), -0.30 to -0.38% before, so the gain read at the run's rate is about 0.7% under the fully recovered one.
 - **The slow cycles' input stepped after the new strobe.** The dynamics decks stepped each stage's
   input at 0.12 or 0.62 of the cycle, so in the two slow cycles (twice the period) 3 ns after its
   sampling phase's clock edge instead of 1.5 ns; with the strobes 1.98 ns into that phase at
