@@ -784,7 +784,8 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   isolated stages agreed with its kick-aware fit within 1.2% before. The kick still leaves a slow
   tail: the settling figure (the residue against the same conversion clocked at half the rate,
   where the strobe comes 9.5 ns before sampling) reads -0.78 to -0.94% for stages 2-7 at tt,
-  -0.20% before, and -0.51 to -0.58% at ff_hot (stages 2 and 3 alone), -0.30 to -0.38% before, so the gain read at the run's rate is about 0.7% under the fully recovered one.
+  -0.20% before, and -0.51 to -0.58% at ff_hot (stages 2 and 3 alone), -0.30 to -0.38% before, so
+  the gain read at the run's rate is about 0.7% under the fully recovered one.
 - **The slow cycles' input stepped after the new strobe.** The dynamics decks stepped each stage's
   input at 0.12 or 0.62 of the cycle, so in the two slow cycles (twice the period) 3 ns after its
   sampling phase's clock edge instead of 1.5 ns; with the strobes 1.98 ns into that phase at
