@@ -42,13 +42,14 @@ XMPS1B s1 s1m vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58
 * strobes of stages 2-7 and the flash: so = not(p1 and not p1d), se = not(p2 and not p2d), with p1d
 * and p2d the phases delayed about 2.6 ns at tt. A comparator resets as its stage starts sampling,
 * as before, but decides about 2.6 ns later instead of on the clock edge 1 ns before the phase
-* falls: about 2 ns into the hold of the residue it reads at ff_hot and 3.6 ns at ss_cold, where
-* that residue has settled to a few mV, and 2.3-4 ns before the residue is sampled, so the
-* follower has recovered from the kick by then (on the clock edge, 0.45-0.6 ns before, it
-* still rang). It stays in evaluation through its own stage's hold: the encoder drives the DAC
-* from its outputs. Tied to the hold's start, the delay's spread over corners moves the strobe
-* later where the residue settles slower (ss) and earlier where the kick rings longer (ff).
-* Two poly RC sections, each sharpened by two inverters
+* falls: 2.65 ns into the hold of the residue it reads at tt, 2 ns at ff_hot, 3.7 ns at ss_cold,
+* where that residue is within 6, 17 and 1.3 mV of its sampled value (a quarter of the reference
+* is 77 mV), and 2.2-4 ns before the residue is sampled, so the follower has recovered from the
+* kick by then (on the clock edge, 0.45-0.6 ns before, it still rang). It stays in evaluation
+* through its own stage's hold: the encoder drives the DAC from its outputs. Tied to the hold's
+* start, the delay's spread over corners moves the strobe later where the residue settles slower
+* (ss) and earlier where the kick rings longer (ff). Two poly RC sections, each sharpened by two
+* inverters
 XRSP1A p1m sp1a vss sky130_fd_pr__res_high_po_0p35 l=22 $ first section, 22k ohm: tau about 1.1 ns with 50 fF
 XCSP1A sp1a vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 50 fF, larger than the inverter gate
 XMNSP1A sp1ab sp1a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ minimum: slow input edge, keep crowbar small
