@@ -785,7 +785,11 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   tail: the settling figure (the residue against the same conversion clocked at half the rate,
   where the strobe comes 9.5 ns before sampling) reads -0.78 to -0.94% for stages 2-7 at tt,
   -0.20% before, and -0.51 to -0.58% at ff_hot (stages 2 and 3 alone), -0.30 to -0.38% before, so
-  the gain read at the run's rate is about 0.7% under the fully recovered one.
+  the gain read at the run's rate is about 0.7% under the fully recovered one. Stage 2 alone at
+  ss_hot: 1.7480, 1.7454, 1.7438 (clock-edge strobes: 1.7704, 1.6748, 1.7532), settling figure
+  -1.86% (-2.06%). At 100 MS/s and tt, where the strobe comes 2.16 ns before sampling: 1.7362,
+  1.7348, 1.7455 (1.7651, 1.7386, 1.7516), settling figure -2.02% (-0.86%): there the kick's slow
+  tail costs about 1.2% of the gain read at the rate.
 - **The slow cycles' input stepped after the new strobe.** The dynamics decks stepped each stage's
   input at 0.12 or 0.62 of the cycle, so in the two slow cycles (twice the period) 3 ns after its
   sampling phase's clock edge instead of 1.5 ns; with the strobes 1.98 ns into that phase at
