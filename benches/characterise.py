@@ -176,10 +176,9 @@ def fit_record(corner, period, time, trace):
         for m in range(CALIBRATION):
             base = (WARM + m) * period
             guess = base + (k + 1) * period / 2 + 1e-9
-            if k < 7:
-                read = nearest(falls[hold], guess, period / 4) - 30e-12
-            else:
-                read = nearest(flash_strobes, guess - 1e-9, period / 4) - 30e-12
+            end = nearest(falls[hold], guess, period / 4)
+            # stage 7 is read as the flash decides on it: its strobe's last rise in that hold
+            read = (end if k < 7 else flash_strobes[flash_strobes < end][-1]) - 30e-12
             decided = base + (k + 1) * period / 2 - 0.2e-9
             if k == 1:
                 sampled = nearest(falls["p1"], base + period / 2 + 1e-9, period / 4)
@@ -326,7 +325,10 @@ def dynamics_deck(corner, period, stages, readable):
         sampling, hold, reset, strobe = stage_phases(k)
         points = [(0.0, 0.0)]
         for c, x in enumerate(levels):
-            change = starts[c] + (0.12 if k % 2 else 0.62) * periods[c]
+            # the input steps 0.12 T after its sampling phase's clock edge, in the slow cycles too:
+            # as the previous stage's residue, which appears as that phase starts, and before the
+            # stage's own comparators are strobed 2-3.7 ns into it
+            change = starts[c] + (0 if k % 2 else periods[c] / 2) + 0.12 * period
             points += [(change, points[-1][1]), (change + 100e-12, x * full)]
         pwl = lambda sign: " ".join(f"{time:.5e} {corner.vcm + sign * value / 2:.6f}" for time, value in points)
         source = ("500", "100f") if k == 1 else ("800", "8f")
@@ -380,10 +382,10 @@ def read_dynamics(corner, period, name, stages, readable):
         sampling, hold, _, _ = stage_phases(k)
         inputs, residues, codes, next_codes, holds = [], [], [], [], []
         for c in range(len(levels) - 1):
-            change = starts[c] + (0.12 if k % 2 else 0.62) * periods[c]
+            change = starts[c] + (0 if k % 2 else periods[c] / 2) + 0.12 * period
             sampled = falls[sampling][falls[sampling] > change + 0.2e-9][0]
             held = falls[hold][falls[hold] > sampled + 0.2e-9][0]
-            read = (nearest(strobes, held, periods[c] / 4) if k == 7 else held) - 30e-12
+            read = (strobes[strobes < held][-1] if k == 7 else held) - 30e-12
             v = sample(time, trace[f"i{k}p"], sampled) - sample(time, trace[f"i{k}n"], sampled)
             r = sample(time, trace[f"o{k}p"], read) - sample(time, trace[f"o{k}n"], read)
             up = sample(time, trace[f"d{k}p"], held - 1e-9) > half
