@@ -50,10 +50,14 @@ meas tran w80r2 trig v(a2r) val=$&hv td=18.7n rise=1 targ v(a2r) val=$&hv td=18.
 meas tran k80s1 trig v(a1) val=$&hv td=18.7n fall=1 targ v(as1) val=$&hv td=18.7n rise=1
 meas tran d80p1 trig v(c8) val=$&hv td=18.7n fall=1 targ v(a1) val=$&hv td=18.7n fall=1
 meas tran d80p2 trig v(c8) val=$&hv td=24.95n rise=1 targ v(a2) val=$&hv td=24.95n fall=1
-meas tran d80so trig v(c8) val=$&hv td=18.7n fall=1 targ v(aso) val=$&hv td=18.7n rise=1
-meas tran d80se trig v(c8) val=$&hv td=24.95n rise=1 targ v(ase) val=$&hv td=24.95n rise=1
+* strobes of stages 2-7: reset (falling) as the phase rises, decision (rising) about 2.6 ns later,
+* and the lead of that decision over the phase's fall, the sampling instant of the residue it read
 meas tran e80so trig v(a1) val=$&hv td=24.95n rise=1 targ v(aso) val=$&hv td=24.95n fall=1
 meas tran e80se trig v(a2) val=$&hv td=18.7n rise=1 targ v(ase) val=$&hv td=18.7n fall=1
+meas tran d80so trig v(a1) val=$&hv td=24.95n rise=1 targ v(aso) val=$&hv td=24.95n rise=1
+meas tran d80se trig v(a2) val=$&hv td=18.7n rise=1 targ v(ase) val=$&hv td=18.7n rise=1
+meas tran l80so trig v(aso) val=$&hv td=24.95n rise=1 targ v(a1) val=$&hv td=24.95n fall=1
+meas tran l80se trig v(ase) val=$&hv td=18.7n rise=1 targ v(a2) val=$&hv td=18.7n fall=1
 meas tran q80 avg i(vdd8) from=12.5n to=37.5n
 * 100 MS/s: clk falls at 15 ns, rises at 20 ns
 meas tran g10a trig v(b1) val=$&hv td=14.95n fall=1 targ v(b2) val=$&hv td=14.95n rise=1
@@ -85,10 +89,14 @@ let clk_to_p1_fall80_ns = d80p1*1e9
 echo "clk_to_p1_fall80_ns = $&clk_to_p1_fall80_ns"
 let clk_to_p2_fall80_ns = d80p2*1e9
 echo "clk_to_p2_fall80_ns = $&clk_to_p2_fall80_ns"
-let clk_to_so_rise80_ns = d80so*1e9
-echo "clk_to_so_rise80_ns = $&clk_to_so_rise80_ns"
-let clk_to_se_rise80_ns = d80se*1e9
-echo "clk_to_se_rise80_ns = $&clk_to_se_rise80_ns"
+let p1_to_so_rise80_ns = d80so*1e9
+echo "p1_to_so_rise80_ns = $&p1_to_so_rise80_ns"
+let p2_to_se_rise80_ns = d80se*1e9
+echo "p2_to_se_rise80_ns = $&p2_to_se_rise80_ns"
+let so_lead80_ns = l80so*1e9
+echo "so_lead80_ns = $&so_lead80_ns"
+let se_lead80_ns = l80se*1e9
+echo "se_lead80_ns = $&se_lead80_ns"
 let p1_to_so_fall80_ns = e80so*1e9
 echo "p1_to_so_fall80_ns = $&p1_to_so_fall80_ns"
 let p2_to_se_fall80_ns = e80se*1e9
