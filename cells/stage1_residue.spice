@@ -1,28 +1,28 @@
 .subckt stage1_residue vip vin vop von dap dan ps ph pr vg vbp vbn vb vdd vss
 
 * local phases
-XIS1N psb ps vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ long: psb falls 0.15 ns after ps, once the tie gates are up
-XIS1P psb ps vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: psb rises 30 ps after ps falls, the sampling edge
+XIS1N psb ps vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ long, 4 um: psb falls 0.15 ns after ps through 35 fF of gates and 40 fF of wire, once the tie gates are up
+XIS1P psb ps vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 8 um: psb rises 30 ps after ps falls through 75 fF, the sampling edge
 XIS2N psd psb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XIS2P psd psb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XIRN prb pr vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 4 um: 60 fF of reset gates in 50 ps
 XIRP prb pr vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XNTN1 top psb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ tops on after the reset, t held at vdd until then
+XNTN1 top psb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 4 um: 15 fF of gates and 25 fF of wire; tops on after the reset, off 40 ps after psb rises
 XNTN2 top pr vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XNTP1 ntm psb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XNTP2 top pr ntm vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * hold on ph: the 0.25 ns phase gap covers the top-switch turn-off
-XIH1N holdb ph vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: 40 fF of hold-switch gates in 50 ps
-XIH1P holdb ph vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XIH2N hold holdb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: two lift capacitors
-XIH2P hold holdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XIH3N holdg hold vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ long: holdg falls 0.25 ns after holdb, once the stack is lifted
-XIH3P holdg hold vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: gate switches off within 50 ps of hold falling
+XIH1N holdb ph vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 4 um: 40 fF of hold-switch gates and 45 fF of wire in 50 ps
+XIH1P holdb ph vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XIH2N hold holdb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ 6 um: two lift capacitors and 75 fF of wire, hold down before the reset
+XIH2P hold holdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ 6 um: the lift in 0.1 ns
+XIH3N holdg hold vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ long: holdg falls 0.25 ns after holdb, once the stack is lifted; 2 um for its 20 fF of wire to both ends
+XIH3P holdg hold vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 4 um: gate switches off within 50 ps of hold falling, through 20 fF of wire
 
 * top-plate switches and bottom-plate ties, one boot capacitor a side, bootstrapped on the stage input:
 * ties on from the start of sampling, tops after the reset; the ties open first and set the sampling instant
 XCKBP bpt bpb sky130_fd_pr__cap_mim_m3_1 W=10.99 L=10.99 $ 250 fF: four gates and the bottom switch take 35 fF
-XMBP1 bpt gkp vdd bpt sky130_fd_pr__pfet_01v8 L=0.5 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ weak: refills the boot capacitor during hold
+XMBP1 bpt gkp vdd bpt sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: refills the boot capacitor to vdd within the hold; a weak one left it 0.2 V short under 50 fF of boot wiring
 XMBP2 bpb psb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um: holds the bottom until the tie gates are up (psb falls late)
 XMBP3 bpb gkp vip vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: bottom follows the input within 0.1 ns
 XMBP4 gkp bppk bpt bpt sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: tie gates up in 0.1 ns
@@ -32,11 +32,11 @@ XMBP7 gkp vdd bpmt vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.5
 XMBP8 bpmt psb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: ties off 50 ps after psb, the sampling instant
 XMBP9 gtp bppt bpt bpt sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 4 um: top gates up in 0.1 ns from the running boot
 XMBP10 bppt top vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ small: one gate
-XMBP11 bppt top vdd bpt sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um
-XMBP12 gtp bppt bpm vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ cascode on pt: the gate falls only once it is cut from the top
-XMBP13 bpm psb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: tops off after the ties
+XMBP11 bppt top vdd bpt sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 4 um: pt up through 10 fF of wire
+XMBP12 gtp bppt bpm vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um, cascode on pt: the gate falls only once it is cut from the top, within 0.1 ns of psb
+XMBP13 bpm psb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 3 um: tops off after the ties, before holdb falls
 XCKBN bnt bnb sky130_fd_pr__cap_mim_m3_1 W=10.99 L=10.99 $ 250 fF: four gates and the bottom switch take 35 fF
-XMBN1 bnt gkn vdd bnt sky130_fd_pr__pfet_01v8 L=0.5 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ weak: refills the boot capacitor during hold
+XMBN1 bnt gkn vdd bnt sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: refills the boot capacitor to vdd within the hold; a weak one left it 0.2 V short under 50 fF of boot wiring
 XMBN2 bnb psb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um: holds the bottom until the tie gates are up (psb falls late)
 XMBN3 bnb gkn vin vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: bottom follows the input within 0.1 ns
 XMBN4 gkn bnpk bnt bnt sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: tie gates up in 0.1 ns
@@ -46,9 +46,9 @@ XMBN7 gkn vdd bnmt vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.5
 XMBN8 bnmt psb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: ties off 50 ps after psb, the sampling instant
 XMBN9 gtn bnpt bnt bnt sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 4 um: top gates up in 0.1 ns from the running boot
 XMBN10 bnpt top vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ small: one gate
-XMBN11 bnpt top vdd bnt sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um
-XMBN12 gtn bnpt bnm vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ cascode on pt: the gate falls only once it is cut from the top
-XMBN13 bnm psb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: tops off after the ties
+XMBN11 bnpt top vdd bnt sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 4 um: pt up through 10 fF of wire
+XMBN12 gtn bnpt bnm vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um, cascode on pt: the gate falls only once it is cut from the top, within 0.1 ns of psb
+XMBN13 bnm psb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 3 um: tops off after the ties, before holdb falls
 XMSAP ap gtp vip vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 4 um: 250 ohm at ss_cold, HD3 on a moving input
 XMSXP xp gtp vip vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMSAN an gtn vin vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58

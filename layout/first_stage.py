@@ -544,7 +544,7 @@ def residue(layout):
     # follower, the DAC slices, then the boot devices with the switches and ties they
     # drive, nearest the phase drivers (the local phases and top stay short)
     nmos_p = [
-        ("XMF2P", 0.5, 0.15, 1, "fnp psd pgp"), ("XMF4P", 0.5, 0.15, 1, "fnp hold vbn"),
+        ("XMF4P", 0.5, 0.15, 1, "fnp hold vbn"),
         ("XDBP1N", 0.5, 0.15, 1, "danb dan vss"), ("XDBP2N", 1, 0.15, 1, "sbp danb vss"),
         ("XDAPN2", 1, 0.15, 1, "sap dap vss"), ("XDAPN1", 1, 0.15, 1, "sap holdb vss"),
         "tap",
@@ -738,11 +738,29 @@ def residue(layout):
                     x += 1.0 if side == "p" else 0.6
             return db.DBox(dx0, yp - 4.4 - 1.1, x, yp + 0.4 + 1.1), holes
 
+        def flying(x):
+            """the flying capacitor's switch onto the PMOS gate, with a substrate tap, in the
+            substrate between the PMOS's well and the deep n-well: pgp stays within the
+            follower (its wiring loads the gate node through C_L), fnp runs to the array"""
+            dev = ("XMF2P", 0.5, 0.15, 1, "fnp psd pgp") if side == "p" else \
+                ("XMF2P'", 0.5, 0.15, 1, "fnn psd pgn", True)
+            for it in (["dev", "tap"] if side == "p" else ["tap", "dev"]):
+                if it == "tap":
+                    q, x = tap_island(cc, x, yp, 1.0, "p", "vss", False)
+                    pins["C"].append(q)
+                else:
+                    p, x = island(cc, x, yp, dev, "n", False)
+                    pins["C"] += [q for q in p if q[3] == "sd"]
+                    pins["Bu"] += [q for q in p if q[3] == "gate"]
+                x += 0.7
+
         if side == "p":
             xw = pwell(x)
+            flying(xw + 1.4)
             dnw, holes = deep(xw + 5.1)
             return dnw, holes, dnw.right
         dnw, holes = deep(x)
+        flying(dnw.right + 0.4 + 1.0)
         return dnw, holes, pwell(dnw.right + 5.1)
 
     wn = max(d[1] / d[3] for d in nrow if isinstance(d, tuple))
