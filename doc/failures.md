@@ -656,6 +656,23 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   15% more than the followers, so the deck no longer prints a hold-to-sampling follower ratio.
   The follower current rows stay on `follower_headroom` (against the bias replica, design
   review L5), and `make crossings` now runs that deck for them.
+- **PMOS follower gate wired across the cell (gain).** The flying capacitor's switch onto
+  the PMOS gate (XMF2P) sat at the outer end of the NMOS row, so pgp ran in metal 3 from C_L's
+  plate down to channel A and back: 16.1 fF, 12 fF of it to fixed nets. Through C_L that load
+  sits on the gate node almost whole (C_L in series with pgp's own load), and it lowers the
+  PMOS gate's share of the swing. Fix: XMF2P and a substrate tap in the substrate between the
+  PMOS's well and the deep n-well, fnp (a flying-capacitor plate, free in gain) runs to the
+  array instead: pgp 12.8 fF, 9 fF to fixed nets. `signoff sim signoff/adc.toml stage_gain
+  --corner tt` with the drawn stage 1: gain1 1.486 (1.450), hold level -286 mV (-269).
+- **Hold level re-centred by C_l alone (23 units from C_b0): gain lost.** With C_l 32 units
+  and C_b0 6 (lift drivers XIH2N/P 12 um), stage_gain on the extracted cell read a hold level
+  of +18 mV at tt and +34 mV at ff_hot, but gain1 1.451 at tt and 1.290 at ff_hot (1.486 and
+  about 1.38 before). Cause: between holdb and holdg the gate side of the stack floats, and
+  the lift then takes the mid node to about vip + (C_b0 (vb - t) + (C_l + C_d) vdd) / C_b,
+  by charge an estimated 2.4 V with 32 lift units (1.8 V with 9): the PMOS reset and hold switches' drains on xp,
+  abp and ap forward-bias into their n-well and clip the higher side, more at ff_hot. Not
+  adopted; the hold level has to come from a lower t (less fixed capacitance on the floating
+  bottom plates), not from a larger lift.
 
 ## Characterisation decks
 
