@@ -104,35 +104,35 @@ XCAP45 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCAP46 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCAP47 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCAP48 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBP1 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_b0 = C_u - 2 C_d - C_l, 29 units
+XCBP1 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_b0 = C_u - C_b1 - 2 C_d - C_l, 7 units
 XCBP2 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCBP3 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCBP4 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCBP5 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCBP6 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCBP7 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBP8 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBP9 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBP10 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBP11 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBP12 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBP13 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBP14 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBP15 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBP16 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBP17 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBP18 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBP19 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBP20 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBP21 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBP22 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBP23 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBP24 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBP25 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBP26 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBP27 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBP28 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBP29 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1P1 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_b1, 22 units: samples against the other side's input, so it holds twice the signal and lifts the stack's gain above 2 by C_b1/C_b against the wiring on the gate side
+XCB1P2 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1P3 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1P4 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1P5 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1P6 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1P7 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1P8 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1P9 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1P10 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1P11 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1P12 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1P13 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1P14 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1P15 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1P16 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1P17 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1P18 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1P19 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1P20 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1P21 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1P22 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCDAP1 xp sap sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_d = 0.105 C_u, 5 units
 XCDAP2 xp sap sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCDAP3 xp sap sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
@@ -200,35 +200,35 @@ XCAN45 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCAN46 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCAN47 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCAN48 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBN1 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN1 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_b0 = C_u - C_b1 - 2 C_d - C_l, 7 units
 XCBN2 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCBN3 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCBN4 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCBN5 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCBN6 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCBN7 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBN8 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBN9 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBN10 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBN11 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBN12 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBN13 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBN14 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBN15 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBN16 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBN17 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBN18 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBN19 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBN20 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBN21 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBN22 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBN23 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBN24 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBN25 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBN26 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBN27 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBN28 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBN29 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1N1 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_b1, 22 units: samples against the other side's input, so it holds twice the signal and lifts the stack's gain above 2 by C_b1/C_b against the wiring on the gate side
+XCB1N2 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1N3 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1N4 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1N5 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1N6 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1N7 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1N8 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1N9 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1N10 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1N11 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1N12 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1N13 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1N14 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1N15 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1N16 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1N17 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1N18 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1N19 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1N20 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1N21 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1N22 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCDAN1 xn san sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCDAN2 xn san sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCDAN3 xn san sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
@@ -327,6 +327,10 @@ XMTAP t gkp abp vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 p
 XMTBP t gkp b0p vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XMTAN t gkn abn vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XMTBN t gkn b0n vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* cross-sampled slices: C_b1's bottom on the other side's input while sampling, through a switch
+* on that side's tie gate, so it opens with the ties (bottom-plate sampling); driven, so no reset
+XMCP b1p gkn vin vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: 115 fF in 0.1 ns
+XMCN b1n gkp vip vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * reset: plates and t to vdd with the ties on; t held there in hold (a floating t turns the ties on)
 XMRAP ap prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: 0.2 ns into C_u; every plate, or a carried charge moves t
@@ -344,6 +348,8 @@ XMH1P b0p holdb vb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.5
 XMH2P xp holdb abp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: mid-node junctions cost gain
 XMH3P ap holdg gp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ small, its junctions count in C_x; on holdg: the gate meets a lifted stack
 XMH1N b0n holdb vb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMDP b1p holdb vb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: C_b1's bottom to vb in hold, as C_b0's
+XMDN b1n holdb vb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMH2N xn holdb abn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMH3N an holdg gn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
 

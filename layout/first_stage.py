@@ -498,7 +498,7 @@ P2N = {"vip": "vin", "ap": "an", "abp": "abn", "xp": "xn", "b0p": "b0n", "sap": 
        "sbp": "sbn", "dap": "dan", "dan": "dap", "dapm": "danm", "danb": "dapb",
        "gkp": "gkn", "gtp": "gtn", "bpt": "bnt", "bpb": "bnb", "bppk": "bnpk",
        "bppt": "bnpt", "bpm": "bnm", "bpmt": "bnmt", "fpp": "fpn", "fnp": "fnn",
-       "pgp": "pgn", "gp": "gn", "vop": "von"}
+       "pgp": "pgn", "gp": "gn", "vop": "von", "b1p": "b1n", "b1n": "b1p", "vin": "vip"}
 
 
 def mirrored(devs):
@@ -555,6 +555,7 @@ def residue(layout):
         ("XMBP12", 2, 0.15, 1, "gtp bppt bpm"), ("XMBP13", 3, 0.15, 1, "bpm psb vss"),
         ("XMBP10", 0.6, 0.15, 1, "bppt top vss"), ("XMBP5", 0.6, 0.15, 1, "bppk ps vss"),
         ("XMTAP", 3, 0.15, 1, "abp gkp t"), ("XMTBP", 3, 0.15, 1, "b0p gkp t"),
+        ("XMCN", 2, 0.15, 1, "b1n gkp vip"),
         "tap",
     ]
     nmos_c = [
@@ -573,6 +574,7 @@ def residue(layout):
         ("XMRAP", 2, 0.15, 1, "ap prb vdd"), ("XMRBP", 4, 0.15, 1, "abp prb vdd"),
         ("XMRXP", 8, 0.15, 2, "xp prb vdd"), ("XMRCP", 8, 0.15, 2, "b0p prb vdd"),
         ("XMH2P", 2, 0.15, 1, "xp holdb abp"), ("XMH1P", 2, 0.15, 1, "b0p holdb vb"),
+        ("XMDP", 2, 0.15, 1, "b1p holdb vb"),
         "tap",
         ("well", "bpt", [("XMBP1", 2, 0.15, 1, "bpt gkp vdd"),
                          ("XMBP4", 2, 0.15, 1, "gkp bppk bpt"),
@@ -601,10 +603,10 @@ def residue(layout):
     cols = [
         ("fpp", [("fnp", 12)]), ("fpp", [("fnp", 12)]), ("fpp", [("fnp", 5)]),
         ("xp", [("hold", 7), ("sap", 5)]), ("ap", [("abp", 12)]), ("ap", [("abp", 12)]),
-        ("xp", [("b0p", 12)]), ("xp", [("hold", 2), ("b0p", 10)]),
+        ("xp", [("b1p", 12)]), ("xp", [("hold", 2), ("b1p", 10)]),
         ("ap", [("abp", 12)]), ("ap", [("abp", 12)]), ("xp", [("sbp", 5), ("b0p", 7)]),
         ("xn", [("sbn", 5), ("b0n", 7)]), ("an", [("abn", 12)]), ("an", [("abn", 12)]),
-        ("xn", [("hold", 2), ("b0n", 10)]), ("xn", [("b0n", 12)]),
+        ("xn", [("hold", 2), ("b1n", 10)]), ("xn", [("b1n", 12)]),
         ("an", [("abn", 12)]), ("an", [("abn", 12)]), ("xn", [("hold", 7), ("san", 5)]),
         ("fpn", [("fnn", 5)]), ("fpn", [("fnn", 12)]), ("fpn", [("fnn", 12)]),
     ]
