@@ -104,14 +104,14 @@ XCAP45 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCAP46 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCAP47 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCAP48 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBP1 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_b0 = C_u - C_b1 - 2 C_d - C_l, 7 units
-XCBP2 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBP3 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBP4 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBP5 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBP6 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBP7 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1P1 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_b1, 22 units: samples against the other side's input, so it holds twice the signal and lifts the stack's gain above 2 by C_b1/C_b against the wiring on the gate side
+XCB1P23 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1P24 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1P25 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1P26 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1P27 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1P28 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1P29 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1P1 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_b1 = C_u - 2 C_d - C_l, 29 units: samples against the other side's input, so it holds twice the signal and the stack's gain is 2 + C_b1/C_b before the gate side's wiring
 XCB1P2 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCB1P3 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCB1P4 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
@@ -200,14 +200,14 @@ XCAN45 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCAN46 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCAN47 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCAN48 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBN1 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_b0 = C_u - C_b1 - 2 C_d - C_l, 7 units
-XCBN2 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBN3 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBN4 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBN5 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBN6 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCBN7 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1N1 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_b1, 22 units: samples against the other side's input, so it holds twice the signal and lifts the stack's gain above 2 by C_b1/C_b against the wiring on the gate side
+XCB1N23 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1N24 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1N25 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1N26 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1N27 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1N28 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1N29 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1N1 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_b1 = C_u - 2 C_d - C_l, 29 units: samples against the other side's input, so it holds twice the signal and the stack's gain is 2 + C_b1/C_b before the gate side's wiring
 XCB1N2 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCB1N3 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCB1N4 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
@@ -324,31 +324,25 @@ XDUM72 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 
 * bottom plates of both sides on the floating node t while sampling
 XMTAP t gkp abp vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 3 um: 300 ohm, 4 fC of channel into the plate
-XMTBP t gkp b0p vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XMTAN t gkn abn vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMTBN t gkn b0n vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
 * cross-sampled slices: C_b1's bottom on the other side's input while sampling, through a switch
 * on that side's tie gate, so it opens with the ties (bottom-plate sampling); driven, so no reset
-XMCP b1p gkn vin vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: 115 fF in 0.1 ns
-XMCN b1n gkp vip vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMCP b1p gkn vin vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 3 um, as the ties: 150 fF tracks the input through it
+XMCN b1n gkp vip vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * reset: plates and t to vdd with the ties on; t held there in hold (a floating t turns the ties on)
 XMRAP ap prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: 0.2 ns into C_u; every plate, or a carried charge moves t
 XMRBP abp prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 4 um off the gate node: 0.1 ns
 XMRXP xp prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 8 um: C_b0 resets through two switches in series, 2RC 0.15 ns
-XMRCP b0p prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMRAN an prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMRBN abn prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMRXN xn prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMRCN b0n prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMRT t top vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: t held in reset and hold, the ties already on
 
 * hold: C_b0 bottom to vb, C_b top to C_a bottom, C_a top to the gate
-XMH1P b0p holdb vb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: 0.1 ns into C_b0
 XMH2P xp holdb abp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: mid-node junctions cost gain
 XMH3P ap holdg gp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ small, its junctions count in C_x; on holdg: the gate meets a lifted stack
-XMH1N b0n holdb vb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMDP b1p holdb vb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: C_b1's bottom to vb in hold, as C_b0's
+XMDP b1p holdb vb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: 0.1 ns into C_b1
 XMDN b1n holdb vb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMH2N xn holdb abn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMH3N an holdg gn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
