@@ -54,40 +54,51 @@ XMSXP xp gtp vip vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 
 XMSAN an gtn vin vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMSXN xn gtn vin vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* sampling capacitors, unit 250 fF: gain 1.70 at ff_hot needs C_x under C_u/20
+* sampling capacitors, unit 250 fF (48 units of 5.24 fF drawn): gain 1.70 at ff_hot needs C_x under C_u/20
 XCAP ap abp sky130_fd_pr__cap_mim_m3_1 W=10.992 L=10.992 $ C_a
-XCBP xp b0p sky130_fd_pr__cap_mim_m3_1 W=8.472 L=8.472 $ C_b0 = C_u - 2 C_d - C_l
+XCB1P xp b1p sky130_fd_pr__cap_mim_m3_1 W=7.905 L=7.905 $ C_b1 = C_u - 2 C_d - C_l (25 units), on the other side's input while sampling: it holds twice the signal, so the stack's gain is 2 + C_b1/C_b before the gate side's wiring
 XCDAP xp sap sky130_fd_pr__cap_mim_m3_1 W=3.438 L=3.438 $ C_d = 0.105 C_u
 XCDBP xp sbp sky130_fd_pr__cap_mim_m3_1 W=3.438 L=3.438
-XCUP xp hold sky130_fd_pr__cap_mim_m3_1 W=4.687 L=4.687 $ C_l = 0.19 C_u, 0 to vdd at hold start: lifts the stack so that vb stays 60 mV under vdd against the offset of t
+XCUP xp hold sky130_fd_pr__cap_mim_m3_1 W=5.649 L=5.649 $ C_l = 0.27 C_u (13 units), 0 to vdd at hold start lifts the stack; 4 units more than before, taken from C_b1 to bring the gain under 1.9 at ss_hot
 XCAN an abn sky130_fd_pr__cap_mim_m3_1 W=10.992 L=10.992
-XCBN xn b0n sky130_fd_pr__cap_mim_m3_1 W=8.472 L=8.472
+XCB1N xn b1n sky130_fd_pr__cap_mim_m3_1 W=7.905 L=7.905
 XCDAN xn san sky130_fd_pr__cap_mim_m3_1 W=3.438 L=3.438
 XCDBN xn sbn sky130_fd_pr__cap_mim_m3_1 W=3.438 L=3.438
-XCUN xn hold sky130_fd_pr__cap_mim_m3_1 W=4.687 L=4.687
+XCUN xn hold sky130_fd_pr__cap_mim_m3_1 W=5.649 L=5.649
 
 * bottom plates of both sides on the floating node t while sampling
 XMTAP t gkp abp vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 3 um: 300 ohm, 4 fC of channel into the plate
-XMTBP t gkp b0p vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XMTAN t gkn abn vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMTBN t gkn b0n vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
+
+* cross-sampled slices: C_b1's bottom on the other side's input while sampling, through a switch
+* on that side's tie gate, so it opens with the ties (bottom-plate sampling); driven, so no reset
+XMCP b1p gkn vin vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 3 um, as the ties: 150 fF tracks the input through it
+XMCN b1n gkp vip vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * reset: plates and t to vdd with the ties on; t held there in hold (a floating t turns the ties on)
 XMRAP ap prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: 0.2 ns into C_u; every plate, or a carried charge moves t
 XMRBP abp prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 4 um off the gate node: 0.1 ns
-XMRXP xp prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 8 um: C_b0 resets through two switches in series, 2RC 0.15 ns
-XMRCP b0p prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMRXP xp prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 8 um: C_b (250 fF) to vdd within the reset
 XMRAN an prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMRBN abn prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMRXN xn prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMRCN b0n prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMRT t top vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: t held in reset and hold, the ties already on
 
-* hold: C_b0 bottom to vb, C_b top to C_a bottom, C_a top to the gate
-XMH1P b0p holdb vb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: 0.1 ns into C_b0
+* pull on t: t floats with the C_a bottom plates while sampling, and their plate metal, reset at vdd,
+* lifts it; topb = NAND(prb, holdb) falls once the reset has let the plates go and takes that charge
+* back, and rises only as hold starts, after the ties have opened
+XTBN1 topb prb tbm vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um, two in series: topb falls over about 1 ns, after the reset switches are off
+XTBN2 tbm holdb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XTBP1 topb prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um: topb back at vdd within the hold, t held by XMRT meanwhile
+XTBP2 topb holdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XCCP t topb sky130_fd_pr__cap_mim_m3_1 W=5.42 L=5.42 $ C_t, 12 units a side (63 fF): its plate falling from vdd to 0 once sampling has begun pulls t down, +8 mV of hold level a unit (extracted, tt)
+XCCN t topb sky130_fd_pr__cap_mim_m3_1 W=5.42 L=5.42
+
+* hold: C_b1 bottom to vb, C_b top to C_a bottom, C_a top to the gate
+XMDP b1p holdb vb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: 0.1 ns into C_b1
 XMH2P xp holdb abp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: mid-node junctions cost gain
 XMH3P ap holdg gp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ small, its junctions count in C_x; on holdg: the gate meets a lifted stack
-XMH1N b0n holdb vb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMDN b1n holdb vb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMH2N xn holdb abn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMH3N an holdg gn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
 

@@ -107,11 +107,11 @@ XCAP48 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCB1P23 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCB1P24 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCB1P25 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1P26 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1P27 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1P28 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1P29 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1P1 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_b1 = C_u - 2 C_d - C_l, 29 units: samples against the other side's input, so it holds twice the signal and the stack's gain is 2 + C_b1/C_b before the gate side's wiring
+XCUP10 xp hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCUP11 xp hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCUP12 xp hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCUP13 xp hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1P1 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_b1 = C_u - 2 C_d - C_l, 25 units: samples against the other side's input, so it holds twice the signal and the stack's gain is 2 + C_b1/C_b before the gate side's wiring
 XCB1P2 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCB1P3 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCB1P4 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
@@ -143,7 +143,7 @@ XCDBP2 xp sbp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCDBP3 xp sbp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCDBP4 xp sbp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCDBP5 xp sbp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCUP1 xp hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_l = 0.19 C_u, 9 units: 0 to vdd at hold start lifts the stack so that vb stays 60 mV under vdd against the offset of t
+XCUP1 xp hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_l = 0.27 C_u, 13 units: 0 to vdd at hold start lifts the stack; 4 units more than C_b0's stack needed, taken from C_b1 to bring the gain under 1.9 at ss_hot
 XCUP2 xp hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCUP3 xp hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCUP4 xp hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
@@ -203,11 +203,11 @@ XCAN48 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCB1N23 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCB1N24 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCB1N25 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1N26 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1N27 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1N28 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1N29 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1N1 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_b1 = C_u - 2 C_d - C_l, 29 units: samples against the other side's input, so it holds twice the signal and the stack's gain is 2 + C_b1/C_b before the gate side's wiring
+XCUN10 xn hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCUN11 xn hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCUN12 xn hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCUN13 xn hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCB1N1 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_b1 = C_u - 2 C_d - C_l, 25 units: samples against the other side's input, so it holds twice the signal and the stack's gain is 2 + C_b1/C_b before the gate side's wiring
 XCB1N2 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCB1N3 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCB1N4 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
@@ -249,7 +249,7 @@ XCUN7 xn hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCUN8 xn hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCUN9 xn hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 * dummy ring around the array, both plates on vss
-XDUM1 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ 72 units: ring of 24 x 14 sites
+XDUM1 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ 76 units: ring of 26 x 14 sites
 XDUM2 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XDUM3 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XDUM4 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
@@ -321,6 +321,10 @@ XDUM69 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XDUM70 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XDUM71 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XDUM72 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM73 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM74 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM75 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XDUM76 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 
 * bottom plates of both sides on the floating node t while sampling
 XMTAP t gkp abp vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 3 um: 300 ohm, 4 fC of channel into the plate
@@ -338,6 +342,37 @@ XMRAN an prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 
 XMRBN abn prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMRXN xn prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMRT t top vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: t held in reset and hold, the ties already on
+* pull on t: t floats with the C_a bottom plates while sampling, and their plate metal, reset at vdd,
+* lifts it; topb = NAND(prb, holdb) falls once the reset has let the plates go and takes that charge
+* back, and rises only as hold starts, after the ties have opened
+XTBN1 topb prb tbm vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um, two in series: topb falls over about 1 ns, after the reset switches are off
+XTBN2 tbm holdb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XTBP1 topb prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um: topb back at vdd within the hold, t held by XMRT meanwhile
+XTBP2 topb holdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XCCP1 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_t, 24 units in two columns at the array's centre: its plate falling from vdd to 0 once sampling has begun pulls t down, +8 mV of hold level a unit (extracted, tt)
+XCCP2 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCCP3 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCCP4 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCCP5 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCCP6 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCCP7 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCCP8 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCCP9 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCCP10 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCCP11 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCCP12 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCCN1 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCCN2 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCCN3 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCCN4 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCCN5 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCCN6 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCCN7 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCCN8 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCCN9 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCCN10 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCCN11 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCCN12 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 
 * hold: C_b0 bottom to vb, C_b top to C_a bottom, C_a top to the gate
 XMH2P xp holdb abp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: mid-node junctions cost gain

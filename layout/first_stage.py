@@ -563,6 +563,7 @@ def residue(layout):
         ("XIH2N", 6, 0.15, 2, "hold holdb vss"), ("XIH1N", 4, 0.15, 1, "holdb ph vss"),
         ("XIS2N", 1, 0.15, 1, "psd psb vss"), ("XIS1N", 4, 0.5, 1, "psb ps vss"),
         ("XNTN1", 4, 0.15, 1, "top psb vss"), ("XNTN2", 1, 0.15, 1, "top pr vss"),
+        ("XTBN1", 1, 0.15, 1, "topb prb tbm"), ("XTBN2", 1, 0.15, 1, "tbm holdb vss"),
         ("XIRN", 4, 0.15, 1, "prb pr vss"),
     ]
     # pmos, bodies on vdd, outer end first; the boot pmos in an n-well on the boot node
@@ -589,6 +590,7 @@ def residue(layout):
         ("XNTP1", 4, 0.15, 1, "ntm psb vdd"), ("XNTP2", 4, 0.15, 1, "top pr ntm"),
         "tap",
         ("XIRP", 8, 0.15, 2, "prb pr vdd"), ("XMRT", 2, 0.15, 1, "t top vdd"),
+        ("XTBP1", 1, 0.15, 1, "topb prb vdd"), ("XTBP2", 1, 0.15, 1, "topb holdb vdd"),
     ]
 
     # the sampling switches and ties turned over: their plates' columns end one channel up
@@ -603,10 +605,11 @@ def residue(layout):
     cols = [
         ("fpp", [("fnp", 12)]), ("fpp", [("fnp", 12)]), ("fpp", [("fnp", 5)]),
         ("xp", [("hold", 7), ("sap", 5)]), ("ap", [("abp", 12)]), ("ap", [("abp", 12)]),
-        ("xp", [("b1p", 12)]), ("xp", [("hold", 2), ("b1p", 10)]),
+        ("xp", [("b1p", 12)]), ("xp", [("hold", 6), ("b1p", 6)]),
         ("ap", [("abp", 12)]), ("ap", [("abp", 12)]), ("xp", [("sbp", 5), ("b1p", 7)]),
+        ("t", [("topb", 12)]), ("t", [("topb", 12)]),
         ("xn", [("sbn", 5), ("b1n", 7)]), ("an", [("abn", 12)]), ("an", [("abn", 12)]),
-        ("xn", [("hold", 2), ("b1n", 10)]), ("xn", [("b1n", 12)]),
+        ("xn", [("hold", 6), ("b1n", 6)]), ("xn", [("b1n", 12)]),
         ("an", [("abn", 12)]), ("an", [("abn", 12)]), ("xn", [("hold", 7), ("san", 5)]),
         ("fpn", [("fnn", 5)]), ("fpn", [("fnn", 12)]), ("fpn", [("fnn", 12)]),
     ]

@@ -673,6 +673,24 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   abp and ap forward-bias into their n-well and clip the higher side, more at ff_hot. Not
   adopted; the hold level has to come from a lower t (less fixed capacitance on the floating
   bottom plates), not from a larger lift.
+- **Gain of the drawn stage short by the gate side's wiring (not reachable by layout alone).**
+  A charge model of the hold phase (mid node, gate node and PMOS gate, the extracted
+  couplings placed by how far each plate moves between sampling and hold) puts the extracted
+  cell at 0.84 of the schematic's gain (measured 1.486 / 1.74 = 0.85 at tt): the gate side
+  (ap 25 fF off its own plate, pgp 9 fF to fixed nets, which C_L puts on the gate almost
+  whole) costs about 9%, the mid node (abp 28 fF) 2%, and the rest is the schematic's own
+  C_x and follower. Taking all of that wiring away would only give the schematic's figures,
+  1.74 at tt and 1.685 at ff_hot, already under 1.70 there; C_u 350 fF and C_L 300 fF
+  together give +7% on the model. Fix: C_b0 samples against the other side's input (C_b1),
+  so it holds twice the signal and the stack's gain is 2 + C_b1/C_b before the gate side's
+  losses; its bottom switch runs on the other side's tie gate, so it opens with the ties.
+- **C_b1 22 units: ff_hot short.** With 22 of C_b0's 29 units cross-sampled, `signoff sim
+  signoff/adc.toml stage_gain` on the extracted cell: gain1 1.743 at tt, 1.678 at ff_hot, and
+  20-24 mV of output offset (the remaining C_b0 on t, 7 units, and its wiring differ between
+  the sides). Fix: all of C_b0 cross-sampled, its tie, reset and hold switches removed.
+- **C_b1 29 units: ss_hot over.** gain1 1.862 at tt, 1.770 at ff_hot, 1.897 at ss_cold and
+  1.903 at ss_hot (limit 1.9), output offset under 1 mV; hold level -220 to -232 mV. Fix: 26
+  units cross-sampled, 3 moved to the lift (next note).
 
 ## Characterisation decks
 
