@@ -91,8 +91,8 @@ XTBN1 topb prb tbm vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.5
 XTBN2 tbm holdb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XTBP1 topb prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um: topb back at vdd within the hold, t held by XMRT meanwhile
 XTBP2 topb holdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XCCP t topb sky130_fd_pr__cap_mim_m3_1 W=5.42 L=5.42 $ C_t, 12 units a side (63 fF): its plate falling from vdd to 0 once sampling has begun pulls t down, +8 mV of hold level a unit (extracted, tt)
-XCCN t topb sky130_fd_pr__cap_mim_m3_1 W=5.42 L=5.42
+XCCP t topb sky130_fd_pr__cap_mim_m3_1 W=5.186 L=5.186 $ C_t, 11 units a side (58 fF): its plate falling from vdd to 0 once sampling has begun pulls t down, +8 mV of hold level a unit (extracted, tt)
+XCCN t topb sky130_fd_pr__cap_mim_m3_1 W=5.186 L=5.186
 
 * hold: C_b1 bottom to vb, C_b top to C_a bottom, C_a top to the gate
 XMDP b1p holdb vb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: 0.1 ns into C_b1

@@ -349,7 +349,7 @@ XTBN1 topb prb tbm vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.5
 XTBN2 tbm holdb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XTBP1 topb prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um: topb back at vdd within the hold, t held by XMRT meanwhile
 XTBP2 topb holdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XCCP1 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_t, 24 units in two columns at the array's centre: its plate falling from vdd to 0 once sampling has begun pulls t down, +8 mV of hold level a unit (extracted, tt)
+XCCP1 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_t, 22 units in two columns at the array's centre: its plate falling from vdd to 0 once sampling has begun pulls t down, +8 mV of hold level a unit (extracted, tt)
 XCCP2 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCCP3 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCCP4 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
@@ -360,7 +360,6 @@ XCCP8 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCCP9 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCCP10 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCCP11 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCCP12 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCCN1 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCCN2 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCCN3 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
@@ -372,7 +371,6 @@ XCCN8 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCCN9 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCCN10 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCCN11 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCCN12 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 
 * hold: C_b0 bottom to vb, C_b top to C_a bottom, C_a top to the gate
 XMH2P xp holdb abp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: mid-node junctions cost gain
