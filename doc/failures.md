@@ -689,8 +689,31 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   20-24 mV of output offset (the remaining C_b0 on t, 7 units, and its wiring differ between
   the sides). Fix: all of C_b0 cross-sampled, its tie, reset and hold switches removed.
 - **C_b1 29 units: ss_hot over.** gain1 1.862 at tt, 1.770 at ff_hot, 1.897 at ss_cold and
-  1.903 at ss_hot (limit 1.9), output offset under 1 mV; hold level -220 to -232 mV. Fix: 26
-  units cross-sampled, 3 moved to the lift (next note).
+  1.903 at ss_hot (limit 1.9), output offset under 1 mV; hold level -220 to -232 mV. Fix: 25
+  units cross-sampled, 4 moved to the lift (C_l 13 units), and t pulled down (next notes).
+- **Hold level -224 mV with C_b0 gone: t still lifted by the plate metal.** With C_b0 gone the
+  hold level no longer doubles t, but C_a still stores vip - t, and t floats on the C_a bottom
+  plates, whose 85 fF of metal to fixed nets (reset at vdd) lift it about 110 mV over the
+  schematic's. A larger lift is ruled out (note above). Fix: C_t, unit capacitors from t to a
+  node that falls from vdd to 0 once the reset has let t go, taking that charge back.
+- **C_t on an inverter of top, weak PMOS (L = 1 um): short of its pull.** 14 units gave -114 mV
+  at tt; 24 units -55 mV at tt and -89 mV at ss_hot (stage_gain, extracted), under the
+  +8-14 mV a unit expected: the 0.42/1 um PMOS (about 20 uA) could not bring 150 fF back to vdd
+  within the hold, so topb fell by less each cycle. Fix: PMOS at L = 0.15 um.
+- **C_t on an inverter of top, fast PMOS: output offset.** Hold level +42 mV at tt and +71 mV at
+  ss_hot, gain1 1.811 and 1.878, but 13 mV of output offset at code 0: topb now rose as top
+  fell, while the ties were opening. Fix: topb = NAND(prb, holdb), falling after the reset and
+  rising only as hold starts. Hold level +23 mV at tt, gain1 1.814.
+- **Output offset of 36-39 mV at code 0 with t pulled down (not fixed).** With C_t driven by
+  NAND(prb, holdb), stage_gain on the extracted cell at tt reads z1 = +39 mV (C_t in two
+  columns at the array's centre) and +36 mV (one column at each outer end), against 0.4 mV
+  without C_t; 16 mV and -13 mV with the two inverter drives above. The couplings that differ
+  between the sides change with the placement (abn-bnpt 1.7 fF against abp-bppt 0.1 fF at the
+  centre, topb-xp 2.6 fF against topb-xn 0.4 fF at the ends), the offset does not, so it
+  follows t's level at the sampling instant rather than one coupling; the channel router does
+  not draw the N side as the P side's mirror image, and the cause is not isolated. The
+  converter fits a stage offset; no row limits it. Next: measure it on the schematic with the
+  extracted wiring (which now carries those couplings), and draw the N side as a mirror.
 
 ## Characterisation decks
 
