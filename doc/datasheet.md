@@ -5,8 +5,9 @@ open-loop source-follower residue amplifiers and a 3-bit flash; digital stage we
 Every figure below is a simulation and names its run. The comparator is drawn, and every
 bench of the converter simulates its extracted layout; every other block is simulated as a
 schematic with estimated wire loads. The first residue stage is drawn too; its extracted cell
-meets the residue HD3 row at every corner but gives 0.78-0.85 of the schematic's residue, so the
-converter keeps its schematic. No figure comes from the model, which is not built yet.
+meets the residue HD3 row and holds a stage gain of 1.725-1.886 at every corner, but the converter
+still simulates its schematic, which carries the drawn cell's wiring as estimates from its
+extraction. No figure comes from the model, which is not built yet.
 
 ## Conditions
 
@@ -112,29 +113,43 @@ clean-clone CI run of commit 626a880); `doc/plot_loops.py` draws it from that be
 | cell | area (um2) | DRC | LVS | extracted |
 |---|---|---|---|---|
 | comparator | 880 | zero errors | match | meets its rows at every corner |
-| stage1_residue | 14,299 | zero errors | match (against its drawn-structure netlist) | residue HD3 met at every corner; residue 0.78-0.85 of the schematic's |
+| stage1_residue | 14,512 | zero errors | match (against its drawn-structure netlist) | residue HD3 and stage gain met at every corner; 34-47 mV of output offset at code 0 |
 
 From the clean-clone CI run of `signoff run signoff/first_stage.toml` (commit 626a880; SIGNOFF
-PASS), each drawn cell alone on its extracted layout:
+PASS), the drawn comparator alone on its extracted layout (the first residue stage has changed
+since; its figures follow):
 
 | row | unit | netlist | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
 | drawn_comparator_decision | ns | layout | 0.8036 | 1.092 | 1.066 | 0.6562 |
-| drawn_residue_hd3 | dBc | layout | -69.27 | -67.85 | -66.02 | -63.55 |
 
 The comparator's input and threshold pairs are interdigitated in common centroid with dummies
 at the row ends, and its latch pairs are matched units. The first residue stage is placed by
 function: each side, mirrored about the phase drivers at the centre, runs from its boot devices
-and switches through its DAC slices and flying-capacitor switches to its follower, with C_L
-straight above the follower (gate nets 1.75 fF off their own plates, against 2). Its sampling,
-DAC, lift and level-shift capacitors come from one 5.24 fF MIM unit in common centroid with
-dummies, and its NMOS followers sit in one deep n-well; its phase and boot drivers are sized
-for the wire they drive, and each side's sampling columns lie over its own half of the array.
-It meets the residue HD3 row at every corner on extraction, but its extracted residue is
-0.235-0.256 V where the schematic's is 0.30 V: with the drawn stage 1 in the converter's
-`stage_gain` deck its gain is 1.45 at tt and its hold level 0.27 V low, from the capacitor
-array's own plate metal on the stack's nodes (`signoff sim` runs of the extracted cell;
-`doc/failures.md`, residue stage layout). The converter keeps the schematic of this cell.
+and switches through its DAC slices to its follower, with C_L straight above the follower and
+the flying capacitor's switch onto the PMOS gate beside it (gate nets 1.8 fF off their own
+plates, against 2; pgp 12.8 fF). Its sampling, DAC, lift, level-shift and t-pull capacitors come
+from one 5.24 fF MIM unit in common centroid with dummies, and its NMOS followers sit in one deep
+n-well. The array's plate metal and the gate side's wiring cost about 15% of the stage's gain
+(ap 25 fF off its own plate, the C_a bottom plates 28 fF), which no placement takes back, so C_b
+samples against the other side's input (C_b1, 25 units): it holds twice the signal and the
+stack's gain is 2 + C_b1/C_b before those losses. The C_a bottom plates' metal, reset at vdd,
+lifts t while it floats; C_t (22 units on t) takes that charge back once the reset has let t go.
+The figures below are `signoff sim` runs of this cell's layout as committed (the drawn stage 1
+put in signoff/adc.toml for the run only), not a CI run:
+
+| figure | bench and configuration | netlist | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| residue HD3 (dBc) | residue_hd3, first_stage.toml | layout | -72.18 | -67.65 | -64.22 | -62.80 |
+| stage-1 gain | stage_gain, adc.toml | layout | 1.814 | 1.886 | 1.881 | 1.725 |
+| stage-1 hold level (mV) | stage_gain, adc.toml | layout | +10.9 | +48.2 | +56.0 | -15.0 |
+| stage-1 output offset at code 0 (mV) | stage_gain, adc.toml | layout | 39.3 | 33.5 | 34.2 | 46.7 |
+| stage-1 gain | stage_gain, adc.toml | schematic with the wiring estimates | 1.796 | | | |
+| stage-1 hold level (mV) | stage_gain, adc.toml | schematic with the wiring estimates | +51.0 | | | |
+
+At tt on the layout, `residue_settling` settles in 2.61 ns (limit 5). The output offset comes
+with the pull on t and is reproduced by the schematic with the wiring estimates (47.7 mV at tt);
+its cause is not isolated yet (`doc/failures.md`, residue stage layout).
 
 ![comparator layout](comparator_layout.png)
 
