@@ -714,6 +714,13 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   not draw the N side as the P side's mirror image, and the cause is not isolated. The
   converter fits a stage offset; no row limits it. Next: measure it on the schematic with the
   extracted wiring (which now carries those couplings), and draw the N side as a mirror.
+- **follower_headroom cannot judge an extracted stage 1 (not fixed).** `signoff sim
+  signoff/adc.toml follower_headroom --corner tt` with the drawn stage 1 stopped at its first
+  measure: the deck reads the followers' V_DSAT and drain current by device name
+  (@m.x1.xmfnp...), which the extracted netlist does not keep, so follower_vds_margin,
+  junction_forward and the follower current rows were not measured on the drawn cell. Next: read
+  stage 1's follower current through its supply as residue_settling does, and its headroom from
+  node voltages against a V_DSAT taken from the schematic stage beside it.
 
 ## Characterisation decks
 
