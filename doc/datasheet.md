@@ -144,10 +144,13 @@ put in signoff/adc.toml for the run only), not a CI run:
 | stage-1 gain | stage_gain, adc.toml | layout | 1.814 | 1.886 | 1.881 | 1.725 |
 | stage-1 hold level (mV) | stage_gain, adc.toml | layout | +10.9 | +48.2 | +56.0 | -15.0 |
 | stage-1 output offset at code 0 (mV) | stage_gain, adc.toml | layout | 39.3 | 33.5 | 34.2 | 46.7 |
-| stage-1 gain | stage_gain, adc.toml | schematic with the wiring estimates | 1.796 | | | |
-| stage-1 hold level (mV) | stage_gain, adc.toml | schematic with the wiring estimates | +51.0 | | | |
+| stage-1 gain | stage_gain, adc.toml | schematic with the wiring estimates | 1.796 | | 1.841 | 1.722 |
+| stage-1 hold level (mV) | stage_gain, adc.toml | schematic with the wiring estimates | +51.0 | | +77.6 | +42.3 |
+| stage-1 output offset at code 0 (mV) | stage_gain, adc.toml | schematic with the wiring estimates | 47.7 | | 43.8 | 53.5 |
 
-At tt on the layout, `residue_settling` settles in 2.61 ns (limit 5). The output offset comes
+At tt on the layout, `residue_settling` settles in 2.61 ns (limit 5) and `residue_hd3` (adc.toml)
+reads -72.18 dBc; `follower_headroom` cannot read the extracted followers yet (it probes them by
+device name). The output offset comes
 with the pull on t and is reproduced by the schematic with the wiring estimates (47.7 mV at tt);
 its cause is not isolated yet (`doc/failures.md`, residue stage layout).
 
