@@ -704,16 +704,20 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   ss_hot, gain1 1.811 and 1.878, but 13 mV of output offset at code 0: topb now rose as top
   fell, while the ties were opening. Fix: topb = NAND(prb, holdb), falling after the reset and
   rising only as hold starts. Hold level +23 mV at tt, gain1 1.814.
-- **Output offset of 36-39 mV at code 0 with t pulled down (not fixed).** With C_t driven by
-  NAND(prb, holdb), stage_gain on the extracted cell at tt reads z1 = +39 mV (C_t in two
-  columns at the array's centre) and +36 mV (one column at each outer end), against 0.4 mV
-  without C_t; 16 mV and -13 mV with the two inverter drives above. The couplings that differ
-  between the sides change with the placement (abn-bnpt 1.7 fF against abp-bppt 0.1 fF at the
-  centre, topb-xp 2.6 fF against topb-xn 0.4 fF at the ends), the offset does not, so it
-  follows t's level at the sampling instant rather than one coupling; the channel router does
-  not draw the N side as the P side's mirror image, and the cause is not isolated. The
-  converter fits a stage offset; no row limits it. Next: measure it on the schematic with the
-  extracted wiring (which now carries those couplings), and draw the N side as a mirror.
+- **Output offset of 34-47 mV at code 0 from wiring that differs between the sides (not
+  fixed).** With C_t in two columns at the array's centre, stage_gain on the extracted cell reads
+  z1 = +39 mV at tt (+36 mV with one C_t column at each outer end, +42 mV with the C_a bottom
+  plates kept clear of other nets' columns), against 0.4 mV on the layout before the C_t columns.
+  On the schematic carrying the extracted wiring (`signoff sim signoff/adc.toml stage_gain
+  --corner tt`, stage 1 schematic): 47.7 mV; 47.2 mV with C_t shrunk to 1 um (hold level -90 mV),
+  0.0 mV with no wiring estimates (gain 2.172, hold level +348 mV). So the offset is the wiring,
+  not the pull on t: the C_t columns moved both halves of the array by a column, and the channel
+  router, which does not draw the N side as the P side's mirror image, now gives the sides
+  different couplings on the stack's nodes: hold (the lift, 0 to vdd in hold) to xp 7.96 fF and
+  to xn 6.46 fF, sbp-xp 5.0 fF and sbn-xn 3.0 fF, gkn-xn 1.7 fF and gkp-xp 0.3 fF, abn-bnpt
+  0.9-1.7 fF and abp-bppt 0.1 fF. The converter fits a stage offset and no row limits it; it
+  takes about a quarter of the comparators' redundancy. Next: route the N side as the P side's
+  mirror image (columns and tracks placed for one side and reflected).
 - **follower_headroom cannot judge an extracted stage 1 (not fixed).** `signoff sim
   signoff/adc.toml follower_headroom --corner tt` with the drawn stage 1 stopped at its first
   measure: the deck reads the followers' V_DSAT and drain current by device name
