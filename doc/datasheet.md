@@ -151,8 +151,9 @@ put in signoff/adc.toml for the run only), not a CI run:
 At tt on the layout, `residue_settling` settles in 2.61 ns (limit 5) and `residue_hd3` (adc.toml)
 reads -72.18 dBc; `follower_headroom` cannot read the extracted followers yet (it probes them by
 device name). The output offset comes
-with the pull on t and is reproduced by the schematic with the wiring estimates (47.7 mV at tt);
-its cause is not isolated yet (`doc/failures.md`, residue stage layout).
+from wiring that differs between the two sides: the schematic gives it with the extracted wiring
+(47.7 mV at tt) and not without (0.0 mV); the router does not yet draw the N side as the P side's
+mirror image (`doc/failures.md`, residue stage layout).
 
 ![comparator layout](comparator_layout.png)
 
