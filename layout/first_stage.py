@@ -301,11 +301,13 @@ def capm_unit(c, x, y, size=UNIT):
     c.box("m4", x0 + 0.05, y0 + 0.05, x0 + size - 0.05, y0 + size - 0.05)
 
 
-def cap_column(c, x, y0, top, groups, ypin, ytop, pins, size=UNIT, tie=None):
+def cap_column(c, x, y0, top, groups, ypin, ytop, pins, size=UNIT, tie=None, mirror=False):
     """units stacked from y0, groups (net, count) bottom up on one plate each: the first
     leaves down, the second up over the column and back down in metal 2 beside it; the
-    tops by a metal-4 strap to a pin, or down to tie (a metal-4 bar's y)"""
+    tops by a metal-4 strap to a pin, or down to tie (a metal-4 bar's y). mirror draws the
+    column reflected left to right (pins and lane on the other side), for the N half"""
     plate, r = size + 0.28, 0
+    ex = x + plate - 0.5 if mirror else x          # the plate's pin and riser edge
     for k, (net, n) in enumerate(groups):
         ya = y0 + r * PX
         yb = ya + (n - 1) * PX + plate
@@ -313,25 +315,29 @@ def cap_column(c, x, y0, top, groups, ypin, ytop, pins, size=UNIT, tie=None):
         for i in range(n):
             capm_unit(c, x, ya + i * PX, size)
         if k == 0:
-            c.box("m3", x, ypin, x + 0.5, ya)
-            stack(c, x + 0.25, ypin)
-            pins.append((net, x + 0.25, ypin, "cap"))
+            c.box("m3", ex, ypin, ex + 0.5, ya)
+            stack(c, ex + 0.25, ypin)
+            pins.append((net, ex + 0.25, ypin, "cap"))
         else:
-            lx = x + plate + 0.6
-            c.box("m3", x, yb, x + 0.5, ytop + 0.25)
-            square(c, "via2", x + 0.25, ytop, 0.2)
-            c.box("m2", x + 0.065, ytop - 0.14, lx + 0.14, ytop + 0.14)
+            lx = x - 0.6 if mirror else x + plate + 0.6
+            c.box("m3", ex, yb, ex + 0.5, ytop + 0.25)
+            square(c, "via2", ex + 0.25, ytop, 0.2)
+            if mirror:
+                c.box("m2", lx - 0.14, ytop - 0.14, ex + 0.435, ytop + 0.14)
+            else:
+                c.box("m2", ex + 0.065, ytop - 0.14, lx + 0.14, ytop + 0.14)
             c.box("m2", lx - 0.14, ypin, lx + 0.14, ytop + 0.14)
             via1(c, lx, ypin)
             pins.append((net, lx, ypin, "cap"))
         r += n
     ytip = y0 + (r - 1) * PX + 0.19 + size
+    sx = x + plate - 1.2 if mirror else x + 1.2    # the top strap's centre
     if tie is None:
-        c.box("m4", x + 0.9, ypin, x + 1.5, ytip)
-        stack(c, x + 1.2, ypin, top=True)
-        pins.append((top, x + 1.2, ypin, "cap"))
+        c.box("m4", sx - 0.3, ypin, sx + 0.3, ytip)
+        stack(c, sx, ypin, top=True)
+        pins.append((top, sx, ypin, "cap"))
     else:
-        c.box("m4", x + 0.9, tie - 0.2, x + 1.5, ytip)
+        c.box("m4", sx - 0.3, tie - 0.2, sx + 0.3, ytip)
 
 
 def dummy_ring(c, xl, xr, yb, yt, ys, pins, cuts=()):
@@ -830,7 +836,10 @@ def residue(layout):
         xa = g["xc"] - len(cols) * PX / 2
         xl = xa - PX
         for k, (top, groups) in enumerate(cols):
-            cap_column(cc, xa + k * PX, y0, top, groups, ypin, ytop, pins["D"])
+            # the N half drawn as the P half's reflection, so that its plates meet the same
+            # neighbours and its lanes run on the same side of their own columns
+            cap_column(cc, xa + k * PX, y0, top, groups, ypin, ytop, pins["D"],
+                       mirror=k >= len(cols) // 2)
         xr = xa + len(cols) * PX
         g["nd"] = dummy_ring(cc, xl, xr, y_rb, y_rt, [y0 + r * PX for r in range(nrows)],
                              pins["D"])
