@@ -87,9 +87,9 @@ XMRT t top vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd
 * pull on t: t floats with the C_a bottom plates while sampling, and their plate metal, reset at vdd,
 * lifts it; topb = NAND(prb, holdb) falls once the reset has let the plates go and takes that charge
 * back, and rises only as hold starts, after the ties have opened
-XTBN1 topb prb tbm vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um, two in series: topb falls over about 1 ns, after the reset switches are off
+XTBN1 topb prb tbm vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um, two in series: a slow fall (about 1 ns, estimated), after the reset switches are off
 XTBN2 tbm holdb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XTBP1 topb prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um: topb back at vdd within the hold, t held by XMRT meanwhile
+XTBP1 topb prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um: topb back at vdd within the hold (estimated), t held by XMRT meanwhile
 XTBP2 topb holdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XCCP t topb sky130_fd_pr__cap_mim_m3_1 W=5.186 L=5.186 $ C_t, 11 units a side (58 fF): its plate falling from vdd to 0 once sampling has begun pulls t down, +8 mV of hold level a unit (extracted, tt)
 XCCN t topb sky130_fd_pr__cap_mim_m3_1 W=5.186 L=5.186
@@ -152,14 +152,14 @@ CDWN von vdd 40f
 * (`signoff run signoff/first_stage.toml --only pex`, 1086 fF in all, supply to supply left out):
 * each pair of nets over 1.5 fF as drawn, the rest of each net's to vss. The array's own plate
 * metal (abp-ap, b1p-xp, t-topb) and the gate side (ap, pgp) are what cost gain and hold level
-CE_abn_an abn an 23.91f
-CE_abn_b1n abn b1n 6.49f
+CE_abn_an abn an 24.89f
+CE_abn_b1n abn b1n 6.46f
 CE_abn_bnpt abn bnpt 1.69f
 CE_abn_gkn abn gkn 1.92f
 CE_abn_hold abn hold 1.98f
+CE_abn_san abn san 2.15f
 CE_abn_vdd abn vdd 1.98f
-CE_abn_vss abn vss 8.22f
-CE_abn_xn abn xn 3.10f
+CE_abn_vss abn vss 8.16f
 CE_abp_ap abp ap 24.77f
 CE_abp_b1p abp b1p 6.20f
 CE_abp_gkp abp gkp 1.77f
@@ -168,33 +168,33 @@ CE_abp_sap abp sap 2.12f
 CE_abp_vdd abp vdd 1.59f
 CE_abp_vss abp vss 8.03f
 CE_abp_xp abp xp 4.61f
-CE_an_fnn an fnn 1.67f
-CE_an_sbn an sbn 2.02f
+CE_an_fnn an fnn 1.76f
+CE_an_sbn an sbn 2.19f
 CE_an_vdd an vdd 2.26f
-CE_an_vss an vss 5.63f
-CE_an_xn an xn 7.42f
+CE_an_vss an vss 5.54f
+CE_an_xn an xn 6.30f
 CE_ap_fnp ap fnp 1.58f
 CE_ap_sbp ap sbp 2.15f
 CE_ap_vdd ap vdd 2.25f
 CE_ap_vss ap vss 5.54f
 CE_ap_xp ap xp 6.40f
-CE_b1n_b1p b1n b1p 2.68f
-CE_b1n_hold b1n hold 1.59f
-CE_b1n_sbn b1n sbn 1.74f
-CE_b1n_topb b1n topb 1.87f
+CE_b1n_b1p b1n b1p 2.97f
+CE_b1n_hold b1n hold 1.58f
+CE_b1n_sbn b1n sbn 1.95f
+CE_b1n_topb b1n topb 3.10f
 CE_b1n_vb b1n vb 2.50f
-CE_b1n_vss b1n vss 13.13f
-CE_b1n_xn b1n xn 12.32f
+CE_b1n_vss b1n vss 13.02f
+CE_b1n_xn b1n xn 12.08f
 CE_b1p_hold b1p hold 1.87f
 CE_b1p_ph b1p ph 1.80f
 CE_b1p_sbp b1p sbp 1.94f
 CE_b1p_topb b1p topb 2.02f
 CE_b1p_vb b1p vb 2.50f
-CE_b1p_vss b1p vss 13.01f
+CE_b1p_vss b1p vss 12.59f
 CE_b1p_xp b1p xp 12.27f
 CE_bnb_bnt bnb bnt 1.80f
-CE_bnb_san bnb san 3.77f
-CE_bnb_vss bnb vss 5.82f
+CE_bnb_san bnb san 2.38f
+CE_bnb_vss bnb vss 5.90f
 CE_bnpk_bnpt bnpk bnpt 1.71f
 CE_bnpk_vss bnpk vss 1.90f
 CE_bnpt_vss bnpt vss 2.82f
@@ -221,15 +221,16 @@ CE_danb_vss danb vss 2.24f
 CE_dap_ps dap ps 3.64f
 CE_dap_psb dap psb 5.01f
 CE_dap_vss dap vss 5.14f
-CE_dapb_fnn dapb fnn 4.69f
-CE_dapb_vdd dapb vdd 1.58f
-CE_dapb_vss dapb vss 2.18f
-CE_fnn_fpn fnn fpn 14.56f
-CE_fnn_san fnn san 6.31f
-CE_fnn_vss fnn vss 8.23f
+CE_dapb_fnn dapb fnn 4.18f
+CE_dapb_sbn dapb sbn 1.74f
+CE_dapb_vdd dapb vdd 1.55f
+CE_dapb_vss dapb vss 2.20f
+CE_fnn_fpn fnn fpn 15.00f
+CE_fnn_san fnn san 5.08f
+CE_fnn_vss fnn vss 8.76f
 CE_fnp_fpp fnp fpp 15.60f
 CE_fnp_vss fnp vss 9.74f
-CE_fpn_vss fpn vss 4.90f
+CE_fpn_vss fpn vss 4.50f
 CE_fpp_vss fpp vss 4.49f
 CE_gkn_vss gkn vss 3.80f
 CE_gkn_xn gkn xn 1.64f
@@ -242,14 +243,14 @@ CE_hold_holdg hold holdg 2.28f
 CE_hold_psd hold psd 2.85f
 CE_hold_top hold top 2.13f
 CE_hold_vdd hold vdd 3.79f
-CE_hold_vss hold vss 14.17f
-CE_hold_xn hold xn 6.46f
+CE_hold_vss hold vss 14.22f
+CE_hold_xn hold xn 7.59f
 CE_hold_xp hold xp 7.95f
-CE_holdb_prb holdb prb 3.13f
+CE_holdb_prb holdb prb 3.11f
 CE_holdb_psb holdb psb 3.18f
 CE_holdb_t holdb t 1.72f
 CE_holdb_vdd holdb vdd 5.90f
-CE_holdb_vss holdb vss 7.01f
+CE_holdb_vss holdb vss 6.99f
 CE_holdg_psb holdg psb 1.66f
 CE_holdg_psd holdg psd 3.78f
 CE_holdg_vdd holdg vdd 2.08f
@@ -262,59 +263,60 @@ CE_pr_vss pr vss 2.63f
 CE_prb_psb prb psb 2.27f
 CE_prb_topb prb topb 2.09f
 CE_prb_vdd prb vdd 4.08f
-CE_prb_vss prb vss 5.12f
+CE_prb_vss prb vss 5.11f
 CE_ps_t ps t 2.39f
 CE_ps_vss ps vss 3.84f
 CE_psb_vdd psb vdd 5.44f
 CE_psb_vss psb vss 10.90f
 CE_psd_vdd psd vdd 4.33f
 CE_psd_vss psd vss 9.15f
-CE_san_vss san vss 5.74f
-CE_san_xn san xn 2.45f
+CE_san_sbn san sbn 1.53f
+CE_san_vss san vss 5.92f
+CE_san_xn san xn 2.50f
 CE_sap_sbp sap sbp 1.83f
 CE_sap_vss sap vss 6.04f
 CE_sap_xp sap xp 2.47f
-CE_sbn_vdd sbn vdd 1.91f
-CE_sbn_vss sbn vss 4.83f
-CE_sbn_xn sbn xn 3.04f
+CE_sbn_vdd sbn vdd 1.88f
+CE_sbn_vss sbn vss 4.58f
+CE_sbn_xn sbn xn 4.91f
 CE_sbp_vdd sbp vdd 1.91f
 CE_sbp_vss sbp vss 4.61f
 CE_sbp_xp sbp xp 5.04f
 CE_t_top t top 1.81f
-CE_t_topb t topb 10.86f
+CE_t_topb t topb 10.63f
 CE_t_vdd t vdd 1.86f
-CE_t_vss t vss 3.12f
+CE_t_vss t vss 3.08f
 CE_top_vss top vss 7.03f
-CE_topb_vss topb vss 4.49f
+CE_topb_vss topb vss 4.37f
 CE_vb_vdd vb vdd 2.57f
 CE_vb_vss vb vss 6.26f
-CE_vbn_vss vbn vss 7.62f
+CE_vbn_vss vbn vss 7.61f
 CE_vbp_vdd vbp vdd 4.59f
 CE_vbp_vg vbp vg 9.98f
 CE_vdd_vg vdd vg 3.44f
 CE_vdd_von vdd von 4.81f
 CE_vdd_vop vdd vop 4.79f
-CE_vdd_xn vdd xn 2.50f
+CE_vdd_xn vdd xn 2.44f
 CE_vdd_xp vdd xp 2.91f
 CE_vg_vss vg vss 15.08f
 CE_vin_vss vin vss 2.28f
 CE_vip_vss vip vss 2.21f
 CE_von_vss von vss 9.78f
 CE_vop_vss vop vss 9.83f
-CE_vss_xn vss xn 4.71f
-CE_vss_xp vss xp 4.42f
-CE_abn abn vss 5.80f
+CE_vss_xn vss xn 4.49f
+CE_vss_xp vss xp 4.40f
+CE_abn abn vss 6.34f
 CE_abp abp vss 5.50f
-CE_an an vss 7.33f
+CE_an an vss 7.56f
 CE_ap ap vss 7.51f
-CE_b1n b1n vss 5.86f
-CE_b1p b1p vss 7.23f
-CE_bnb bnb vss 7.14f
+CE_b1n b1n vss 6.42f
+CE_b1p b1p vss 7.22f
+CE_bnb bnb vss 7.28f
 CE_bnm bnm vss 1.53f
 CE_bnmt bnmt vss 2.08f
 CE_bnpk bnpk vss 3.86f
 CE_bnpt bnpt vss 5.26f
-CE_bnt bnt vss 6.85f
+CE_bnt bnt vss 6.87f
 CE_bpb bpb vss 6.74f
 CE_bpm bpm vss 1.56f
 CE_bpmt bpmt vss 2.06f
@@ -324,49 +326,49 @@ CE_bpt bpt vss 6.95f
 CE_dan dan vss 11.27f
 CE_danb danb vss 5.70f
 CE_danm danm vss 2.93f
-CE_dap dap vss 12.89f
-CE_dapb dapb vss 6.47f
+CE_dap dap vss 12.90f
+CE_dapb dapb vss 5.83f
 CE_dapm dapm vss 2.94f
-CE_fnn fnn vss 5.41f
+CE_fnn fnn vss 5.52f
 CE_fnp fnp vss 6.81f
-CE_fpn fpn vss 6.78f
+CE_fpn fpn vss 6.75f
 CE_fpp fpp vss 6.20f
 CE_gkn gkn vss 8.88f
 CE_gkp gkp vss 8.59f
 CE_gn gn vss 3.26f
 CE_gp gp vss 3.26f
-CE_gtn gtn vss 6.35f
+CE_gtn gtn vss 6.37f
 CE_gtp gtp vss 6.25f
-CE_hold hold vss 11.31f
-CE_holdb holdb vss 17.51f
-CE_holdg holdg vss 6.21f
+CE_hold hold vss 10.33f
+CE_holdb holdb vss 17.57f
+CE_holdg holdg vss 6.22f
 CE_ntm ntm vss 2.55f
 CE_pgn pgn vss 5.08f
 CE_pgp pgp vss 5.04f
 CE_ph ph vss 5.54f
 CE_pr pr vss 6.99f
-CE_prb prb vss 8.59f
+CE_prb prb vss 8.65f
 CE_ps ps vss 6.98f
-CE_psb psb vss 10.58f
-CE_psd psd vss 5.14f
-CE_san san vss 8.03f
+CE_psb psb vss 10.59f
+CE_psd psd vss 5.15f
+CE_san san vss 6.41f
 CE_sap sap vss 5.60f
-CE_sbn sbn vss 9.69f
+CE_sbn sbn vss 5.48f
 CE_sbp sbp vss 6.15f
-CE_t t vss 7.28f
+CE_t t vss 7.17f
 CE_tbm tbm vss 1.18f
 CE_top top vss 11.48f
-CE_topb topb vss 7.64f
+CE_topb topb vss 7.73f
 CE_vb vb vss 1.32f
-CE_vbn vbn vss 3.43f
-CE_vbp vbp vss 5.65f
+CE_vbn vbn vss 3.45f
+CE_vbp vbp vss 5.68f
 CE_vg vg vss 4.48f
-CE_vin vin vss 6.81f
+CE_vin vin vss 6.83f
 CE_vip vip vss 6.84f
 CE_von von vss 0.71f
 CE_vop vop vss 0.71f
-CE_xn xn vss 5.99f
-CE_xp xp vss 5.33f
+CE_xn xn vss 7.97f
+CE_xp xp vss 5.35f
 
 * output route to the next stage, outside the cell: estimate
 CWOP vop vss 5f

@@ -345,9 +345,9 @@ XMRT t top vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd
 * pull on t: t floats with the C_a bottom plates while sampling, and their plate metal, reset at vdd,
 * lifts it; topb = NAND(prb, holdb) falls once the reset has let the plates go and takes that charge
 * back, and rises only as hold starts, after the ties have opened
-XTBN1 topb prb tbm vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um, two in series: topb falls over about 1 ns, after the reset switches are off
+XTBN1 topb prb tbm vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um, two in series: a slow fall (about 1 ns, estimated), after the reset switches are off
 XTBN2 tbm holdb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XTBP1 topb prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um: topb back at vdd within the hold, t held by XMRT meanwhile
+XTBP1 topb prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um: topb back at vdd within the hold (estimated), t held by XMRT meanwhile
 XTBP2 topb holdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XCCP1 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_t, 22 units in two columns at the array's centre: its plate falling from vdd to 0 once sampling has begun pulls t down, +8 mV of hold level a unit (extracted, tt)
 XCCP2 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
