@@ -716,8 +716,12 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   different couplings on the stack's nodes: hold (the lift, 0 to vdd in hold) to xp 7.96 fF and
   to xn 6.46 fF, sbp-xp 5.0 fF and sbn-xn 3.0 fF, gkn-xn 1.7 fF and gkp-xp 0.3 fF, abn-bnpt
   0.9-1.7 fF and abp-bppt 0.1 fF. The converter fits a stage offset and no row limits it; it
-  takes about a quarter of the comparators' redundancy. Next: route the N side as the P side's
-  mirror image (columns and tracks placed for one side and reflected).
+  takes about a quarter of the comparators' redundancy. Partial fix: the array's N half drawn
+  as the P half's reflection (each column's pins, riser and metal-2 lane on the mirrored side):
+  hold-xp and hold-xn, sbp-xp and sbn-xn now equal, and z1 = +31 mV at tt and +36 mV at ff_hot
+  (39 and 47). Still different: abn-bnpt 1.7 fF against abp-bppt 0.1 fF, gkn-xn 1.6 fF against
+  gkp-xp 0.2 fF, topb-xn 0.8 fF against topb-xp 0.2 fF, from the channel router's columns and
+  tracks. Next: place the columns and tracks for one side and reflect them.
 - **follower_headroom cannot judge an extracted stage 1 (not fixed).** `signoff sim
   signoff/adc.toml follower_headroom --corner tt` with the drawn stage 1 stopped at its first
   measure: the deck reads the followers' V_DSAT and drain current by device name
