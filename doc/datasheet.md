@@ -140,20 +140,20 @@ put in signoff/adc.toml for the run only), not a CI run:
 
 | figure | bench and configuration | netlist | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| residue HD3 (dBc) | residue_hd3, first_stage.toml | layout | -72.18 | -67.65 | -64.22 | -62.80 |
-| stage-1 gain | stage_gain, adc.toml | layout | 1.814 | 1.886 | 1.881 | 1.725 |
-| stage-1 hold level (mV) | stage_gain, adc.toml | layout | +10.9 | +48.2 | +56.0 | -15.0 |
-| stage-1 output offset at code 0 (mV) | stage_gain, adc.toml | layout | 39.3 | 33.5 | 34.2 | 46.7 |
-| stage-1 gain | stage_gain, adc.toml | schematic with the wiring estimates | 1.796 | | 1.841 | 1.722 |
-| stage-1 hold level (mV) | stage_gain, adc.toml | schematic with the wiring estimates | +51.0 | | +77.6 | +42.3 |
-| stage-1 output offset at code 0 (mV) | stage_gain, adc.toml | schematic with the wiring estimates | 47.7 | | 43.8 | 53.5 |
+| residue HD3 (dBc) | residue_hd3, first_stage.toml | layout | -73.62 | -69.81 | -65.09 | -63.71 |
+| stage-1 gain | stage_gain, adc.toml | layout | 1.814 | 1.885 | 1.880 | 1.725 |
+| stage-1 hold level (mV) | stage_gain, adc.toml | layout | +14.1 | +50.9 | +58.9 | -10.9 |
+| stage-1 output offset at code 0 (mV) | stage_gain, adc.toml | layout | 31.1 | 27.1 | 27.7 | 36.2 |
+| stage-1 gain | stage_gain, adc.toml | schematic with the wiring estimates | 1.792 | | | |
+| stage-1 hold level (mV) | stage_gain, adc.toml | schematic with the wiring estimates | +51.3 | | | |
+| stage-1 output offset at code 0 (mV) | stage_gain, adc.toml | schematic with the wiring estimates | 43.4 | | | |
 
-At tt on the layout, `residue_settling` settles in 2.61 ns (limit 5) and `residue_hd3` (adc.toml)
-reads -72.18 dBc; `follower_headroom` cannot read the extracted followers yet (it probes them by
-device name). The output offset comes
-from wiring that differs between the two sides: the schematic gives it with the extracted wiring
-(47.7 mV at tt) and not without (0.0 mV); the router does not yet draw the N side as the P side's
-mirror image (`doc/failures.md`, residue stage layout).
+At tt on the layout, `residue_settling` (adc.toml) settles in 2.65 ns (limit 5);
+`follower_headroom` cannot read the extracted followers yet (it probes them by device name). The
+output offset comes from wiring that differs between the two sides: on the schematic it came
+with the extracted wiring (47.7 mV at tt, before the array's N half was mirrored) and not without
+(0.0 mV), and the channel router still does not draw the N side's columns and tracks as the P
+side's mirror image (`doc/failures.md`, residue stage layout).
 
 ![comparator layout](comparator_layout.png)
 
