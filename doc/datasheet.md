@@ -5,7 +5,7 @@ open-loop source-follower residue amplifiers and a 3-bit flash; digital stage we
 Every figure below is a simulation and names its run. The comparator is drawn, and every
 bench of the converter simulates its extracted layout; every other block is simulated as a
 schematic with estimated wire loads. The first residue stage is drawn too; its extracted cell
-meets the residue HD3 row and holds a stage gain of 1.725-1.886 at every corner, but the converter
+meets the residue HD3 row and holds a stage gain of 1.725-1.885 at every corner, but the converter
 still simulates its schematic, which carries the drawn cell's wiring as estimates from its
 extraction. No figure comes from the model, which is not built yet.
 
@@ -113,7 +113,7 @@ clean-clone CI run of commit 626a880); `doc/plot_loops.py` draws it from that be
 | cell | area (um2) | DRC | LVS | extracted |
 |---|---|---|---|---|
 | comparator | 880 | zero errors | match | meets its rows at every corner |
-| stage1_residue | 14,512 | zero errors | match (against its drawn-structure netlist) | residue HD3 and stage gain met at every corner; 34-47 mV of output offset at code 0 |
+| stage1_residue | 14,512 | zero errors | match (against its drawn-structure netlist) | residue HD3 and stage gain met at every corner; 27-36 mV of output offset at code 0 |
 
 From the clean-clone CI run of `signoff run signoff/first_stage.toml` (commit 626a880; SIGNOFF
 PASS), the drawn comparator alone on its extracted layout (the first residue stage has changed

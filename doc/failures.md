@@ -674,7 +674,7 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   adopted; the hold level has to come from a lower t (less fixed capacitance on the floating
   bottom plates), not from a larger lift.
 - **Gain of the drawn stage short by the gate side's wiring (not reachable by layout alone).**
-  A charge model of the hold phase (mid node, gate node and PMOS gate, the extracted
+  A hand charge model of the hold phase (mid node, gate node and PMOS gate, the extracted
   couplings placed by how far each plate moves between sampling and hold) puts the extracted
   cell at 0.84 of the schematic's gain (measured 1.486 / 1.74 = 0.85 at tt): the gate side
   (ap 25 fF off its own plate, pgp 9 fF to fixed nets, which C_L puts on the gate almost
