@@ -143,7 +143,7 @@ XCDBP2 xp sbp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCDBP3 xp sbp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCDBP4 xp sbp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCDBP5 xp sbp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCUP1 xp hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_l = 0.27 C_u, 13 units: 0 to vdd at hold start lifts the stack; 4 units more than C_b0's stack needed, taken from C_b1 to bring the gain under 1.9 at ss_hot
+XCUP1 xp hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_l = 0.27 C_u, 13 units: 0 to vdd at hold start lifts the stack; 4 units more than before, taken from C_b1 to bring the gain under 1.9 at ss_hot
 XCUP2 xp hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCUP3 xp hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCUP4 xp hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
@@ -337,7 +337,7 @@ XMCN b1n gkp vip vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 
 * reset: plates and t to vdd with the ties on; t held there in hold (a floating t turns the ties on)
 XMRAP ap prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: 0.2 ns into C_u; every plate, or a carried charge moves t
 XMRBP abp prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 4 um off the gate node: 0.1 ns
-XMRXP xp prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 8 um: C_b0 resets through two switches in series, 2RC 0.15 ns
+XMRXP xp prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 8 um: C_b (250 fF) to vdd within the reset
 XMRAN an prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMRBN abn prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMRXN xn prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
@@ -372,7 +372,7 @@ XCCN9 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCCN10 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCCN11 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 
-* hold: C_b0 bottom to vb, C_b top to C_a bottom, C_a top to the gate
+* hold: C_b1 bottom to vb, C_b top to C_a bottom, C_a top to the gate
 XMH2P xp holdb abp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: mid-node junctions cost gain
 XMH3P ap holdg gp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ small, its junctions count in C_x; on holdg: the gate meets a lifted stack
 XMDP b1p holdb vb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: 0.1 ns into C_b1

@@ -500,7 +500,7 @@ def draw_routes(c, pins, channels, plan, ports, rails):
     return tops
 
 
-P2N = {"vip": "vin", "ap": "an", "abp": "abn", "xp": "xn", "b0p": "b0n", "sap": "san",
+P2N = {"vip": "vin", "ap": "an", "abp": "abn", "xp": "xn", "sap": "san",
        "sbp": "sbn", "dap": "dan", "dan": "dap", "dapm": "danm", "danb": "dapb",
        "gkp": "gkn", "gtp": "gtn", "bpt": "bnt", "bpb": "bnb", "bppk": "bnpk",
        "bppt": "bnpt", "bpm": "bnm", "bpmt": "bnmt", "fpp": "fpn", "fnp": "fnn",
