@@ -144,11 +144,12 @@ put in signoff/adc.toml for the run only), not a CI run:
 | stage-1 gain | stage_gain, adc.toml | layout | 1.814 | 1.885 | 1.880 | 1.725 |
 | stage-1 hold level (mV) | stage_gain, adc.toml | layout | +14.1 | +50.9 | +58.9 | -10.9 |
 | stage-1 output offset at code 0 (mV) | stage_gain, adc.toml | layout | 31.1 | 27.1 | 27.7 | 36.2 |
-| stage-1 gain | stage_gain, adc.toml | schematic with the wiring estimates | 1.792 | | | |
-| stage-1 hold level (mV) | stage_gain, adc.toml | schematic with the wiring estimates | +51.3 | | | |
-| stage-1 output offset at code 0 (mV) | stage_gain, adc.toml | schematic with the wiring estimates | 43.4 | | | |
+| stage-1 gain | stage_gain, adc.toml | schematic with the wiring estimates | 1.792 | | | 1.719 |
+| stage-1 hold level (mV) | stage_gain, adc.toml | schematic with the wiring estimates | +51.3 | | | +43.4 |
+| stage-1 output offset at code 0 (mV) | stage_gain, adc.toml | schematic with the wiring estimates | 43.4 | | | 47.4 |
 
-At tt on the layout, `residue_settling` (adc.toml) settles in 2.65 ns (limit 5);
+At tt on the layout, `residue_settling` (adc.toml) settles in 2.65 ns (limit 5) and `residue_hd3`
+(adc.toml) reads -73.62 dBc;
 `follower_headroom` cannot read the extracted followers yet (it probes them by device name). The
 output offset comes from wiring that differs between the two sides: on the schematic it came
 with the extracted wiring (47.7 mV at tt, before the array's N half was mirrored) and not without
