@@ -657,6 +657,79 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   15% more than the followers, so the deck no longer prints a hold-to-sampling follower ratio.
   The follower current rows stay on `follower_headroom` (against the bias replica, design
   review L5), and `make crossings` now runs that deck for them.
+- **PMOS follower gate wired across the cell (gain).** The flying capacitor's switch onto
+  the PMOS gate (XMF2P) sat at the outer end of the NMOS row, so pgp ran in metal 3 from C_L's
+  plate down to channel A and back: 16.1 fF, 12 fF of it to fixed nets. Through C_L that load
+  sits on the gate node almost whole (C_L in series with pgp's own load), and it lowers the
+  PMOS gate's share of the swing. Fix: XMF2P and a substrate tap in the substrate between the
+  PMOS's well and the deep n-well, fnp (a flying-capacitor plate, free in gain) runs to the
+  array instead: pgp 12.8 fF, 9 fF to fixed nets. `signoff sim signoff/adc.toml stage_gain
+  --corner tt` with the drawn stage 1: gain1 1.486 (1.450), hold level -286 mV (-269).
+- **Hold level re-centred by C_l alone (23 units from C_b0): gain lost.** With C_l 32 units
+  and C_b0 6 (lift drivers XIH2N/P 12 um), stage_gain on the extracted cell read a hold level
+  of +18 mV at tt and +34 mV at ff_hot, but gain1 1.451 at tt and 1.290 at ff_hot (1.486 and
+  about 1.38 before). Cause: between holdb and holdg the gate side of the stack floats, and
+  the lift then takes the mid node to about vip + (C_b0 (vb - t) + (C_l + C_d) vdd) / C_b,
+  by charge an estimated 2.4 V with 32 lift units (1.8 V with 9): the PMOS reset and hold switches' drains on xp,
+  abp and ap forward-bias into their n-well and clip the higher side, more at ff_hot. Not
+  adopted; the hold level has to come from a lower t (less fixed capacitance on the floating
+  bottom plates), not from a larger lift.
+- **Gain of the drawn stage short by the gate side's wiring (not reachable by layout alone).**
+  A hand charge model of the hold phase (mid node, gate node and PMOS gate, the extracted
+  couplings placed by how far each plate moves between sampling and hold) puts the extracted
+  cell at 0.84 of the schematic's gain (measured 1.486 / 1.74 = 0.85 at tt): the gate side
+  (ap 25 fF off its own plate, pgp 9 fF to fixed nets, which C_L puts on the gate almost
+  whole) costs about 9%, the mid node (abp 28 fF) 2%, and the rest is the schematic's own
+  C_x and follower. Taking all of that wiring away would only give the schematic's figures,
+  1.74 at tt and 1.685 at ff_hot, already under 1.70 there; C_u 350 fF and C_L 300 fF
+  together give +7% on the model. Fix: C_b0 samples against the other side's input (C_b1),
+  so it holds twice the signal and the stack's gain is 2 + C_b1/C_b before the gate side's
+  losses; its bottom switch runs on the other side's tie gate, so it opens with the ties.
+- **C_b1 22 units: ff_hot short.** With 22 of C_b0's 29 units cross-sampled, `signoff sim
+  signoff/adc.toml stage_gain` on the extracted cell: gain1 1.743 at tt, 1.678 at ff_hot, and
+  20-24 mV of output offset (the remaining C_b0 on t, 7 units, and its wiring differ between
+  the sides). Fix: all of C_b0 cross-sampled, its tie, reset and hold switches removed.
+- **C_b1 29 units: ss_hot over.** gain1 1.862 at tt, 1.770 at ff_hot, 1.897 at ss_cold and
+  1.903 at ss_hot (limit 1.9), output offset under 1 mV; hold level -220 to -232 mV. Fix: 25
+  units cross-sampled, 4 moved to the lift (C_l 13 units), and t pulled down (next notes).
+- **Hold level -224 mV with C_b0 gone: t still lifted by the plate metal.** With C_b0 gone the
+  hold level no longer doubles t, but C_a still stores vip - t, and t floats on the C_a bottom
+  plates, whose 85 fF of metal to fixed nets (reset at vdd) lift it about 110 mV over the
+  schematic's. A larger lift is ruled out (note above). Fix: C_t, unit capacitors from t to a
+  node that falls from vdd to 0 once the reset has let t go, taking that charge back.
+- **C_t on an inverter of top, weak PMOS (L = 1 um): short of its pull.** 14 units gave -114 mV
+  at tt; 24 units -55 mV at tt and -89 mV at ss_hot (stage_gain, extracted), under the
+  +8-14 mV a unit expected: the 0.42/1 um PMOS (about 20 uA) could not bring 150 fF back to vdd
+  within the hold, so topb fell by less each cycle. Fix: PMOS at L = 0.15 um.
+- **C_t on an inverter of top, fast PMOS: output offset.** Hold level +42 mV at tt and +71 mV at
+  ss_hot, gain1 1.811 and 1.878, but 13 mV of output offset at code 0: topb now rose as top
+  fell, while the ties were opening. Fix: topb = NAND(prb, holdb), falling after the reset and
+  rising only as hold starts. Hold level +23 mV at tt, gain1 1.814.
+- **Output offset of 34-47 mV at code 0 from wiring that differs between the sides (not
+  fixed).** With C_t in two columns at the array's centre, stage_gain on the extracted cell reads
+  z1 = +39 mV at tt (+36 mV with one C_t column at each outer end, +42 mV with the C_a bottom
+  plates kept clear of other nets' columns), against 0.4 mV on the layout before the C_t columns.
+  On the schematic carrying the extracted wiring (`signoff sim signoff/adc.toml stage_gain
+  --corner tt`, stage 1 schematic): 47.7 mV; 47.2 mV with C_t shrunk to 1 um (hold level -90 mV),
+  0.0 mV with no wiring estimates (gain 2.172, hold level +348 mV). So the offset is the wiring,
+  not the pull on t: the C_t columns moved both halves of the array by a column, and the channel
+  router, which does not draw the N side as the P side's mirror image, now gives the sides
+  different couplings on the stack's nodes: hold (the lift, 0 to vdd in hold) to xp 7.96 fF and
+  to xn 6.46 fF, sbp-xp 5.0 fF and sbn-xn 3.0 fF, gkn-xn 1.7 fF and gkp-xp 0.3 fF, abn-bnpt
+  0.9-1.7 fF and abp-bppt 0.1 fF. The converter fits a stage offset and no row limits it; it
+  takes about a quarter of the comparators' redundancy. Partial fix: the array's N half drawn
+  as the P half's reflection (each column's pins, riser and metal-2 lane on the mirrored side):
+  hold-xp and hold-xn, sbp-xp and sbn-xn now equal, and z1 = +31 mV at tt and +36 mV at ff_hot
+  (39 and 47). Still different: abn-bnpt 1.7 fF against abp-bppt 0.1 fF, gkn-xn 1.6 fF against
+  gkp-xp 0.2 fF, topb-xn 0.8 fF against topb-xp 0.2 fF, from the channel router's columns and
+  tracks. Next: place the columns and tracks for one side and reflect them.
+- **follower_headroom cannot judge an extracted stage 1 (not fixed).** `signoff sim
+  signoff/adc.toml follower_headroom --corner tt` with the drawn stage 1 stopped at its first
+  measure: the deck reads the followers' V_DSAT and drain current by device name
+  (@m.x1.xmfnp...), which the extracted netlist does not keep, so follower_vds_margin,
+  junction_forward and the follower current rows were not measured on the drawn cell. Next: read
+  stage 1's follower current through its supply as residue_settling does, and its headroom from
+  node voltages against a V_DSAT taken from the schematic stage beside it.
 
 ## Characterisation decks
 
