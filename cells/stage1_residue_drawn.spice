@@ -104,35 +104,35 @@ XCAP45 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCAP46 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCAP47 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCAP48 ap abp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1P23 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1P24 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1P25 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCUP10 xp hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCUP11 xp hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCUP12 xp hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCUP13 xp hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1P1 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_b1 = C_u - 2 C_d - C_l, 25 units: samples against the other side's input, so it holds twice the signal and the stack's gain is 2 + C_b1/C_b before the gate side's wiring
-XCB1P2 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1P3 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1P4 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1P5 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1P6 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1P7 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1P8 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1P9 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1P10 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1P11 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1P12 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1P13 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1P14 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1P15 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1P16 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1P17 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1P18 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1P19 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1P20 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1P21 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1P22 xp b1p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP1 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_b0 = C_u - 2 C_d - C_l, 29 units
+XCBP2 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP3 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP4 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP5 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP6 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP7 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP8 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP9 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP10 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP11 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP12 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP13 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP14 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP15 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP16 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP17 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP18 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP19 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP20 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP21 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP22 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP23 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP24 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP25 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP26 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP27 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP28 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBP29 xp b0p sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCDAP1 xp sap sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_d = 0.105 C_u, 5 units
 XCDAP2 xp sap sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCDAP3 xp sap sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
@@ -143,7 +143,7 @@ XCDBP2 xp sbp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCDBP3 xp sbp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCDBP4 xp sbp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCDBP5 xp sbp sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCUP1 xp hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_l = 0.27 C_u, 13 units: 0 to vdd at hold start lifts the stack; 4 units more than before, taken from C_b1 to bring the gain under 1.9 at ss_hot
+XCUP1 xp hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_l = 0.19 C_u, 9 units: 0 to vdd at hold start lifts the stack so that vb stays 60 mV under vdd against the offset of t
 XCUP2 xp hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCUP3 xp hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCUP4 xp hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
@@ -200,35 +200,35 @@ XCAN45 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCAN46 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCAN47 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCAN48 an abn sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1N23 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1N24 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1N25 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCUN10 xn hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCUN11 xn hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCUN12 xn hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCUN13 xn hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1N1 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_b1 = C_u - 2 C_d - C_l, 25 units: samples against the other side's input, so it holds twice the signal and the stack's gain is 2 + C_b1/C_b before the gate side's wiring
-XCB1N2 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1N3 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1N4 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1N5 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1N6 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1N7 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1N8 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1N9 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1N10 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1N11 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1N12 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1N13 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1N14 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1N15 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1N16 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1N17 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1N18 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1N19 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1N20 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1N21 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCB1N22 xn b1n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN1 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN2 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN3 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN4 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN5 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN6 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN7 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN8 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN9 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN10 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN11 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN12 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN13 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN14 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN15 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN16 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN17 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN18 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN19 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN20 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN21 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN22 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN23 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN24 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN25 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN26 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN27 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN28 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
+XCBN29 xn b0n sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCDAN1 xn san sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCDAN2 xn san sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCDAN3 xn san sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
@@ -249,7 +249,7 @@ XCUN7 xn hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCUN8 xn hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XCUN9 xn hold sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 * dummy ring around the array, both plates on vss
-XDUM1 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ 76 units: ring of 26 x 14 sites
+XDUM1 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ 72 units: ring of 24 x 14 sites
 XDUM2 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XDUM3 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XDUM4 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
@@ -321,62 +321,29 @@ XDUM69 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XDUM70 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XDUM71 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 XDUM72 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XDUM73 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XDUM74 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XDUM75 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XDUM76 vss vss sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 
 * bottom plates of both sides on the floating node t while sampling
 XMTAP t gkp abp vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 3 um: 300 ohm, 4 fC of channel into the plate
+XMTBP t gkp b0p vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XMTAN t gkn abn vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
-* cross-sampled slices: C_b1's bottom on the other side's input while sampling, through a switch
-* on that side's tie gate, so it opens with the ties (bottom-plate sampling); driven, so no reset
-XMCP b1p gkn vin vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 3 um, as the ties: 150 fF tracks the input through it
-XMCN b1n gkp vip vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XMTBN t gkn b0n vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * reset: plates and t to vdd with the ties on; t held there in hold (a floating t turns the ties on)
 XMRAP ap prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: 0.2 ns into C_u; every plate, or a carried charge moves t
 XMRBP abp prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 4 um off the gate node: 0.1 ns
-XMRXP xp prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 8 um: C_b (250 fF) to vdd within the reset
+XMRXP xp prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 8 um: C_b0 resets through two switches in series, 2RC 0.15 ns
+XMRCP b0p prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMRAN an prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMRBN abn prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMRXN xn prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMRCN b0n prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMRT t top vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: t held in reset and hold, the ties already on
-* pull on t: t floats with the C_a bottom plates while sampling, and their plate metal, reset at vdd,
-* lifts it; topb = NAND(prb, holdb) falls once the reset has let the plates go and takes that charge
-* back, and rises only as hold starts, after the ties have opened
-XTBN1 topb prb tbm vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um, two in series: a slow fall (about 1 ns, estimated), after the reset switches are off
-XTBN2 tbm holdb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XTBP1 topb prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um: topb back at vdd within the hold (estimated), t held by XMRT meanwhile
-XTBP2 topb holdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XCCP1 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44 $ C_t, 22 units in two columns at the array's centre: its plate falling from vdd to 0 once sampling has begun pulls t down, +8 mV of hold level a unit (extracted, tt)
-XCCP2 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCCP3 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCCP4 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCCP5 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCCP6 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCCP7 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCCP8 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCCP9 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCCP10 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCCP11 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCCN1 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCCN2 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCCN3 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCCN4 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCCN5 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCCN6 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCCN7 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCCN8 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCCN9 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCCN10 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
-XCCN11 t topb sky130_fd_pr__cap_mim_m3_1 W=1.44 L=1.44
 
-* hold: C_b1 bottom to vb, C_b top to C_a bottom, C_a top to the gate
+* hold: C_b0 bottom to vb, C_b top to C_a bottom, C_a top to the gate
+XMH1P b0p holdb vb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: 0.1 ns into C_b0
 XMH2P xp holdb abp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: mid-node junctions cost gain
 XMH3P ap holdg gp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ small, its junctions count in C_x; on holdg: the gate meets a lifted stack
-XMDP b1p holdb vb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: 0.1 ns into C_b1
-XMDN b1n holdb vb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMH1N b0n holdb vb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMH2N xn holdb abn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMH3N an holdg gn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
 

@@ -301,13 +301,11 @@ def capm_unit(c, x, y, size=UNIT):
     c.box("m4", x0 + 0.05, y0 + 0.05, x0 + size - 0.05, y0 + size - 0.05)
 
 
-def cap_column(c, x, y0, top, groups, ypin, ytop, pins, size=UNIT, tie=None, mirror=False):
+def cap_column(c, x, y0, top, groups, ypin, ytop, pins, size=UNIT, tie=None):
     """units stacked from y0, groups (net, count) bottom up on one plate each: the first
     leaves down, the second up over the column and back down in metal 2 beside it; the
-    tops by a metal-4 strap to a pin, or down to tie (a metal-4 bar's y). mirror draws the
-    column reflected left to right (pins and lane on the other side), for the N half"""
+    tops by a metal-4 strap to a pin, or down to tie (a metal-4 bar's y)"""
     plate, r = size + 0.28, 0
-    ex = x + plate - 0.5 if mirror else x          # the plate's pin and riser edge
     for k, (net, n) in enumerate(groups):
         ya = y0 + r * PX
         yb = ya + (n - 1) * PX + plate
@@ -315,29 +313,25 @@ def cap_column(c, x, y0, top, groups, ypin, ytop, pins, size=UNIT, tie=None, mir
         for i in range(n):
             capm_unit(c, x, ya + i * PX, size)
         if k == 0:
-            c.box("m3", ex, ypin, ex + 0.5, ya)
-            stack(c, ex + 0.25, ypin)
-            pins.append((net, ex + 0.25, ypin, "cap"))
+            c.box("m3", x, ypin, x + 0.5, ya)
+            stack(c, x + 0.25, ypin)
+            pins.append((net, x + 0.25, ypin, "cap"))
         else:
-            lx = x - 0.6 if mirror else x + plate + 0.6
-            c.box("m3", ex, yb, ex + 0.5, ytop + 0.25)
-            square(c, "via2", ex + 0.25, ytop, 0.2)
-            if mirror:
-                c.box("m2", lx - 0.14, ytop - 0.14, ex + 0.435, ytop + 0.14)
-            else:
-                c.box("m2", ex + 0.065, ytop - 0.14, lx + 0.14, ytop + 0.14)
+            lx = x + plate + 0.6
+            c.box("m3", x, yb, x + 0.5, ytop + 0.25)
+            square(c, "via2", x + 0.25, ytop, 0.2)
+            c.box("m2", x + 0.065, ytop - 0.14, lx + 0.14, ytop + 0.14)
             c.box("m2", lx - 0.14, ypin, lx + 0.14, ytop + 0.14)
             via1(c, lx, ypin)
             pins.append((net, lx, ypin, "cap"))
         r += n
     ytip = y0 + (r - 1) * PX + 0.19 + size
-    sx = x + plate - 1.2 if mirror else x + 1.2    # the top strap's centre
     if tie is None:
-        c.box("m4", sx - 0.3, ypin, sx + 0.3, ytip)
-        stack(c, sx, ypin, top=True)
-        pins.append((top, sx, ypin, "cap"))
+        c.box("m4", x + 0.9, ypin, x + 1.5, ytip)
+        stack(c, x + 1.2, ypin, top=True)
+        pins.append((top, x + 1.2, ypin, "cap"))
     else:
-        c.box("m4", sx - 0.3, tie - 0.2, sx + 0.3, ytip)
+        c.box("m4", x + 0.9, tie - 0.2, x + 1.5, ytip)
 
 
 def dummy_ring(c, xl, xr, yb, yt, ys, pins, cuts=()):
@@ -500,11 +494,11 @@ def draw_routes(c, pins, channels, plan, ports, rails):
     return tops
 
 
-P2N = {"vip": "vin", "ap": "an", "abp": "abn", "xp": "xn", "sap": "san",
+P2N = {"vip": "vin", "ap": "an", "abp": "abn", "xp": "xn", "b0p": "b0n", "sap": "san",
        "sbp": "sbn", "dap": "dan", "dan": "dap", "dapm": "danm", "danb": "dapb",
        "gkp": "gkn", "gtp": "gtn", "bpt": "bnt", "bpb": "bnb", "bppk": "bnpk",
        "bppt": "bnpt", "bpm": "bnm", "bpmt": "bnmt", "fpp": "fpn", "fnp": "fnn",
-       "pgp": "pgn", "gp": "gn", "vop": "von", "b1p": "b1n", "b1n": "b1p", "vin": "vip"}
+       "pgp": "pgn", "gp": "gn", "vop": "von"}
 
 
 def mirrored(devs):
@@ -550,7 +544,7 @@ def residue(layout):
     # follower, the DAC slices, then the boot devices with the switches and ties they
     # drive, nearest the phase drivers (the local phases and top stay short)
     nmos_p = [
-        ("XMF4P", 0.5, 0.15, 1, "fnp hold vbn"),
+        ("XMF2P", 0.5, 0.15, 1, "fnp psd pgp"), ("XMF4P", 0.5, 0.15, 1, "fnp hold vbn"),
         ("XDBP1N", 0.5, 0.15, 1, "danb dan vss"), ("XDBP2N", 1, 0.15, 1, "sbp danb vss"),
         ("XDAPN2", 1, 0.15, 1, "sap dap vss"), ("XDAPN1", 1, 0.15, 1, "sap holdb vss"),
         "tap",
@@ -560,8 +554,7 @@ def residue(layout):
         "tap",
         ("XMBP12", 2, 0.15, 1, "gtp bppt bpm"), ("XMBP13", 3, 0.15, 1, "bpm psb vss"),
         ("XMBP10", 0.6, 0.15, 1, "bppt top vss"), ("XMBP5", 0.6, 0.15, 1, "bppk ps vss"),
-        ("XMTAP", 3, 0.15, 1, "abp gkp t"),
-        ("XMCN", 3, 0.15, 1, "b1n gkp vip"),
+        ("XMTAP", 3, 0.15, 1, "abp gkp t"), ("XMTBP", 3, 0.15, 1, "b0p gkp t"),
         "tap",
     ]
     nmos_c = [
@@ -569,7 +562,6 @@ def residue(layout):
         ("XIH2N", 6, 0.15, 2, "hold holdb vss"), ("XIH1N", 4, 0.15, 1, "holdb ph vss"),
         ("XIS2N", 1, 0.15, 1, "psd psb vss"), ("XIS1N", 4, 0.5, 1, "psb ps vss"),
         ("XNTN1", 4, 0.15, 1, "top psb vss"), ("XNTN2", 1, 0.15, 1, "top pr vss"),
-        ("XTBN1", 1, 0.15, 1, "topb prb tbm"), ("XTBN2", 1, 0.15, 1, "tbm holdb vss"),
         ("XIRN", 4, 0.15, 1, "prb pr vss"),
     ]
     # pmos, bodies on vdd, outer end first; the boot pmos in an n-well on the boot node
@@ -579,9 +571,8 @@ def residue(layout):
         ("XDAPP2", 4, 0.15, 1, "sap dap dapm"), ("XDAPP1", 4, 0.15, 1, "dapm holdb vdd"),
         "tap",
         ("XMRAP", 2, 0.15, 1, "ap prb vdd"), ("XMRBP", 4, 0.15, 1, "abp prb vdd"),
-        ("XMRXP", 8, 0.15, 2, "xp prb vdd"),
-        ("XMH2P", 2, 0.15, 1, "xp holdb abp"),
-        ("XMDP", 2, 0.15, 1, "b1p holdb vb"),
+        ("XMRXP", 8, 0.15, 2, "xp prb vdd"), ("XMRCP", 8, 0.15, 2, "b0p prb vdd"),
+        ("XMH2P", 2, 0.15, 1, "xp holdb abp"), ("XMH1P", 2, 0.15, 1, "b0p holdb vb"),
         "tap",
         ("well", "bpt", [("XMBP1", 2, 0.15, 1, "bpt gkp vdd"),
                          ("XMBP4", 2, 0.15, 1, "gkp bppk bpt"),
@@ -596,7 +587,6 @@ def residue(layout):
         ("XNTP1", 4, 0.15, 1, "ntm psb vdd"), ("XNTP2", 4, 0.15, 1, "top pr ntm"),
         "tap",
         ("XIRP", 8, 0.15, 2, "prb pr vdd"), ("XMRT", 2, 0.15, 1, "t top vdd"),
-        ("XTBP1", 1, 0.15, 1, "topb prb vdd"), ("XTBP2", 1, 0.15, 1, "topb holdb vdd"),
     ]
 
     # the sampling switches and ties turned over: their plates' columns end one channel up
@@ -611,11 +601,10 @@ def residue(layout):
     cols = [
         ("fpp", [("fnp", 12)]), ("fpp", [("fnp", 12)]), ("fpp", [("fnp", 5)]),
         ("xp", [("hold", 7), ("sap", 5)]), ("ap", [("abp", 12)]), ("ap", [("abp", 12)]),
-        ("xp", [("b1p", 12)]), ("xp", [("hold", 6), ("b1p", 6)]),
-        ("ap", [("abp", 12)]), ("ap", [("abp", 12)]), ("xp", [("sbp", 5), ("b1p", 7)]),
-        ("t", [("topb", 11)]), ("t", [("topb", 11)]),
-        ("xn", [("sbn", 5), ("b1n", 7)]), ("an", [("abn", 12)]), ("an", [("abn", 12)]),
-        ("xn", [("hold", 6), ("b1n", 6)]), ("xn", [("b1n", 12)]),
+        ("xp", [("b0p", 12)]), ("xp", [("hold", 2), ("b0p", 10)]),
+        ("ap", [("abp", 12)]), ("ap", [("abp", 12)]), ("xp", [("sbp", 5), ("b0p", 7)]),
+        ("xn", [("sbn", 5), ("b0n", 7)]), ("an", [("abn", 12)]), ("an", [("abn", 12)]),
+        ("xn", [("hold", 2), ("b0n", 10)]), ("xn", [("b0n", 12)]),
         ("an", [("abn", 12)]), ("an", [("abn", 12)]), ("xn", [("hold", 7), ("san", 5)]),
         ("fpn", [("fnn", 5)]), ("fpn", [("fnn", 12)]), ("fpn", [("fnn", 12)]),
     ]
@@ -749,29 +738,11 @@ def residue(layout):
                     x += 1.0 if side == "p" else 0.6
             return db.DBox(dx0, yp - 4.4 - 1.1, x, yp + 0.4 + 1.1), holes
 
-        def flying(x):
-            """the flying capacitor's switch onto the PMOS gate, with a substrate tap, in the
-            substrate between the PMOS's well and the deep n-well: pgp stays within the
-            follower (its wiring loads the gate node through C_L), fnp runs to the array"""
-            dev = ("XMF2P", 0.5, 0.15, 1, "fnp psd pgp") if side == "p" else \
-                ("XMF2P'", 0.5, 0.15, 1, "fnn psd pgn", True)
-            for it in (["dev", "tap"] if side == "p" else ["tap", "dev"]):
-                if it == "tap":
-                    q, x = tap_island(cc, x, yp, 1.0, "p", "vss", False)
-                    pins["C"].append(q)
-                else:
-                    p, x = island(cc, x, yp, dev, "n", False)
-                    pins["C"] += [q for q in p if q[3] == "sd"]
-                    pins["Bu"] += [q for q in p if q[3] == "gate"]
-                x += 0.7
-
         if side == "p":
             xw = pwell(x)
-            flying(xw + 1.4)
             dnw, holes = deep(xw + 5.1)
             return dnw, holes, dnw.right
         dnw, holes = deep(x)
-        flying(dnw.right + 0.4 + 1.0)
         return dnw, holes, pwell(dnw.right + 5.1)
 
     wn = max(d[1] / d[3] for d in nrow if isinstance(d, tuple))
@@ -836,10 +807,7 @@ def residue(layout):
         xa = g["xc"] - len(cols) * PX / 2
         xl = xa - PX
         for k, (top, groups) in enumerate(cols):
-            # the N half drawn as the P half's reflection, so that its plates meet the same
-            # neighbours and its lanes run on the same side of their own columns
-            cap_column(cc, xa + k * PX, y0, top, groups, ypin, ytop, pins["D"],
-                       mirror=k >= len(cols) // 2)
+            cap_column(cc, xa + k * PX, y0, top, groups, ypin, ytop, pins["D"])
         xr = xa + len(cols) * PX
         g["nd"] = dummy_ring(cc, xl, xr, y_rb, y_rt, [y0 + r * PX for r in range(nrows)],
                              pins["D"])

@@ -5,9 +5,8 @@ open-loop source-follower residue amplifiers and a 3-bit flash; digital stage we
 Every figure below is a simulation and names its run. The comparator is drawn, and every
 bench of the converter simulates its extracted layout; every other block is simulated as a
 schematic with estimated wire loads. The first residue stage is drawn too; its extracted cell
-meets the residue HD3 row and holds a stage gain of 1.725-1.885 at every corner, but the converter
-still simulates its schematic, which carries the drawn cell's wiring as estimates from its
-extraction. No figure comes from the model, which is not built yet.
+meets the residue HD3 row at every corner but gives 0.78-0.85 of the schematic's residue, so the
+converter keeps its schematic. No figure comes from the model, which is not built yet.
 
 ## Conditions
 
@@ -113,48 +112,29 @@ clean-clone CI run of commit 626a880); `doc/plot_loops.py` draws it from that be
 | cell | area (um2) | DRC | LVS | extracted |
 |---|---|---|---|---|
 | comparator | 880 | zero errors | match | meets its rows at every corner |
-| stage1_residue | 14,512 | zero errors | match (against its drawn-structure netlist) | residue HD3 and stage gain met at every corner; 27-36 mV of output offset at code 0 |
+| stage1_residue | 14,299 | zero errors | match (against its drawn-structure netlist) | residue HD3 met at every corner; residue 0.78-0.85 of the schematic's |
 
 From the clean-clone CI run of `signoff run signoff/first_stage.toml` (commit 626a880; SIGNOFF
-PASS), the drawn comparator alone on its extracted layout (the first residue stage has changed
-since; its figures follow):
+PASS), each drawn cell alone on its extracted layout:
 
 | row | unit | netlist | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
 | drawn_comparator_decision | ns | layout | 0.8036 | 1.092 | 1.066 | 0.6562 |
+| drawn_residue_hd3 | dBc | layout | -69.27 | -67.85 | -66.02 | -63.55 |
 
 The comparator's input and threshold pairs are interdigitated in common centroid with dummies
 at the row ends, and its latch pairs are matched units. The first residue stage is placed by
 function: each side, mirrored about the phase drivers at the centre, runs from its boot devices
-and switches through its DAC slices to its follower, with C_L straight above the follower and
-the flying capacitor's switch onto the PMOS gate beside it (gate nets 1.8 fF off their own
-plates, against 2; pgp 12.8 fF). Its sampling, DAC, lift, level-shift and t-pull capacitors come
-from one 5.24 fF MIM unit in common centroid with dummies, and its NMOS followers sit in one deep
-n-well. The array's plate metal and the gate side's wiring cost about 15% of the stage's gain
-(ap 25 fF off its own plate, the C_a bottom plates 28 fF), which no placement takes back, so C_b
-samples against the other side's input (C_b1, 25 units): it holds twice the signal and the
-stack's gain is 2 + C_b1/C_b before those losses. The C_a bottom plates' metal, reset at vdd,
-lifts t while it floats; C_t (22 units on t) takes that charge back once the reset has let t go.
-The figures below are `signoff sim` runs of this cell's layout as committed (the drawn stage 1
-put in signoff/adc.toml for the run only), not a CI run:
-
-| figure | bench and configuration | netlist | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|---|
-| residue HD3 (dBc) | residue_hd3, first_stage.toml | layout | -73.62 | -69.81 | -65.09 | -63.71 |
-| stage-1 gain | stage_gain, adc.toml | layout | 1.814 | 1.885 | 1.880 | 1.725 |
-| stage-1 hold level (mV) | stage_gain, adc.toml | layout | +14.1 | +50.9 | +58.9 | -10.9 |
-| stage-1 output offset at code 0 (mV) | stage_gain, adc.toml | layout | 31.1 | 27.1 | 27.7 | 36.2 |
-| stage-1 gain | stage_gain, adc.toml | schematic with the wiring estimates | 1.792 | | | 1.719 |
-| stage-1 hold level (mV) | stage_gain, adc.toml | schematic with the wiring estimates | +51.3 | | | +43.4 |
-| stage-1 output offset at code 0 (mV) | stage_gain, adc.toml | schematic with the wiring estimates | 43.4 | | | 47.4 |
-
-At tt on the layout, `residue_settling` (adc.toml) settles in 2.65 ns (limit 5) and `residue_hd3`
-(adc.toml) reads -73.62 dBc;
-`follower_headroom` cannot read the extracted followers yet (it probes them by device name). The
-output offset comes from wiring that differs between the two sides: on the schematic it came
-with the extracted wiring (47.7 mV at tt, before the array's N half was mirrored) and not without
-(0.0 mV), and the channel router still does not draw the N side's columns and tracks as the P
-side's mirror image (`doc/failures.md`, residue stage layout).
+and switches through its DAC slices and flying-capacitor switches to its follower, with C_L
+straight above the follower (gate nets 1.75 fF off their own plates, against 2). Its sampling,
+DAC, lift and level-shift capacitors come from one 5.24 fF MIM unit in common centroid with
+dummies, and its NMOS followers sit in one deep n-well; its phase and boot drivers are sized
+for the wire they drive, and each side's sampling columns lie over its own half of the array.
+It meets the residue HD3 row at every corner on extraction, but its extracted residue is
+0.235-0.256 V where the schematic's is 0.30 V: with the drawn stage 1 in the converter's
+`stage_gain` deck its gain is 1.45 at tt and its hold level 0.27 V low, from the capacitor
+array's own plate metal on the stack's nodes (`signoff sim` runs of the extracted cell;
+`doc/failures.md`, residue stage layout). The converter keeps the schematic of this cell.
 
 ![comparator layout](comparator_layout.png)
 
