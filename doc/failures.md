@@ -658,6 +658,30 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   The follower current rows stay on `follower_headroom` (against the bias replica, design
   review L5), and `make crossings` now runs that deck for them.
 
+- **Second cut: C_b sampled against the other side's input, t pulled down by C_t (not
+  adopted).** To win back the gain that the drawn wiring takes, C_b0 gave way to C_b1 (25
+  units a side), which samples against the other side's input and so holds twice the signal
+  (stack gain 2 + C_b1/C_b before the wiring's losses), C_l grew from 9 to 13 units, and C_t
+  (22 units on t, driven by topb = NAND(prb, holdb)) takes back the charge that the C_a plate
+  metal puts on t. Extracted (stage_gain with a temporary layout key): gain1 1.814 at tt, 1.885
+  at ss_cold, 1.880 at ss_hot, 1.725 at ff_hot; drawn_residue_hd3 met; DRC zero, LVS match,
+  14,512 um2. The schematic was given the drawn cell's wiring as estimates (1,086 fF) and read
+  gain1 1.792 at tt, 1.719 at ff_hot (stage_gain), 1.845 at ss_cold and 1.838 at ss_hot. Not
+  adopted, for two faults found on that schematic: (1) `follower_headroom` at ff_hot read stage
+  1's follower current at 0.763 of the replica's (0.933 before; row follower_current_low, 0.9).
+  Cause: the flying capacitor's plate on fnp carries 16.5 fF to the substrate, charged to vbn
+  in hold and shared onto pgp while sampling; with the fnp and fpp estimates taken off the
+  figure is 0.955, with the pgp estimates taken off 0.755; the plates drawn the other way round
+  (the estimates swapped) give 0.866, and a C_F twice as large with its plate metal 0.765.
+  Next: fnp's hold level at pgp's own sampling level (vbp at vg), or a flying capacitor with its
+  small plate on fnp and less metal. (2) In the converter at ff_hot (`signoff sim
+  signoff/adc.toml adc --corner ff_hot`, with the strobes of the next entry), the 32-level
+  calibration left stage 5 at code +1 once, too few for its fit, and the bench stopped: stage
+  1's 40 mV of output offset at code 0 (stage_gain z1 0.040 V at ss_cold and ss_hot), from
+  wiring that differs between the two sides, shifts the later stages' codes. The offset is
+  the router's: the N side's columns and tracks are not the P side's mirror image (gkn to xn
+  1.6 fF, gkp to xp 0.2 fF).
+
 ## Characterisation decks
 
 - **The printed stage gain lumped the next stage's kick-back into it.** The stage-dynamics
