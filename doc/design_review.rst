@@ -3,7 +3,7 @@ Design review
 
 Cases found by reviewing the architecture before design (R1-R12), by a second reading of the
 plan and the specification (S1-S4), by the review of the first landing (L1-L8), and by the
-project's own runs since (P1). Each row names the run or test that covers it; a case whose
+project's own runs since (P1-P3). Each row names the run or test that covers it; a case whose
 part is not built yet says so and stands in ``signoff/pending``.
 
 .. list-table::
@@ -195,3 +195,28 @@ part is not built yet says so and stands in ``signoff/pending``.
      - ``loop_stability`` loads vbn with that averaged model at every corner, row
        ``loop_stability``; ``follower_headroom``, rows ``follower_current_low`` and
        ``follower_current_high``.
+   * - P2
+     - The next stage's comparators strobed 0.45-0.6 ns before the residue they read is
+       sampled: their kick-back left it ringing by 5-10 mV with a 0.25 ns period, so the gain
+       the next stage took depended on the instant (stage 2 alone 1.792, 1.616 and 1.787 read
+       30 ps, 0.3 ns and 1 ns before p1 falls), and at ff_hot stages 2, 4 and 6 read 1.57-1.60
+       in the converter.
+     - breaks stage-gain rows at ff_hot
+     - The strobes of stages 2-7 and the flash rise about 2.6 ns after their stage starts
+       sampling (two poly RC sections on each phase), 3.3-4.0 ns before the residue is
+       sampled, so the follower has recovered; the residue still moves by up to 17 mV after
+       the strobe at ff_hot, inside the 1.5-bit redundancy (71 mV of threshold error in all
+       against 77-81 mV). The plan's 1 ns lead is departed from (``signoff/pending``,
+       plan_strobes).
+     - ``adc`` rows ``stage2_gain``, ``stage4_gain``, ``stage6_gain`` (kick-aware fit of the
+       calibration record) and its stage-dynamics decks (``settle{k}_pct``); the crossings'
+       ``clock_phases`` prints each strobe's delay from its phase and its lead over the
+       phase's fall.
+   * - P3
+     - The characterisation and conversion decks run outside the sign-off (``make
+       characterise``, ``make mismatch``, ``make mismatch-stages``, ``make demo``) integrated
+       by the trapezoidal rule while the sign-off integrates by gear: settling error -2.1 to
+       -2.9% against -0.5 to -1.2%, stage-1 gain 1.740 against 1.709 on the same seed.
+     - misleads the mismatch tables
+     - The header outside the sign-off carries the sign-off's method (gear).
+     - ``make mismatch-stages`` (table in ``doc/mismatch.md``, made again with it).

@@ -675,7 +675,7 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   (the estimates swapped) give 0.866, and a C_F twice as large with its plate metal 0.765.
   Next: fnp's hold level at pgp's own sampling level (vbp at vg), or a flying capacitor with its
   small plate on fnp and less metal. (2) In the converter at ff_hot (`signoff sim
-  signoff/adc.toml adc --corner ff_hot`, with the strobes of the next entry), the 32-level
+  signoff/adc.toml adc --corner ff_hot`, with the strobes moved into the hold: characterisation decks below), the 32-level
   calibration left stage 5 at code +1 once, too few for its fit, and the bench stopped: stage
   1's 40 mV of output offset at code 0 (stage_gain z1 0.040 V at ss_cold and ss_hot), from
   wiring that differs between the two sides, shifts the later stages' codes. The offset is
