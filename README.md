@@ -57,13 +57,12 @@ read_slang, Magic and netgen (for the sign-off's DRC, LVS and extraction), the s
 
 ## Results
 
-Block and drawn-cell figures from the clean-clone CI run of `signoff run` on both
-configurations on commit 626a880 (its block decks and `first_stage.toml` ran to the end, SIGNOFF
-PASS for the drawn cells; its whole-ADC benches were stopped by the machine's memory, fixed
-since: `doc/failures.md`); whole-converter figures from the clean-clone CI run of commit
-94b2317, the last whose whole-ADC benches ran to the end. The comparator is simulated from its
-extracted layout in every bench; every other block is a schematic with estimated wire loads. No figure here comes from the model, which is not built
-yet. Worst corner unless a corner is named; the per-corner tables are in `doc/datasheet.md`.
+Figures from the clean-clone CI run of `signoff run` on both configurations on commit da0a2c5
+(exit 0, 3,052 s; `adc.toml` SIGNOFF OPEN with every failure on the pending list,
+`first_stage.toml` SIGNOFF PASS). The comparator is simulated from its extracted layout in every
+bench; every other block is a schematic with estimated wire loads. No figure here comes from the
+model, which is not built yet. Worst corner unless a corner is named; the per-corner tables are
+in `doc/datasheet.md`.
 
 | row | limit | figure | from |
 |---|---|---|---|
@@ -73,10 +72,10 @@ yet. Worst corner unless a corner is named; the per-corner tables are in `doc/da
 | first-stage residue HD3 | <= -50 dBc | -58.7 dBc (ss_cold) | `residue_hd3`, schematic |
 | bias start-up after a 10 us ramp | <= 5 us | 1.38 us (ss_cold) | `bias_startup`, schematic |
 | phase margin of every loop | >= 45 deg | 62.1 deg (ff_hot) | `loop_stability`, schematic |
-| SNDR at tt, 80 MS/s, foreground weights | >= 40 dB | 41.24 dB (tt) | `adc`, extracted comparators |
-| SNDR at every corner | >= 38 dB | 41.24 dB (tt) | `adc`, extracted comparators |
-| power at tt, 80 MS/s (analog supply) | <= 7 mW | 3.83 mW (tt) | `adc`, extracted comparators |
-| SNDR at 100 MS/s (stretch) | >= 40 dB | 41.83 dB (tt) | `adc100`, extracted comparators |
+| SNDR at tt, 80 MS/s, foreground weights | >= 40 dB | 41.73 dB (tt) | `adc`, extracted comparators |
+| SNDR at every corner | >= 38 dB | 41.59 dB (ss_cold) | `adc`, extracted comparators |
+| power at tt, 80 MS/s (analog supply) | <= 7 mW | 3.91 mW (tt) | `adc`, extracted comparators |
+| SNDR at 100 MS/s (stretch) | >= 40 dB | 42.85 dB (tt) | `adc100`, extracted comparators |
 | drawn comparator, decision alone | <= 1.5 ns | 1.09 ns (ss_cold) | `first_stage`, extracted |
 | drawn stage1_residue, HD3 alone | <= -50 dBc | -63.6 dBc (ff_hot) | `first_stage`, extracted |
 | model SNDR, DNL, missing codes, agreement | | not built yet | pending |
@@ -85,6 +84,8 @@ Areas of the drawn cells: comparator.area_um2 = 880, stage1_residue.area_um2 = 1
 drawn first residue stage, placed by function, passes DRC and LVS, keeps its follower gate nets
 under 2 fF and meets its HD3 row at every corner, but its extracted residue is 0.78-0.85 of the
 schematic's (gain 1.45 at tt in the converter's stage deck); the converter keeps its schematic.
+A second cut of it (C_b sampled against the other side's input) holds the gain extracted but is
+not adopted yet: it lowers the first follower's current at ff_hot (`doc/failures.md`).
 
 The weights of the transistor runs come from a foreground trim: a 32-level calibration record
 through the same converter at the same corner, fitted stage by stage, with the step that each
@@ -93,5 +94,6 @@ characterisation decks (`benches/characterise.py`), which also give each stage's
 term, memory, settling error and follower headroom from decks that drive the stages one by one
 (at tt their gain and DAC steps agree with the converter's within 1.3%; `doc/model.md` says
 which deck makes each figure). The production trim
-(sign-data LMS on the model) replaces it once built. Open items, among them the stage gains and
-hold levels of the converter, are listed in `signoff/pending`.
+(sign-data LMS on the model) replaces it once built. Open items, among them stage 1's gain at tt
+and ff_hot (1.699 and 1.681 against the project's 1.70) and the hold levels of stages 2-7 at tt
+and the ss corners, are listed in `signoff/pending`.

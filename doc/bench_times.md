@@ -17,6 +17,22 @@ the whole-ADC bench prints them (`NAME_points`, `NAME_seconds` for each of its d
 - Commit 7d44b60 (three at once): the clean-clone CI run that the project's landing check
   makes passed in 2,989 s (50 minutes). Only its verdict and time were kept, not its figures or
   its per-deck times.
+- Commit da0a2c5 (three at once; strobes of stages 2-7 in the hold): exit 0 after 3,052 s (51
+  minutes) from the start of .ci/run, `signoff/adc.toml`'s spec check 2,894 s of it. At most 18
+  ngspice runs and 19.7 of 24 GB in use. Seconds of each deck (one thread each, 8 cores shared by
+  the five whole-ADC benches and the block decks):
+
+| bench | corner | calibrate | trip_points | dynamics_odd | dynamics_even | convert_a | convert_b |
+|---|---|---|---|---|---|---|---|
+| `adc` | tt | 1,911 | 501 | 718 | 558 | 2,002 | 1,802 |
+| `adc` | ss_cold | 1,861 | 461 | 744 | 546 | 1,972 | 1,835 |
+| `adc` | ss_hot | 1,723 | 446 | 777 | 598 | 1,829 | 1,739 |
+| `adc` | ff_hot | 1,837 | 484 | 726 | 529 | 1,935 | 1,752 |
+| `adc100` | tt | 1,764 | 484 | | | 1,855 | 1,665 |
+
+  With three decks at once the longest path of an `adc` bench is the calibration and then the
+  odd dynamics deck, or the trip points and then the second conversion part: about 44 minutes
+  a corner, over the plan's 40 and under the bench's 75-minute limit.
 
 ## Whole-ADC bench with the characterisation decks
 

@@ -24,8 +24,8 @@ Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -10 C, res and cap high), ss_hot
 
 ## Block figures
 
-From the clean-clone CI run of `signoff run signoff/adc.toml` on commit 626a880, whose block
-decks all ran (its whole-ADC benches were stopped by the machine's memory; see below). The
+From the clean-clone CI run of `signoff run signoff/adc.toml` on commit da0a2c5 (the block
+cells are those of commit 626a880, whose run printed the same figures). The
 comparator's rows are on its extracted layout, with the stage encoder as a schematic; every
 other row is on schematics. The table was made by `python3 doc/datasheet_tables.py VALUES
 ROW...` from that run's `spec/values.csv`; a range is the least and greatest value printed at
@@ -60,43 +60,42 @@ the same converter, fitted stage by stage, with the step that each next stage's 
 leave on a residue as they decide (their kick-back) taken apart and folded into that stage's
 weights. The LMS engine and the model are not built yet, so these are figures after a
 foreground trim. Gains and hold levels are those of the same fit (code-0 conversions for the
-hold level). From the clean-clone CI run of commit 94b2317, the last one whose whole-ADC benches
-ran to the end (before the delayed gate phase, the bias generator of design review P1 and the
-kick-aware gain fit; with those, `signoff sim signoff/adc.toml adc --corner tt` on commit f7005b4
-gave 41.44 dB, 3.85 mW and stage gains 1.713-1.758): the calibration record, the trip
-points and the two 32-sample halves of the conversion ran side by side, 31-34 minutes a corner
-in that run; the SNDR scatters by a few tenths of a dB with the simulator's time points
-(`doc/bench_times.md`).
+hold level). From the clean-clone CI run of commit da0a2c5 (`signoff run` on both
+configurations, 3,052 s in all): the calibration record, the trip points and the two 32-sample
+halves of the conversion ran first, at most three ngspice runs a bench, and the two
+stage-dynamics decks after the calibration; the SNDR scatters by a few tenths of a dB with the
+simulator's time points (`doc/bench_times.md`). The strobes of stages 2-7 and the flash rise
+2.6 ns after their stage starts sampling, so the residue they kick has settled again when it is
+sampled (design review P2).
 
 | row | unit | netlist | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| conversion | dB | schematic | 41.24 | 42.39 | 42.53 | 41.42 |
-| conversion_typical | dB | schematic | 41.24 |  |  |  |
-| power | mW | schematic | 3.832 |  |  |  |
-| rate_100msps | dB | schematic | 41.83 |  |  |  |
-| stage1_gain |  | schematic | 1.68 | 1.729 | 1.71 | 1.617 |
-| stage2_gain |  | schematic | 1.682 | 1.747 | 1.68 | 1.626 |
-| stage3_gain |  | schematic | 1.705 | 1.747 | 1.727 | 1.712 |
-| stage4_gain |  | schematic | 1.674 | 1.737 | 1.645 | 1.629 |
-| stage5_gain |  | schematic | 1.702 | 1.762 | 1.725 | 1.725 |
-| stage6_gain |  | schematic | 1.662 | 1.749 | 1.647 | 1.631 |
-| stage7_gain |  | schematic | 1.734 | 1.766 | 1.754 | 1.801 |
-| stage1_hold_cm | mV | schematic | -35.26 | 5.29 | -12.65 | -71.19 |
-| stage2_hold_cm | mV | schematic | -34.57 | 19.03 | -11.66 | -76.8 |
-| stage3_hold_cm | mV | schematic | -20.21 | 33.43 | 6.46 | -72.95 |
-| stage4_hold_cm | mV | schematic | -27.89 | 29.75 | -0.22 | -78.23 |
-| stage5_hold_cm | mV | schematic | -18.29 | 45.54 | 10.43 | -76.23 |
-| stage6_hold_cm | mV | schematic | -29.16 | 34.5 | -2.3 | -84.81 |
-| stage7_hold_cm | mV | schematic | 14.62 | 54.96 | 34.82 | -17.78 |
+| conversion | dB | schematic | 41.73 | 41.59 | 41.68 | 42.86 |
+| conversion_typical | dB | schematic | 41.73 |  |  |  |
+| power | mW | schematic | 3.912 |  |  |  |
+| rate_100msps | dB | schematic | 42.85 |  |  |  |
+| stage1_gain |  | schematic | 1.699 | 1.732 | 1.733 | 1.681 |
+| stage2_gain |  | schematic | 1.751 | 1.77 | 1.754 | 1.709 |
+| stage3_gain |  | schematic | 1.75 | 1.782 | 1.757 | 1.706 |
+| stage4_gain |  | schematic | 1.749 | 1.782 | 1.762 | 1.709 |
+| stage5_gain |  | schematic | 1.748 | 1.779 | 1.761 | 1.708 |
+| stage6_gain |  | schematic | 1.748 | 1.781 | 1.758 | 1.712 |
+| stage7_gain |  | schematic | 1.738 | 1.767 | 1.748 | 1.796 |
+| stage1_hold_cm | mV | schematic | 2.15 | 20.88 | 12.5 | -6.58 |
+| stage2_hold_cm | mV | schematic | 23.94 | 43.15 | 35.76 | 13.07 |
+| stage3_hold_cm | mV | schematic | 31.39 | 55.23 | 42.7 | 20 |
+| stage4_hold_cm | mV | schematic | 37.3 | 51.62 | 52.55 | 24.94 |
+| stage5_hold_cm | mV | schematic | 36.46 | 57.5 | 48.81 | 24.72 |
+| stage6_hold_cm | mV | schematic | 35.12 | 62.53 | 50.05 | 20.95 |
+| stage7_hold_cm | mV | schematic | 38 | 57.11 | 57.87 | -0.63 |
 
-The gains in this table are the plain fit of that run, which lumps the next stage's kick-back
-step into the gain; the same records fitted with the step apart give 1.709-1.801 at tt, ss_cold
-and ss_hot and 1.574-1.670 for stages 1, 2, 4 and 6 at ff_hot (`doc/failures.md`,
-characterisation decks). Stages 1, 2, 4 and 6 miss the project's 1.70 at ff_hot (and the
-specification's 1.65, stages 2, 4 and 6), and every stage's code-0 hold level misses its +-25 mV
-window at some corner: both
-stand in `signoff/pending` (design review L2 and L3, and the comparator's kick-back in
-`doc/failures.md`). The conversion meets its rows at every corner.
+The gains are the fit that takes the next stage's kick-back step apart (`gain{k}`; the plain
+fit is printed beside it). Stage 1 misses the project's 1.70 at tt (1.699) and ff_hot (1.681),
+above the specification's 1.65; stages 2-7 hold 1.706-1.796 at every corner (at ff_hot they
+read 1.57-1.63 before the strobes moved). The code-0 hold level now sits within +-25 mV at
+ff_hot in every stage, where the next stage's kick had pulled it down by 25-45 mV, but 20-63 mV
+high in stages 2-7 at tt, ss_cold and ss_hot: both stand in `signoff/pending` (design review
+L2 and L3). The conversion meets its rows at every corner.
 
 ## Bias generator and VCM buffer
 
@@ -114,8 +113,8 @@ clean-clone CI run of commit 626a880); `doc/plot_loops.py` draws it from that be
 | comparator | 880 | zero errors | match | meets its rows at every corner |
 | stage1_residue | 14,299 | zero errors | match (against its drawn-structure netlist) | residue HD3 met at every corner; residue 0.78-0.85 of the schematic's |
 
-From the clean-clone CI run of `signoff run signoff/first_stage.toml` (commit 626a880; SIGNOFF
-PASS), each drawn cell alone on its extracted layout:
+From the clean-clone CI run of `signoff run signoff/first_stage.toml` (commit da0a2c5; SIGNOFF
+PASS, the same figures as commit 626a880's run), each drawn cell alone on its extracted layout:
 
 | row | unit | netlist | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -134,7 +133,11 @@ It meets the residue HD3 row at every corner on extraction, but its extracted re
 0.235-0.256 V where the schematic's is 0.30 V: with the drawn stage 1 in the converter's
 `stage_gain` deck its gain is 1.45 at tt and its hold level 0.27 V low, from the capacitor
 array's own plate metal on the stack's nodes (`signoff sim` runs of the extracted cell;
-`doc/failures.md`, residue stage layout). The converter keeps the schematic of this cell.
+`doc/failures.md`, residue stage layout). The converter keeps the schematic of this cell. A
+second cut, with C_b sampled against the other side's input and t pulled down by a capacitor of
+its own, held gain 1.725-1.885 extracted over the four corners, but on its schematic with the
+drawn wiring it lowered stage 1's follower current to 0.76 of the replica's at ff_hot and left
+40 mV of output offset at code 0; it is not adopted (`doc/failures.md`).
 
 ![comparator layout](comparator_layout.png)
 
