@@ -814,8 +814,9 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   1.6709; stage 3 1.6918, 1.7469, 1.6849; stage 5 1.6911, 1.7562, 1.6846. With the fix the odd
   stages read 1.6689, 1.6695, 1.6696 (stage 1); 1.7003, 1.7008, 1.7009 (stage 3; stage 5 within
   0.0001) at ff_hot and 1.7135, 1.7130, 1.7092; 1.7567, 1.7562, 1.7525 at tt. Stages 3 and 5
-  settle at 1.700 at ff_hot, on the limit: the converter at ff_hot is not rerun yet, and the
-  isolated stages agreed with its kick-aware fit within 1.2% before. The kick still leaves a slow
+  settle at 1.700 at ff_hot, on the limit. In the converter (clean-clone CI run of commit
+  da0a2c5, kick-aware fit) stages 2-6 read 1.706-1.712 at ff_hot with 0.6-2.0 mV of misfit (4.4-4.8
+  before), stage 7 1.796 and stage 1 1.681; 1.738-1.782 in stages 2-7 at the other corners. The kick still leaves a slow
   tail: the settling figure (the residue against the same conversion clocked at half the rate,
   where the strobe comes 9.5 ns before sampling) reads -0.78 to -0.94% for stages 2-7 at tt,
   -0.20% before, and -0.51 to -0.58% at ff_hot (stages 2 and 3 alone), -0.30 to -0.38% before, so
@@ -824,6 +825,15 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   -1.86% (-2.06%). At 100 MS/s and tt, where the strobe comes 2.16 ns before sampling: 1.7362,
   1.7348, 1.7455 (1.7651, 1.7386, 1.7516), settling figure -2.02% (-0.86%): there the kick's slow
   tail costs about 1.2% of the gain read at the rate.
+- **With the kick gone from the sampling instant, the later stages' hold level sits high.** In
+  the same CI run the code-0 hold level of every stage is within +-25 mV at ff_hot (-6.6 to +24.9
+  mV; -85 to -18 before) and stage 1's at every corner, but stages 3-7 read +31 to +38 mV at tt
+  (-30 to +15 in the tt run of commit f7005b4) and stages 2-7 +36 to +63 mV at ss_cold and
+  ss_hot: the next stage's kick had been pulling the sampled level down by 25-70 mV, and the
+  stack's level had been centred with it in place. The spread over the four corners is 30-60 mV
+  a stage, so a shift of about -38 mV would put stages 2-6 inside the window at every corner
+  and leave stage 7 at about +-29 mV. The block deck does not show it: `stage_gain` reads stage
+  2's code-0 level at -20 mV at ss_cold where the converter reads +43. Not fixed yet.
 - **The slow cycles' input stepped after the new strobe.** The dynamics decks stepped each stage's
   input at 0.12 or 0.62 of the cycle, so in the two slow cycles (twice the period) 3 ns after its
   sampling phase's clock edge instead of 1.5 ns; with the strobes 1.98 ns into that phase at
