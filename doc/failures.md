@@ -828,7 +828,7 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
 - **With the kick gone from the sampling instant, the later stages' hold level sits high.** In
   the same CI run the code-0 hold level of every stage is within +-25 mV at ff_hot (-6.6 to +24.9
   mV; -85 to -18 before) and stage 1's at every corner, but stages 3-7 read +31 to +38 mV at tt
-  (-30 to +15 in the tt run of commit f7005b4) and stages 2-7 +36 to +63 mV at ss_cold and
+  (-35 to +15 in the CI run of commit 94b2317) and stages 2-7 +36 to +63 mV at ss_cold and
   ss_hot: the next stage's kick had been pulling the sampled level down by 25-70 mV, and the
   stack's level had been centred with it in place. The spread over the four corners is 30-60 mV
   a stage, so a shift of about -38 mV would put stages 2-6 inside the window at every corner
