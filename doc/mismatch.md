@@ -7,39 +7,43 @@ with the next stage's kick-back step taken apart). These runs use the schematics
 block, the comparator included (the sign-off's `adc` bench simulates its extracted layout),
 and the kit's `tt_mm` section; they are not part of CI.
 
-Made by `make mismatch` on commit 7a7c68f, whose cells are those of this release:
+Made by `make mismatch` on commit 1027652 (the cells of the clean-clone CI run of da0a2c5:
+strobes of stages 2-7 in the hold, integration by gear), three seeds side by side, 1,452 s:
 
     for seed in 11 12 13: python3 benches/adc_bench.py --rate 80e6 --seed $seed
 
 | seed | SNDR (dB) | power (mW) | RTL words unlike the Python sum |
 |---|---|---|---|
-| 11 | 41.82 | 3.56 | 0 |
-| 12 | 41.62 | 3.79 | 0 |
-| 13 | 42.48 | 3.70 | 0 |
+| 11 | 41.07 | 3.32 | 0 |
+| 12 | 42.13 | 3.75 | 0 |
+| 13 | 42.17 | 3.65 | 0 |
 
-Stage gains from the calibration fit:
+Stage gains from the calibration fit (kick-aware):
 
 | seed | G1 | G2 | G3 | G4 | G5 | G6 | G7 |
 |---|---|---|---|---|---|---|---|
-| 11 | 1.693 | 1.723 | 1.723 | 1.738 | 1.728 | 1.730 | 1.750 |
-| 12 | 1.707 | 1.731 | 1.734 | 1.727 | 1.730 | 1.733 | 1.743 |
-| 13 | 1.703 | 1.717 | 1.733 | 1.733 | 1.731 | 1.727 | 1.747 |
+| 11 | 1.717 | 1.749 | 1.747 | 1.747 | 1.749 | 1.753 | 1.776 |
+| 12 | 1.717 | 1.757 | 1.744 | 1.754 | 1.748 | 1.753 | 1.729 |
+| 13 | 1.719 | 1.754 | 1.744 | 1.749 | 1.745 | 1.761 | 1.727 |
 
 Code-0 hold common mode against VCM (mV), from the code-0 conversions of the calibration record:
 
 | seed | CM1 | CM2 | CM3 | CM4 | CM5 | CM6 | CM7 |
 |---|---|---|---|---|---|---|---|
-| 11 | -42.3 | -40.2 | -31.3 | -33.4 | -23.5 | -35.6 | -7.8 |
-| 12 | -1.7 | 1.9 | 26.3 | 15.4 | 35.2 | 18.1 | 49.3 |
-| 13 | -7.7 | 3.2 | 29.6 | 21.4 | 29.4 | 19.7 | 43.1 |
+| 11 | -2.6 | 20.5 | 23.4 | 34.7 | 33.1 | 32.6 | 37.0 |
+| 12 | 6.7 | 31.1 | 39.6 | 47.3 | 48.2 | 45.5 | 54.9 |
+| 13 | 5.1 | 30.6 | 39.1 | 44.2 | 43.8 | 41.9 | 52.6 |
 
 ## Failures
 
-Every seed converts and meets 40 dB at tt. The stage gains miss the project's 1.70 only in
-stage 1 of seed 11 (1.693, from the plain fit of that time, which lumps the next stage's kick-back into the gain; those records were not kept). The hold common mode misses its +-25 mV window in every seed: it
-moves by 40-50 mV from seed to seed, so device mismatch (in the tie switches and the
-comparators' kick-back) adds to the corner spread of design review L2, and the row stays
-pending.
+Every seed converts and meets 40 dB at tt (41.07-42.17 dB), and every stage holds 1.70-1.9 on
+every seed (1.717-1.776). The hold common mode misses its +-25 mV window in 16 of the 21
+stages of the three seeds, at +30.6 to +54.9 mV (stages 4-7 of every seed, stages 2 and 3 of
+seeds 12 and 13; stage 1 within 7 mV): with the strobes in the hold the later stages' level
+sits high, as at tt in the sign-off (failure note, characterisation decks), and mismatch moves
+it by a further 10-15 mV from seed to seed (pending, mismatch_hold_cm). An earlier set of these
+runs (commit 7a7c68f, strobes on the clock edge, trapezoidal integration) read 41.62-42.48 dB
+and hold levels of -42 to +49 mV.
 
 ## Stages and comparators on ten seeds
 
