@@ -641,7 +641,9 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   substrate; ap 25 fF, t 18 fF, pgp 16 fF. On the stack's nodes these cost gain, and on the
   floating bottom plates they raise t during sampling (1.21 V against 1.08 V), which the stack
   doubles into the hold level. Tried on the netlist, not adopted: moving units from C_b0 to
-  C_l lifts the hold level by 12 mV a unit with no gain change (23 units would be needed);
+  C_l lifts the hold level by 12 mV a unit with no gain change over the few units tried (23
+  units would be needed; 32 units of lift in the second cut clipped the stack's mid node and
+  cost a fifth of the gain);
   xp on the metal-3 plate of C_b gives +1.5% residue and +5 mV. Next: the followers and their
   gate switches beside the phase drivers (ap runs 40 um in channel C to the gate switch at the
   cell's end, psb and holdg 122 um across the cell), and the schematic given the array's
@@ -708,7 +710,9 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   is back within 0.2 mV 0.3 ns before p2 falls; reading stage 2 at 30 ps, 0.3 ns and 1 ns before
   p1 falls gives G = 1.792, 1.616 and 1.787. The gain the next stage takes depends on where in
   the ringing it samples; this is the likely cause of the even stages' low gain and large
-  misfit at ff_hot. Not fixed.
+  misfit at ff_hot. (The odd stages' settled residue holds at tt only: at ff_hot stages 1 and 3
+  alone read 1.676, 1.724, 1.671 and 1.692, 1.747, 1.685 at the same three instants.) Fixed by
+  the later strobes below.
 - **The ringing is the next stage's comparators' kick.** The even stages' dynamics deck at tt
   (`make characterise`'s models, schematic cells) run again with each load stage's comparators
   and encoder taken out (its residue network alone at code 0, 10 fF for the comparator inputs):
