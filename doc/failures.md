@@ -838,6 +838,16 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   a stage, so a shift of about -38 mV would put stages 2-6 inside the window at every corner
   and leave stage 7 at about +-29 mV. The block deck does not show it: `stage_gain` reads stage
   2's code-0 level at -20 mV at ss_cold where the converter reads +43. Not fixed yet.
+- **A smaller lift in stages 2-7 (tried, not adopted yet).** C_l from 47.5 to 31.5 fF in
+  cells/residue_stage.spice, C_b0 larger by the same so that C_u stays 250 fF; `signoff sim
+  signoff/adc.toml adc --corner tt` on a copy of the cells of commit 2bddbe4, its calibration
+  record refitted: the code-0 hold level of stages 2-7 moved from +23.9..+38.0 to -35.4, -52.7,
+  -58.0, -62.4, -64.8 and -67.2 mV (shifts of -59 to -105 mV, growing down the chain, as each
+  stage passes part of its input's level on), the gains 1.751-1.770 and stage 1 unchanged
+  (1.698, +1.0 mV). The shift is too large. Scaled to about 6.5 fF less (C_l near 41 fF), the
+  same sensitivities put stages 2-7 within a few mV of VCM at tt, within +-22 mV at ss_cold and
+  ff_hot for stages 2-6, and stage 7 near -43 mV at ff_hot: a first estimate, to be run at
+  every corner in the converter before it is adopted.
 - **The slow cycles' input stepped after the new strobe.** The dynamics decks stepped each stage's
   input at 0.12 or 0.62 of the cycle, so in the two slow cycles (twice the period) 3 ns after its
   sampling phase's clock edge instead of 1.5 ns; with the strobes 1.98 ns into that phase at
