@@ -846,8 +846,11 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   stage passes part of its input's level on), the gains 1.751-1.770 and stage 1 unchanged
   (1.698, +1.0 mV). The shift is too large. Scaled to about 6.5 fF less (C_l near 41 fF), the
   same sensitivities put stages 2-7 within a few mV of VCM at tt, within +-22 mV at ss_cold and
-  ff_hot for stages 2-6, and stage 7 near -43 mV at ff_hot: a first estimate, to be run at
-  every corner in the converter before it is adopted.
+  ff_hot for stages 2-6, and stage 7 near -43 mV at ff_hot: a first estimate. Run so (C_l 41
+  fF, W = L = 4.342 um; the same command on a copy of commit baff324's cells, calibration record
+  refitted): stages 2-7 at +0.1, -3.3, -2.2, -5.3, -6.5 and -6.2 mV at tt, gains 1.749-1.752,
+  stage 1 1.697 and +1.5 mV. Not adopted yet: the other three corners and the whole sign-off
+  are still to be run with it.
 - **The slow cycles' input stepped after the new strobe.** The dynamics decks stepped each stage's
   input at 0.12 or 0.62 of the cycle, so in the two slow cycles (twice the period) 3 ns after its
   sampling phase's clock edge instead of 1.5 ns; with the strobes 1.98 ns into that phase at
