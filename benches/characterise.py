@@ -294,6 +294,13 @@ def stage_phases(k):
     return "p2", "p1", "p2r", "se"
 
 
+def input_step(starts, periods, period, c, k):
+    """When stage k's driven input steps in cycle c: 0.12 T after its sampling phase's clock edge,
+    in the slow cycles too, as the previous stage's residue, which appears as that phase starts,
+    and before the stage's own comparators are strobed 2-3.7 ns into it."""
+    return starts[c] + (0 if k % 2 else periods[c] / 2) + 0.12 * period
+
+
 def schematic_followers(corner):
     """Stage-1 follower devices can be read by name only on the schematic cell: the extracted
     netlist renumbers them."""
@@ -325,10 +332,7 @@ def dynamics_deck(corner, period, stages, readable):
         sampling, hold, reset, strobe = stage_phases(k)
         points = [(0.0, 0.0)]
         for c, x in enumerate(levels):
-            # the input steps 0.12 T after its sampling phase's clock edge, in the slow cycles too:
-            # as the previous stage's residue, which appears as that phase starts, and before the
-            # stage's own comparators are strobed 2-3.7 ns into it
-            change = starts[c] + (0 if k % 2 else periods[c] / 2) + 0.12 * period
+            change = input_step(starts, periods, period, c, k)
             points += [(change, points[-1][1]), (change + 100e-12, x * full)]
         pwl = lambda sign: " ".join(f"{time:.5e} {corner.vcm + sign * value / 2:.6f}" for time, value in points)
         source = ("500", "100f") if k == 1 else ("800", "8f")
@@ -382,7 +386,7 @@ def read_dynamics(corner, period, name, stages, readable):
         sampling, hold, _, _ = stage_phases(k)
         inputs, residues, codes, next_codes, holds = [], [], [], [], []
         for c in range(len(levels) - 1):
-            change = starts[c] + (0 if k % 2 else periods[c] / 2) + 0.12 * period
+            change = input_step(starts, periods, period, c, k)
             sampled = falls[sampling][falls[sampling] > change + 0.2e-9][0]
             held = falls[hold][falls[hold] > sampled + 0.2e-9][0]
             read = (strobes[strobes < held][-1] if k == 7 else held) - 30e-12

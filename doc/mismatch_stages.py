@@ -19,6 +19,15 @@ def dynamics_names(k):
     return [f"alone_gain{k}", f"h3_{k}_per_v2", f"eps{k}_pct", f"settle{k}_pct"]
 
 
+def row(k, result, names, digits):
+    """One stage's table row: each figure's mean, sigma and the seed furthest out."""
+    cells = []
+    for name, places in zip(names, digits):
+        mean, sigma, furthest = result[name]
+        cells.append(f"{mean:.{places}f} +- {sigma:.{places}f} ({furthest})")
+    return f"| {k} | " + " | ".join(cells) + " |"
+
+
 def main(paths):
     if not paths:
         raise SystemExit("mismatch_stages: no logs given")
@@ -36,20 +45,12 @@ def main(paths):
     print("| stage | G | D+ (mV) | D- (mV) | code-0 hold level (mV) |")
     print("|---|---|---|---|---|")
     for k in STAGES:
-        cells = []
-        for name, digits in ((f"gain{k}", 4), (f"dplus{k}_mv", 1), (f"dminus{k}_mv", 1), (f"holdcm{k}_mv", 1)):
-            mean, sigma, furthest = result[name]
-            cells.append(f"{mean:.{digits}f} +- {sigma:.{digits}f} ({furthest})")
-        print(f"| {k} | " + " | ".join(cells) + " |")
+        print(row(k, result, [f"gain{k}", f"dplus{k}_mv", f"dminus{k}_mv", f"holdcm{k}_mv"], (4, 1, 1, 1)))
     print("\nEach stage driven alone (the stage-dynamics decks):\n")
     print("| stage | G alone | h3 (1/V^2) | memory (%) | settling error (%) |")
     print("|---|---|---|---|---|")
     for k in STAGES:
-        cells = []
-        for name, digits in zip(dynamics_names(k), (4, 3, 3, 3)):
-            mean, sigma, furthest = result[name]
-            cells.append(f"{mean:.{digits}f} +- {sigma:.{digits}f} ({furthest})")
-        print(f"| {k} | " + " | ".join(cells) + " |")
+        print(row(k, result, dynamics_names(k), (4, 3, 3, 3)))
     print("\n| comparator | trip point (mV) | sigma (mV) | seed furthest out |")
     print("|---|---|---|---|")
     for trip in TRIPS:
