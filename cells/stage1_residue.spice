@@ -26,7 +26,7 @@ XIH3P holdg hold vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4
 * the ties open first and set the sampling instant
 XCKBP bpt bpb sky130_fd_pr__cap_mim_m3_1 W=10.99 L=10.99 $ 250 fF: four gates and the bottom switch take 35 fF
 XMBP1 bpt gkp vdd bpt sky130_fd_pr__pfet_01v8 L=0.5 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ weak: refills the boot capacitor during hold
-XMBP2 bpb topb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 4 um: holds the bottom through the reset and while the lift draws the gates' charge from the boot capacitor (topb falls late); at 1 um the bottom dipped 0.3 V under vss
+XMBP2 bpb topb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 8 um: holds the bottom through the reset and while the lift draws the gates' charge from the boot capacitor (topb falls late), 0.06-0.08 V under vss; at 4 um it dipped 0.2-0.35 V, and the lift gates with it
 XMBP17 bpb psb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um: the bottom back to vss as psb rises, which drops the tie gates with it at the sampling instant
 XMBP3 bpb gkp vip vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: bottom follows the input within 0.1 ns
 XMBP4 gkp bppk bpt bpt sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: tie gates up in 0.1 ns
@@ -46,7 +46,7 @@ XMBP16 gtp vdd bpc vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.5
 XMBP18 bpq top bpb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um: both lift gates to the bottom plate as the reset ends, while topb still holds it at vss
 XCKBN bnt bnb sky130_fd_pr__cap_mim_m3_1 W=10.99 L=10.99 $ 250 fF: four gates and the bottom switch take 35 fF
 XMBN1 bnt gkn vdd bnt sky130_fd_pr__pfet_01v8 L=0.5 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ weak: refills the boot capacitor during hold
-XMBN2 bnb topb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 4 um: holds the bottom through the reset and while the lift draws the gates' charge from the boot capacitor (topb falls late); at 1 um the bottom dipped 0.3 V under vss
+XMBN2 bnb topb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 8 um: holds the bottom through the reset and while the lift draws the gates' charge from the boot capacitor (topb falls late), 0.06-0.08 V under vss; at 4 um it dipped 0.2-0.35 V, and the lift gates with it
 XMBN17 bnb psb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um: the bottom back to vss as psb rises, which drops the tie gates with it at the sampling instant
 XMBN3 bnb gkn vin vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: bottom follows the input within 0.1 ns
 XMBN4 gkn bnpk bnt bnt sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: tie gates up in 0.1 ns
