@@ -224,6 +224,8 @@ part is not built yet says so and stands in ``signoff/pending``.
      - Boot switches held 1.8 V devices at 2.45-2.64 V for every sampling phase: the lift pmos
        gates sat on vss under the boosted top plate.
      - reliability
-     - Lift gates taken to the bottom plate, vdd-gated cascode, boost after the reset; edges
-       still reach 2.1 V.
-     - ``device_voltage``, rows ``device_vgs``, ``device_vgd``, ``device_vds`` (pending).
+     - Lift gates taken to the bottom plate, vdd-gated cascode, boost after the reset, bottom
+       plate held by 8 um; edges outside the switch still reach 2.14 V.
+     - ``device_voltage``: row ``boot_device_v`` (boot devices only), fault
+       ``boot_lift_gate_on_vss.patch``; rows ``device_vgs``, ``device_vgd``, ``device_vds``
+       (every device, pending).

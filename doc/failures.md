@@ -914,21 +914,35 @@ unless another corner is named.
   which falls once t floats; hold level 13.0 and 4.1 mV for stages 1 and 2 at tt (16.4 and 6.6
   before), 19.2 and 6.8 mV at ff_hot (32.9 and 21.0 before).
 - **Bottom plate under vss as the gates lift.** The lift draws the gates' charge (about 50 fF to
-  2.5 V) from the boot capacitor; with a 1 um hold device on a quickly falling topb the bottom
-  plate went to -0.28..-0.37 V, and every device between it and a VDDA node saw 2.1-2.2 V. The
-  old switch dipped as much (-0.27 V), with no device across it. Fix: XMBP2 4 um, on a topb that
-  XCT and the bottom-plate switches slow to about 0.2 ns after top; ps-gated devices stay off
-  the bottom plate as it is pulled down (XMBP5, XMBP10 in series with XMBP18), and XMBP19 holds
-  pk at VDDA through the reset. Largest on a boot device after it: 1.96 V at tt, 2.03 V at
-  ss_cold, 1.87 V at ss_hot, 1.97 V at ff_hot. Not adopted: a buffered copy of topb for XCT let
-  topb fall sooner and the bottom plate dip again (2.07 V); a slower topb (L = 0.8 um) held hard
-  once down brought the boot devices to 1.88 V at tt and 1.81 V at ss_cold, still 1.98 V at
-  ff_hot, but cost stage 2 a further 0.3-0.5% of gain in `stage_gain` (1.6823 at ff_hot), where
-  stages 2-6 hold 1.706-1.712 in the converter.
+  2.5 V) from the boot capacitor, and that current returns to the bottom plate through its hold
+  device from vss; with 1 um on a quickly falling topb the bottom plate went to -0.28..-0.37 V,
+  and every device between it and a VDDA node saw 2.1-2.2 V. The old switch dipped as much
+  (-0.27 V), with no device across it. First fix: XMBP2 4 um, on a topb that XCT and the
+  bottom-plate switches slow to about 0.2 ns after top; ps-gated devices stay off the bottom
+  plate as it is pulled down (XMBP5, XMBP10 in series with XMBP18), and XMBP19 holds pk at VDDA
+  through the reset. The plate still dipped 0.20 V at tt and 0.35 V at ss_cold, and pk with it:
+  XMBP6 and XMBP19 at 1.96 V (tt) and 2.03 V (ss_cold). Fix: XMBP2 8 um; the plate dips
+  0.06-0.08 V, and the largest on a boot device is 1.883 V at tt, 1.810 V at ss_cold, 1.794 V
+  at ss_hot and 1.949 V at ff_hot (`signoff sim ... device_voltage`, commit 0a77296). At ff_hot
+  that is pk lifted 54 mV over VDDA as ps rises and turns XMBP6 off, across XMBP14 and XMBP4;
+  XMBP19 at 2 um took it to 1.942 V but cost 4 dB of `residue_hd3` at ss_cold (-66.2 dBc) and
+  60 ps of `residue_settling` at ss_hot, and is not adopted. Not adopted either: a buffered copy
+  of topb for XCT let topb fall sooner and the bottom plate dip again (2.07 V); a slower topb
+  (L = 0.8 um) held hard once down brought the boot devices to 1.88 V at tt and 1.81 V at
+  ss_cold, still 1.98 V at ff_hot, but cost stage 2 a further 0.3-0.5% of gain in `stage_gain`
+  (1.6823 at ff_hot); XNTBN at 2 um beside the 8 um hold let topb fall early, and the boot
+  devices reached 2.02 V at tt and 2.10 V at ss_cold.
 - **Not fixed: edges past the rails outside the boot switch.** With the boot switch repaired,
-  the largest voltages in stages 1 and 2 are 2.08 V at tt, 2.07 V at ss_cold and 2.13 V at
-  ff_hot, at switching edges only: the DAC slice plates undershoot vss by 0.25 V in hold
-  (XDBP2P), the hold-gate node by 0.28 V (XIH3P), the follower's NMOS gate overshoots VDDA by up
-  to 0.27 V, so the top switches and the gate switch see 2.05-2.11 V (row junction_forward,
-  pending), and a comparator node of the extracted comparator reaches 2.09 V at ff_hot. Rows
-  device_vgs, device_vgd and device_vds stay pending.
+  the largest voltages in stages 1 and 2 are 2.08 V at tt, 2.07 V at ss_cold, 1.99 V at ss_hot
+  and 2.14 V at ff_hot (commit 0a77296), at switching edges, each from a node that leaves the
+  rails: hold's fall at the end of hold feeds through XIH3N's overlap onto the lightly loaded
+  holdg, 0.23-0.31 V under vss (XIH3P, XMH3P); the DAC slice plates and hold, bottom plates of
+  C_d and C_l, follow the top plates' fall at the end of hold and as the top switches take them
+  from VDDA to the input, 0.24-0.25 V under vss against 1-2 um pull-downs (XDBP2N, XDBP2P);
+  topb is taken 0.25 V under vss at the sampling instant by the bottom plates' fall through
+  XMBP2's overlap and by t through XCT (XNTBP); the stack rides 0.2 V over VDDA in hold, lifted
+  by C_l, so the top switches with their gates on vss see 2.07 V at tt and 2.12 V at ff_hot
+  (XMSAP), and the follower's NMOS gate overshoots VDDA (row junction_forward); the extracted
+  comparators' latch nodes reach 0.13 V over VDDA at ff_hot (2.09 V), and a series node of the
+  stage encoder sits 0.19 V under vss at ff_hot (2.08 V). Rows device_vgs, device_vgd and
+  device_vds stay pending.
