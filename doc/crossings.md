@@ -115,19 +115,23 @@ was not run again).
 
 `device_voltage` (stage 1 and a real stage 2 with the clock generator, fourteen full-swing
 conversions, every device of both stages) at the seven crossed corners, run on the boot switches
-of commit 4ac2f7d with
+of commit 0a77296 (bottom-plate hold 8 um) with
 
-    signoff sim benches/crossings.toml device_voltage -j 5 --corner CORNERS --out build/crossings_dv
+    signoff sim benches/crossings.toml device_voltage -j 4 --corner CORNERS --out build/crossings_dv
 
 | figure (V), limit 1.95 | ss_hv_cold | ff_lv_hot | ff_hv_cold | ss_rc_low | ff_rc_high | sf_lv_cold | fs_lv_cold |
 |---|---|---|---|---|---|---|---|
-| largest V_GS | 2.129 | 1.900 | 2.097 | 2.037 | 2.035 | 1.949 | 1.984 |
-| largest V_GD | 2.168 | 1.950 | 2.158 | 2.061 | 2.071 | 1.989 | 2.013 |
-| largest V_DS | 2.198 | 1.959 | 2.163 | 2.112 | 2.076 | 2.024 | 1.977 |
-| largest on a boot switch device | 2.142 | 1.784 | 2.012 | 2.049 | 1.901 | 1.960 | 1.972 |
+| largest V_GS | 2.126 | 1.900 | 2.096 | 2.018 | 2.035 | 1.950 | 1.984 |
+| largest V_GD | 2.169 | 1.950 | 2.162 | 2.062 | 2.071 | 1.989 | 2.014 |
+| largest V_DS | 2.198 | 1.955 | 2.163 | 2.112 | 2.076 | 2.024 | 1.977 |
+| largest on a boot switch device | 1.973 | 1.764 | 1.954 | 1.889 | 1.862 | 1.799 | 1.793 |
 
-Before the repair the boot switches held 2.6-2.7 V for the whole sampling phase at ss_hv_cold.
-What is left over 1.95 V are edges past the rails: the bottom plate of the boot capacitor as the
-gates lift, the DAC slice plates and the hold-gate node in hold, and the follower gates
-(`doc/failures.md`, boot switches and the devices' voltage range). The worst crossing is
-ss_hv_cold, the highest supply with the slowest devices.
+Before the repair the boot switches held 2.6-2.7 V for the whole sampling phase at ss_hv_cold;
+with the 4 um bottom-plate hold of commit 4ac2f7d their devices still reached 2.14 V there. At
+the two 1.89 V crossings they now miss by 4 mV (ff_hv_cold, pk lifted over VDDA as ps rises,
+across XMBP14) and 23 mV (ss_hv_cold, XMBP16: as the reset ends and pt falls, its fall through
+XMBP9's overlap takes the floating top gate and the cascode node 0.08 V under VSSA before the
+lift). Over 1.95 V on the other devices are edges past the rails: the hold-gate node and the DAC
+slice plates under VSSA, topb under VSSA at the sampling instant, the stack over VDDA in hold,
+and the comparators' latch nodes (`doc/failures.md`, boot switches and the devices' voltage
+range). The worst crossing is ss_hv_cold, the highest supply with the slowest devices.
