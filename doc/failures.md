@@ -926,7 +926,10 @@ unless another corner is named.
   at ss_hot and 1.949 V at ff_hot (`signoff sim ... device_voltage`, commit 0a77296). At ff_hot
   that is pk lifted 54 mV over VDDA as ps rises and turns XMBP6 off, across XMBP14 and XMBP4;
   XMBP19 at 2 um took it to 1.942 V but cost 4 dB of `residue_hd3` at ss_cold (-66.2 dBc) and
-  60 ps of `residue_settling` at ss_hot, and is not adopted. Not adopted either: a buffered copy
+  60 ps of `residue_settling` at ss_hot, and is not adopted; XMBP6 at 1 um (less charge on pk
+  as it turns off) took it to 1.940 V but `residue_hd3` to -55.4 dBc at ss_cold and -59.9 dBc
+  at ff_hot; pk is then pulled to VDDA more slowly as ps falls, just before the sampling
+  instant (not analysed further). Not adopted either: a buffered copy
   of topb for XCT let topb fall sooner and the bottom plate dip again (2.07 V); a slower topb
   (L = 0.8 um) held hard once down brought the boot devices to 1.88 V at tt and 1.81 V at
   ss_cold, still 1.98 V at ff_hot, but cost stage 2 a further 0.3-0.5% of gain in `stage_gain`
