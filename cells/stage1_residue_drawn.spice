@@ -11,6 +11,8 @@ XNTN1 top psb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58
 XNTN2 top pr vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XNTP1 ntm psb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XNTP2 top pr ntm vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XNTBN topb top vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ long: topb falls 0.7 ns after top, as the tie and top gates reach vdd, through 30 fF of wire, XCT and both XMBP2; at L 0.5 the bottom plates dipped 0.17 V under vss at ss_cold
+XNTBP topb top vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ weak: topb rises once the ties are open, so its step on t through XCT lands after the sampling instant (XMBP17 takes the bottoms to vss at that instant)
 * hold on ph: the 0.25 ns phase gap covers the top-switch turn-off
 XIH1N holdb ph vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 4 um: 40 fF of hold-switch gates and 45 fF of wire in 50 ps
 XIH1P holdb ph vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
@@ -20,35 +22,48 @@ XIH3N holdg hold vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 as=0.58 ad=0.58 ps=4.
 XIH3P holdg hold vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 4 um: gate switches off within 50 ps of hold falling, through 20 fF of wire
 
 * top-plate switches and bottom-plate ties, one boot capacitor a side, bootstrapped on the stage input:
-* ties on from the start of sampling, tops after the reset; the ties open first and set the sampling instant
-XCKBP bpt bpb sky130_fd_pr__cap_mim_m3_1 W=10.99 L=10.99 $ 250 fF: four gates and the bottom switch take 35 fF
+* the boot capacitor is held on vdd through the reset and lifted once it ends, tops and ties together;
+* the ties open first and set the sampling instant
+XCKBP bpt bpb sky130_fd_pr__cap_mim_m3_1 W=12.7 L=12.7 $ 330 fF: the lifted gates take 35 fF of gates and 29 fF of wire; at 250 fF the ties were 0.1 V short of drive over t at ss_cold
 XMBP1 bpt gkp vdd bpt sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: refills the boot capacitor to vdd within the hold; a weak one left it 0.2 V short under 50 fF of boot wiring
-XMBP2 bpb psb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um: holds the bottom until the tie gates are up (psb falls late)
+XMBP2 bpb topb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 8 um, four fingers on XMBP3's diffusion: holds the bottom within 40 mV of vss through the reset and while the lift draws the gates' charge and their wire's from the boot capacitor (topb falls late); at 4 um it dipped 70 mV at ss_cold
+XMBP17 bpb psb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um: the bottom back to vss as psb rises, which drops the tie gates with it at the sampling instant
 XMBP3 bpb gkp vip vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: bottom follows the input within 0.1 ns
 XMBP4 gkp bppk bpt bpt sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: tie gates up in 0.1 ns
-XMBP5 bppk ps vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ small: one gate
+XMBP5 bppk ps bpq vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ small: pk to the bottom plate through XMBP18 once the reset ends; off as ps falls, before the bottom is pulled down
 XMBP6 bppk ps vdd bpt sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: pk to vdd 30 ps after ps falls
+XMBP19 bppk top vdd bpt sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ keeps pk on vdd through the reset, where ps has turned XMBP6 off and lifted pk through its overlap; 2 um as XMBP6, on its diffusion with pk's strip shared (at 1 um apart the pmos row was 2.3 um longer)
 XMBP7 gkp vdd bpmt vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ cascode: the tie gate pull-down stays within 1.8 V
 XMBP8 bpmt psb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: ties off 50 ps after psb, the sampling instant
 XMBP9 gtp bppt bpt bpt sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 4 um: top gates up in 0.1 ns from the running boot
-XMBP10 bppt top vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ small: one gate
+XMBP10 bppt ps bpq vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ small: pt with pk, so the tops rise with the boost and the lift pmos never holds the whole boost
 XMBP11 bppt top vdd bpt sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 4 um: pt up through 10 fF of wire
-XMBP12 gtp bppt bpm vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um, cascode on pt: the gate falls only once it is cut from the top, within 0.1 ns of psb
+XMBP12 bpc bppt bpm vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um, cascode on pt: the gate falls only once it is cut from the top, within 0.1 ns of psb
 XMBP13 bpm psb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 3 um: tops off after the ties, before holdb falls
-XCKBN bnt bnb sky130_fd_pr__cap_mim_m3_1 W=10.99 L=10.99 $ 250 fF: four gates and the bottom switch take 35 fF
+XMBP14 bppk gkp bpb vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum: keeps pk on the input while the ties are up, so the lift pmos sees VDDA, not input plus VDDA; XMBP6 overrides it as ps falls
+XMBP15 bppt gtp vip vss sky130_fd_pr__nfet_01v8 L=0.42 W=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, long: keeps pt on the input while the tops are up, and gives way to XMBP11 as top falls
+XMBP16 gtp vdd bpc vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um as XMBP12: cascode, the top-gate pull-down stays within VDDA
+XMBP18 bpq top bpb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um: both lift gates to the bottom plate as the reset ends, while topb still holds it at vss
+XCKBN bnt bnb sky130_fd_pr__cap_mim_m3_1 W=12.7 L=12.7 $ 330 fF: the lifted gates take 35 fF of gates and 29 fF of wire; at 250 fF the ties were 0.1 V short of drive over t at ss_cold
 XMBN1 bnt gkn vdd bnt sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: refills the boot capacitor to vdd within the hold; a weak one left it 0.2 V short under 50 fF of boot wiring
-XMBN2 bnb psb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um: holds the bottom until the tie gates are up (psb falls late)
+XMBN2 bnb topb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 8 um, four fingers on XMBN3's diffusion: holds the bottom within 40 mV of vss through the reset and while the lift draws the gates' charge and their wire's from the boot capacitor (topb falls late); at 4 um it dipped 70 mV at ss_cold
+XMBN17 bnb psb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um: the bottom back to vss as psb rises, which drops the tie gates with it at the sampling instant
 XMBN3 bnb gkn vin vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: bottom follows the input within 0.1 ns
 XMBN4 gkn bnpk bnt bnt sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: tie gates up in 0.1 ns
-XMBN5 bnpk ps vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ small: one gate
+XMBN5 bnpk ps bnq vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ small: pk to the bottom plate through XMBN18 once the reset ends; off as ps falls, before the bottom is pulled down
 XMBN6 bnpk ps vdd bnt sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: pk to vdd 30 ps after ps falls
+XMBN19 bnpk top vdd bnt sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ keeps pk on vdd through the reset, where ps has turned XMBN6 off and lifted pk through its overlap; 2 um as XMBN6, on its diffusion with pk's strip shared (at 1 um apart the pmos row was 2.3 um longer)
 XMBN7 gkn vdd bnmt vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ cascode: the tie gate pull-down stays within 1.8 V
 XMBN8 bnmt psb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: ties off 50 ps after psb, the sampling instant
 XMBN9 gtn bnpt bnt bnt sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 4 um: top gates up in 0.1 ns from the running boot
-XMBN10 bnpt top vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ small: one gate
+XMBN10 bnpt ps bnq vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ small: pt with pk, so the tops rise with the boost and the lift pmos never holds the whole boost
 XMBN11 bnpt top vdd bnt sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 4 um: pt up through 10 fF of wire
-XMBN12 gtn bnpt bnm vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um, cascode on pt: the gate falls only once it is cut from the top, within 0.1 ns of psb
+XMBN12 bnc bnpt bnm vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um, cascode on pt: the gate falls only once it is cut from the top, within 0.1 ns of psb
 XMBN13 bnm psb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 3 um: tops off after the ties, before holdb falls
+XMBN14 bnpk gkn bnb vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum: keeps pk on the input while the ties are up, so the lift pmos sees VDDA, not input plus VDDA; XMBN6 overrides it as ps falls
+XMBN15 bnpt gtn vin vss sky130_fd_pr__nfet_01v8 L=0.42 W=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, long: keeps pt on the input while the tops are up, and gives way to XMBN11 as top falls
+XMBN16 gtn vdd bnc vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um as XMBN12: cascode, the top-gate pull-down stays within VDDA
+XMBN18 bnq top bnb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um: both lift gates to the bottom plate as the reset ends, while topb still holds it at vss
 XMSAP ap gtp vip vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 4 um: 250 ohm at ss_cold, HD3 on a moving input
 XMSXP xp gtp vip vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMSAN an gtn vin vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -328,7 +343,7 @@ XMTBP t gkp b0p vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 p
 XMTAN t gkn abn vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XMTBN t gkn b0n vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
-* reset: plates and t to vdd with the ties on; t held there in hold (a floating t turns the ties on)
+* reset: plates and t to vdd, the ties off until the boot is lifted; t held there in hold (a floating t turns the ties on)
 XMRAP ap prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: 0.2 ns into C_u; every plate, or a carried charge moves t
 XMRBP abp prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ 4 um off the gate node: 0.1 ns
 XMRXP xp prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 8 um: C_b0 resets through two switches in series, 2RC 0.15 ns
@@ -337,7 +352,8 @@ XMRAN an prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 
 XMRBN abn prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMRXN xn prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMRCN b0n prb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMRT t top vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: t held in reset and hold, the ties already on
+XMRT t top vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: t held in reset and hold
+XCT t topb sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 $ 21 fF, over the vdd rail at the centre: topb falls once t floats and takes back the charge the ties draw from t as they turn on; at 10 fF t sat 16 mV high and the hold level 19 mV low at tt against the old switch's, without it 34 and 37 mV
 
 * hold: C_b0 bottom to vb, C_b top to C_a bottom, C_a top to the gate
 XMH1P b0p holdb vb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: 0.1 ns into C_b0

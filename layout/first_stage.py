@@ -497,14 +497,14 @@ def draw_routes(c, pins, channels, plan, ports, rails):
 P2N = {"vip": "vin", "ap": "an", "abp": "abn", "xp": "xn", "b0p": "b0n", "sap": "san",
        "sbp": "sbn", "dap": "dan", "dan": "dap", "dapm": "danm", "danb": "dapb",
        "gkp": "gkn", "gtp": "gtn", "bpt": "bnt", "bpb": "bnb", "bppk": "bnpk",
-       "bppt": "bnpt", "bpm": "bnm", "bpmt": "bnmt", "fpp": "fpn", "fnp": "fnn",
-       "pgp": "pgn", "gp": "gn", "vop": "von"}
+       "bppt": "bnpt", "bpm": "bnm", "bpmt": "bnmt", "bpq": "bnq", "bpc": "bnc", "fpp": "fpn",
+       "fnp": "fnn", "pgp": "pgn", "gp": "gn", "vop": "von"}
 
 
 def mirrored(devs):
     """the N side's devices: the P side's in reverse order, nets exchanged, each island
     turned round (drain and source strips swap ends); a well group keeps its place as one
-    item, on the other side's well net, with its devices mirrored"""
+    item, on the other side's well net, with its devices mirrored, and a chain likewise"""
     out = []
     for d in reversed(devs):
         if d == "tap":
@@ -512,6 +512,9 @@ def mirrored(devs):
             continue
         if d[0] == "well":
             out.append(("well", P2N[d[1]], mirrored(d[2])))
+            continue
+        if d[0] == "chain":
+            out.append(("chain", mirrored(d[1])))
             continue
         name, w, l, nf, nets = d
         out.append((name + "'", w, l, nf, " ".join(P2N.get(n, n) for n in nets.split()), True))
@@ -542,18 +545,31 @@ def residue(layout):
     # name, w, l, fingers, "drain gate source"
     # nmos, bodies on vss, outer end first: the flying-capacitor switches beside the
     # follower, the DAC slices, then the boot devices with the switches and ties they
-    # drive, nearest the phase drivers (the local phases and top stay short)
+    # drive, nearest the phase drivers (the local phases and top stay short). A ("chain",
+    # [...]) draws its devices on one diffusion, a shared node's strip once, where their
+    # finger widths and lengths agree, and side by side where a size edit parts them. The
+    # boot devices' order keeps the wiring on the lifted gates gkp and gtp least: against
+    # pk, pt, q and topb, which fall as the gates rise, it costs the boot twice
     nmos_p = [
         ("XMF2P", 0.5, 0.15, 1, "fnp psd pgp"), ("XMF4P", 0.5, 0.15, 1, "fnp hold vbn"),
         ("XDBP1N", 0.5, 0.15, 1, "danb dan vss"), ("XDBP2N", 1, 0.15, 1, "sbp danb vss"),
         ("XDAPN2", 1, 0.15, 1, "sap dap vss"), ("XDAPN1", 1, 0.15, 1, "sap holdb vss"),
         "tap",
         ("XMSAP", 4, 0.15, 1, "ap gtp vip"), ("XMSXP", 4, 0.15, 1, "xp gtp vip"),
-        ("XMBP3", 2, 0.15, 1, "bpb gkp vip"), ("XMBP2", 1, 0.15, 1, "bpb psb vss"),
-        ("XMBP8", 2, 0.15, 1, "bpmt psb vss"), ("XMBP7", 2, 0.15, 1, "gkp vdd bpmt"),
+        # the top-gate pull-down's upper pair on its bpc strip, gtp beside the switch gates;
+        # the bottom's reset pair on their bpb strip; the tie-gate pull-down on its bpmt strip
+        ("chain", [("XMBP12", 2, 0.15, 1, "bpc bppt bpm"), ("XMBP16", 2, 0.15, 1, "gtp vdd bpc")]),
+        ("chain", [("XMBP17", 1, 0.15, 1, "bpb psb vss"), ("XMBP18", 1, 0.15, 1, "bpq top bpb")]),
+        ("XMBP13", 3, 0.15, 1, "bpm psb vss"),
+        ("chain", [("XMBP8", 2, 0.15, 1, "bpmt psb vss"), ("XMBP7", 2, 0.15, 1, "gkp vdd bpmt")]),
         "tap",
-        ("XMBP12", 2, 0.15, 1, "gtp bppt bpm"), ("XMBP13", 3, 0.15, 1, "bpm psb vss"),
-        ("XMBP10", 0.6, 0.15, 1, "bppt top vss"), ("XMBP5", 0.6, 0.15, 1, "bppk ps vss"),
+        # the bottom's two switches on their bpb strips, XMBP2 four fingers of XMBP3's
+        # width; the lift pair on its bpq strip
+        ("chain", [("XMBP2", 8, 0.15, 4, "bpb topb vss"), ("XMBP3", 2, 0.15, 1, "bpb gkp vip")]),
+        ("XMBP14", 0.42, 0.15, 1, "bppk gkp bpb"),
+        ("chain", [("XMBP5", 0.6, 0.15, 1, "bppk ps bpq"),
+                   ("XMBP10", 0.6, 0.15, 1, "bppt ps bpq")]),
+        ("XMBP15", 0.42, 0.42, 1, "bppt gtp vip"),
         ("XMTAP", 3, 0.15, 1, "abp gkp t"), ("XMTBP", 3, 0.15, 1, "b0p gkp t"),
         "tap",
     ]
@@ -562,6 +578,7 @@ def residue(layout):
         ("XIH2N", 6, 0.15, 2, "hold holdb vss"), ("XIH1N", 4, 0.15, 1, "holdb ph vss"),
         ("XIS2N", 1, 0.15, 1, "psd psb vss"), ("XIS1N", 4, 0.5, 1, "psb ps vss"),
         ("XNTN1", 4, 0.15, 1, "top psb vss"), ("XNTN2", 1, 0.15, 1, "top pr vss"),
+        ("XNTBN", 1, 1, 1, "topb top vss"),
         ("XIRN", 4, 0.15, 1, "prb pr vss"),
     ]
     # pmos, bodies on vdd, outer end first; the boot pmos in an n-well on the boot node
@@ -578,7 +595,9 @@ def residue(layout):
                          ("XMBP4", 2, 0.15, 1, "gkp bppk bpt"),
                          ("XMBP9", 4, 0.15, 2, "gtp bppt bpt"),
                          ("XMBP11", 4, 0.15, 1, "bppt top vdd"),
-                         ("XMBP6", 2, 0.15, 1, "bppk ps vdd")]),
+                         # pk's strip shared between its two pull-ups
+                         ("chain", [("XMBP6", 2, 0.15, 1, "vdd ps bppk"),
+                                    ("XMBP19", 2, 0.15, 1, "bppk top vdd")])]),
     ]
     pmos_c = [
         ("XIH3P", 4, 0.15, 1, "holdg hold vdd"),
@@ -586,7 +605,8 @@ def residue(layout):
         ("XIS2P", 2, 0.15, 1, "psd psb vdd"), ("XIS1P", 8, 0.15, 2, "psb ps vdd"),
         ("XNTP1", 4, 0.15, 1, "ntm psb vdd"), ("XNTP2", 4, 0.15, 1, "top pr ntm"),
         "tap",
-        ("XIRP", 8, 0.15, 2, "prb pr vdd"), ("XMRT", 2, 0.15, 1, "t top vdd"),
+        ("XIRP", 8, 0.15, 2, "prb pr vdd"),
+        ("XMRT", 2, 0.15, 1, "t top vdd"), ("XNTBP", 0.5, 0.5, 1, "topb top vdd"),
     ]
 
     # the sampling switches and ties turned over: their plates' columns end one channel up
@@ -609,7 +629,8 @@ def residue(layout):
         ("fpn", [("fnn", 5)]), ("fpn", [("fnn", 12)]), ("fpn", [("fnn", 12)]),
     ]
     nrows = 12
-    boots = [("bpt", "bpb", 10.99), ("bnt", "bnb", 10.99)]   # boot capacitors, not units
+    boots = [("bpt", "bpb", 12.7), ("bnt", "bnb", 12.7)]     # boot capacitors, not units
+    ct_size = 3.2                                            # XCT, t to topb
     cl_size = 8.51                                           # C_L, 150 fF, one capacitor
 
     def island(cc, x, base, dev, kind, up, lvt=False):
@@ -624,6 +645,41 @@ def residue(layout):
             yc = [q[2] for q in p if q[3] == "gate"][0]
             cc.box("npc", gx[0] - 0.3, yc - 0.185, gx[-1] + 0.3, yc + 0.185)
         return p, x1
+
+    def chain(cc, x, base, devs, kind, up):
+        """devices on one diffusion where their finger widths and lengths agree and a
+        device's end strip is on the next one's net (each turned round as it needs): that
+        strip drawn once; apart, 0.7 um, where they do not. returns the pins and the end"""
+        runs = []   # [finger width, l, strips, gates, devices]
+        for dev in devs:
+            name, w, l, nf, nets = dev[:5]
+            d, g, s = nets.split()
+            strips = [d if i % 2 == 0 else s for i in range(nf + 1)]
+            if len(dev) > 5:   # mirrored
+                strips = strips[::-1]
+            r = runs[-1] if runs and runs[-1][:2] == [w / nf, l] else None
+            if r and r[4] == 1 and r[2][-1] not in (strips[0], strips[-1]) \
+                    and r[2][0] in (strips[0], strips[-1]):
+                r[2].reverse()
+                r[3].reverse()
+            if r and r[2][-1] == strips[-1]:
+                strips = strips[::-1]
+            if r and r[2][-1] == strips[0]:
+                r[2] += strips[1:]
+                r[3] += [g] * nf
+                r[4] += 1
+            else:
+                runs.append([w / nf, l, strips, [g] * nf, 1])
+        pins = []
+        for k, (wf, l, strips, gates, _) in enumerate(runs):
+            if k:
+                x += 0.7
+            p, x = mos(cc, x, base, wf, l, strips, gates, kind, False, up)
+            gq = [q for q in p if q[3] == "gate"]
+            if len(gq) > 1:   # one npc over the gate contacts
+                cc.box("npc", gq[0][1] - 0.3, gq[0][2] - 0.185, gq[-1][1] + 0.3, gq[0][2] + 0.185)
+            pins += p
+        return pins, x
 
     def lay_row(cc, devs, x, y, kind, pins):
         """a row from x: taps where listed, wells of their own for the pmos so listed;
@@ -641,7 +697,8 @@ def residue(layout):
                 spans.append((left, x - 0.7 + 0.4))
                 wx = x - 0.7 + 0.4 + 1.5
                 x = wx + 0.4
-                tap_first = not dev[2][0][0].endswith("'")
+                first = dev[2][0][1][0] if dev[2][0][0] == "chain" else dev[2][0]
+                tap_first = not first[0].endswith("'")
                 items = (["tap"] if tap_first else []) + list(dev[2]) + \
                     ([] if tap_first else ["tap"])
                 for d in items:
@@ -649,14 +706,23 @@ def residue(layout):
                         q, x = tap_island(cc, x, y, 1.0, "n", dev[1], False)
                         pins[sd].append(q)
                     else:
-                        p, x = island(cc, x, y, d, "p", False)
+                        if d[0] == "chain":
+                            p, x = chain(cc, x, y, d[1], "p", False)
+                        else:
+                            p, x = island(cc, x, y, d, "p", False)
                         pins[sd] += [q for q in p if q[3] == "sd"]
                         pins[gt] += [q for q in p if q[3] == "gate"]
                     x += 0.7
-                wmax = max(d[1] / d[3] for d in dev[2])
+                wmax = max(d[1] / d[3] for e in dev[2]
+                           for d in (e[1] if e[0] == "chain" else [e]))
                 cc.box("nwell", wx, y - wmax - 0.5, x - 0.7 + 0.4, y + 0.5)
                 left = x - 0.7 + 0.4 + 1.5
                 x = left + 0.9
+            elif dev[0] == "chain":
+                p, x = chain(cc, x, y, dev[1], kind, up)
+                pins[sd] += [q for q in p if q[3] == "sd"]
+                pins[gt] += [q for q in p if q[3] == "gate"]
+                x += 0.7
             elif kind == "n" and dev[0].rstrip("'") in turned:
                 # drains up to the gate channel, nearer the capacitors; gate down
                 p, x = island(cc, x, y + dev[1] / dev[3], dev, kind, False)
@@ -745,7 +811,8 @@ def residue(layout):
         dnw, holes = deep(x)
         return dnw, holes, pwell(dnw.right + 5.1)
 
-    wn = max(d[1] / d[3] for d in nrow if isinstance(d, tuple))
+    wn = max(d[1] / d[3] for e in nrow if isinstance(e, tuple)
+             for d in (e[1] if e[0] == "chain" else [e]))
     wp = 4.0
 
     def build(cc, y):
@@ -831,6 +898,12 @@ def residue(layout):
         for side in "pn":   # C_L clear of the boot capacitors
             cl, bt = g["cl"][side], g["boot"][side]
             assert cl.right + 1.5 < bt.left or cl.left - 1.5 > bt.right, side
+        # a node inside a chain (its strip the net's only pin) needs no route
+        npins = {}
+        for q in (q for ch in pins.values() for q in ch):
+            npins[q[0]] = npins.get(q[0], 0) + 1
+        for ch in pins:
+            pins[ch] = [q for q in pins[ch] if npins[q[0]] > 1 or q[0] in ports]
         return pins, g
 
     heights = {"A": 0, "Bl": 0, "Bu": 0, "C": 0, "D": 0}
@@ -843,6 +916,7 @@ def residue(layout):
         y["yp"] = y["yBu"] + h["Bu"] * PITCH + 1.2 + wp
         y["yC"] = y["yp"] + 0.6
         y["yt"] = y["yC"] + h["C"] * PITCH + 0.4
+        y["y_ct"] = y["yt"] + 0.2     # XCT's plate, over the rail and channel D's tracks
         y["yD"] = y["yt"] + 1.0
         y["y_rb"] = y["yD"] + 0.25 + h["D"] * PITCH + 1.1
         return y
@@ -882,7 +956,43 @@ def residue(layout):
     routes = plan(pins, g, x_lo)
     assert routes[2] == count
     rails = {"vss": y["y_rail"] + 0.2, "vdd": y["yt"] + 0.2}
-    draw_routes(c, pins, channels(y), routes, ports, rails)
+    tops = draw_routes(c, pins, channels(y), routes, ports, rails)
+    # XCT (t to topb) over the rail and channel D's tracks beside the t and topb columns, 1.34 um
+    # clear of any other metal 3 (capm.11): both columns come up past channel C's tracks and over
+    # to it in metal 2 under channel D's, topb into a tab of the plate, t to a via stack beside
+    # the plate and a metal-4 strap to its top
+    col_x = routes[0]
+    xt, xb = col_x["t"], col_x["topb"]
+    y0 = y["y_ct"]
+    plate = ct_size + 0.28
+    for side in (1, -1):
+        edge = (max(xt, xb) if side > 0 else min(xt, xb)) + side * (0.165 + 1.25)
+        tab = sorted((edge, edge + side * 0.8))
+        box = sorted((edge + side * 0.8, edge + side * (0.8 + plate)))
+        xp = box[1] + 1.45 if side > 0 else box[0] - 1.45     # t's via stack
+        lo, hi = min(tab[0], box[0], xp) - 1.35, max(tab[1], box[1], xp) + 1.35
+        if not any(lo < x < hi and tops[n] > y0 - 1.35 for n, x in col_x.items()
+                   if n not in ("t", "topb")):
+            break
+    else:
+        raise AssertionError("no room for XCT beside the t and topb columns")
+    xq = (box[0] + box[1]) / 2
+    _, yq = cap_single(c, xq, y0, ct_size, 1.2)
+    yb, yt_ = y["yt"] - 0.15, y["yt"] + 0.27     # the topb and t levels in metal 2
+    c.box("m3", tab[0], yb - 0.165, tab[1], y0 + plate)
+    assert yb - PITCH >= y["yC"] + 0.25 + (heights["C"] - 1) * PITCH - 1e-6
+    assert yt_ + PITCH <= y["yD"] + 0.25 + 1e-6
+    c.box("m3", xb - 0.165, tops["topb"] - 0.33, xb + 0.165, yb + 0.165)
+    via2(c, xb, yb)
+    via2(c, (tab[0] + tab[1]) / 2, yb)
+    c.box("m2", min(xb, tab[0]), yb - TRACK / 2, max(xb, tab[1]), yb + TRACK / 2)
+    c.box("m3", xt - 0.165, tops["t"] - 0.33, xt + 0.165, yt_ + 0.165)
+    via2(c, xt, yt_)
+    via2(c, xp, yt_)
+    c.box("m2", min(xt, xp), yt_ - TRACK / 2, max(xt, xp), yt_ + TRACK / 2)
+    c.box("m3", xp - 0.165, yt_ - 0.165, xp + 0.165, yq + 0.25)
+    square(c, "via3", xp, yq, 0.2)
+    c.box("m4", min(xp, xq) - 0.25, yq - 0.25, max(xp, xq) + 0.25, yq + 0.25)
     for (dnw, holes) in g["deeps"]:
         c.box("dnwell", dnw.left, dnw.bottom, dnw.right, dnw.top)
         ring = db.Region(dnw.enlarged(db.DVector(0.4, 0.4)).to_itype(0.001))

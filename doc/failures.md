@@ -697,6 +697,20 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   -53.0 dBc and 350 fF -57.4 dBc on the extracted netlist. Not adopted: the cell was reverted
   (commit 1ba58c6), so the drawn stage keeps the old switch; the next cut takes a larger boot
   capacitor and the final devices.
+- **Drawn boot switch, second cut: XCT, the bottom-plate hold and topb.** Three faults on the
+  extracted cell with the final devices and 330 fF boot capacitors (the gate wiring unchanged,
+  gkp 13.9 and gtp 14.7 fF): (1) with XNTBN at L 0.5 um topb fell before the gates were up and the
+  bottom plates dipped 0.17 V under vss at ss_cold; L 1 um and XMBP2 8 um hold them within 40 mV.
+  (2) XCT at the schematic's 10 fF left t 16 mV high and the hold level 19 mV under the old
+  switch's at tt (34 and 37 mV without XCT): the drawn ties draw more charge from t; 21 fF brings
+  the hold level within 15 mV at tt, ss_cold and ff_hot. drawn_residue_hd3 then reads -66.7,
+  -65.6, -75.7 and -73.7 dBc at tt, ss_cold, ss_hot and ff_hot; DRC zero, LVS match, 15,269 um2.
+  (3) Not fixed: in `device_voltage` with the drawn stage 1, XNTBP reaches 2.04, 1.94 and 2.13 V
+  (V_DS) at tt, ss_cold and ff_hot. Cause: as top falls at the end of sampling it turns XNTBN off
+  while the tie and top gates fall, and their couplings kick topb 0.23-0.24 V under vss; topb
+  also rises 0.1 V over vdd at ff_hot as the gates lift (XMBP2 V_GS 1.99 V). The schematic cell
+  does the same (stage 2's XNTBP 2.02 and 2.11 V at tt and ff_hot), so the fix is the
+  schematic's: topb held low until the gates are down.
 
 ## Characterisation decks
 
