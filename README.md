@@ -81,15 +81,15 @@ in `doc/datasheet.md`.
 | largest voltage between two terminals of any device of stages 1 and 2 (project row, the kit's model range) | <= 1.95 V | 2.14 V (ff_hot), not met | `device_voltage`, schematic stages, extracted comparators |
 | model SNDR, DNL, missing codes, agreement | | not built yet | pending |
 
-Areas of the drawn cells: comparator.area_um2 = 880, stage1_residue.area_um2 = 14,299. The
+Areas of the drawn cells: comparator.area_um2 = 880, stage1_residue.area_um2 = 15,269. The
 drawn first residue stage, placed by function, passes DRC and LVS, keeps its follower gate nets
 under 2 fF and meets its HD3 row at every corner, but its extracted residue is 0.78-0.85 of the
 schematic's (gain 1.45 at tt in the converter's stage deck); the converter keeps its schematic.
 A second cut of it (C_b sampled against the other side's input) holds the gain extracted but is
 not adopted yet: it lowers the first follower's current at ff_hot (`doc/failures.md`). The drawn
-cell also keeps the boot switch as it was before the repair below: drawn with the repair, its
-HD3 row read -40.4 dBc at ss_cold, since the lifted gates' wiring takes 0.15-0.2 V of the ties'
-gate drive (`doc/failures.md`, residue stage layout).
+cell carries the boot-switch repair below with 330 fF boot capacitors for its wiring; with it
+in `device_voltage` its boot devices reach 1.99 V at ff_hot, over 1.95 V (`signoff/pending`,
+drawn_boot_switch).
 
 The bootstrapped switch of every residue stage takes its lift transistors' gates to the boot
 capacitor's bottom plate, never to VSSA, and lifts the tie and top gates together once the reset

@@ -6,8 +6,7 @@ Every figure below is a simulation and names its run. The comparator is drawn, a
 bench of the converter simulates its extracted layout; every other block is simulated as a
 schematic with estimated wire loads. The first residue stage is drawn too; its extracted cell
 meets the residue HD3 row at every corner but gives 0.78-0.85 of the schematic's residue, so the
-converter keeps its schematic, and it keeps the boot switch as it was before the repair of its
-devices' voltages. No figure comes from the model, which is not built yet.
+converter keeps its schematic; it carries the repaired boot switch. No figure comes from the model, which is not built yet.
 
 ## Conditions
 
@@ -140,7 +139,7 @@ clean-clone CI run of commit 626a880); `doc/plot_loops.py` draws it from that be
 | cell | area (um2) | DRC | LVS | extracted |
 |---|---|---|---|---|
 | comparator | 880 | zero errors | match | meets its rows at every corner |
-| stage1_residue | 14,299 | zero errors | match (against its drawn-structure netlist) | residue HD3 met at every corner; residue 0.78-0.85 of the schematic's |
+| stage1_residue | 15,269 | zero errors | match (against its drawn-structure netlist) | residue HD3 met at every corner; residue 0.78-0.85 of the schematic's |
 
 From the clean-clone CI run of `signoff run signoff/first_stage.toml` (commit b529226; SIGNOFF
 PASS), each drawn cell alone on its extracted layout, loaded by the schematic stage 2:
@@ -159,19 +158,21 @@ DAC, lift and level-shift capacitors come from one 5.24 fF MIM unit in common ce
 dummies, and its NMOS followers sit in one deep n-well; its phase and boot drivers are sized
 for the wire they drive, and each side's sampling columns lie over its own half of the array.
 It meets the residue HD3 row at every corner on extraction, but its extracted residue is
-0.235-0.256 V where the schematic's is 0.30 V: with the drawn stage 1 in the converter's
-`stage_gain` deck its gain is 1.45 at tt and its hold level 0.27 V low, from the capacitor
+0.228-0.252 V where the schematic's is 0.30 V (0.235-0.256 V with the old boot switch): with the
+old boot switch, the drawn stage 1 in the converter's `stage_gain` deck gave a gain of 1.45 at tt and its hold level 0.27 V low, from the capacitor
 array's own plate metal on the stack's nodes (`signoff sim` runs of the extracted cell;
 `doc/failures.md`, residue stage layout). The converter keeps the schematic of this cell. A
 second cut, with C_b sampled against the other side's input and t pulled down by a capacitor of
 its own, held gain 1.725-1.885 extracted over the four corners, but on its schematic with the
 drawn wiring it lowered stage 1's follower current to 0.76 of the replica's at ff_hot and left
-40 mV of output offset at code 0; it is not adopted (`doc/failures.md`). The drawn cell keeps the
-boot switch as it was before the repair of its devices' voltages: drawn with the repair (commit
-c5cfb4c, DRC zero, LVS match, 14,681 um2), its HD3 row read -61.5, -40.4, -52.4 and -65.0 dBc at
-tt, ss_cold, ss_hot and ff_hot, since about 27 fF a side of wiring on the lifted gates takes
-0.15-0.2 V of the ties' gate drive; a 300-350 fF boot capacitor recovered -53 to -57 dBc at
-ss_cold on that extracted netlist (`doc/failures.md`, residue stage layout).
+40 mV of output offset at code 0; it is not adopted (`doc/failures.md`). The drawn cell carries the
+repaired boot switch with 330 fF boot capacitors, since about 29 fF a side of wiring on the lifted
+gates takes gate drive from the ties (at 250 fF its HD3 row read -40.4 dBc at ss_cold), and a
+21 fF XCT. With the drawn stage 1 in `device_voltage` (a copy of `signoff/adc.toml` naming its
+layout; `signoff sim` at tt, ss_cold and ff_hot, commit d595f9b) its boot devices reach 1.89, 1.82
+and 1.99 V, over 1.95 V at ff_hot, where topb rises 0.1 V over VDDA as the gates lift, and its
+topb inverter's PMOS 2.04, 1.94 and 2.13 V, as in the schematic cell (`signoff/pending`,
+drawn_boot_switch; `doc/failures.md`, residue stage layout).
 
 ![comparator layout](comparator_layout.png)
 
