@@ -949,17 +949,19 @@ unless another corner is named.
   ss_cold, still 1.98 V at ff_hot, but cost stage 2 a further 0.3-0.5% of gain in `stage_gain`
   (1.6823 at ff_hot); XNTBN at 2 um beside the 8 um hold let topb fall early, and the boot
   devices reached 2.02 V at tt and 2.10 V at ss_cold.
-- **Not fixed: edges past the rails outside the boot switch.** With the boot switch repaired,
-  the largest voltages in stages 1 and 2 are 2.08 V at tt, 2.07 V at ss_cold, 1.99 V at ss_hot
+- **Edges past the rails outside the boot switch (partly fixed).** With the boot switch repaired,
+  the largest voltages in stages 1 and 2 were 2.08 V at tt, 2.07 V at ss_cold, 1.99 V at ss_hot
   and 2.14 V at ff_hot (commit 0a77296), at switching edges, each from a node that leaves the
-  rails: hold's fall at the end of hold feeds through XIH3N's overlap onto the lightly loaded
-  holdg, 0.23-0.31 V under vss (XIH3P, XMH3P); the DAC slice plates and hold, bottom plates of
-  C_d and C_l, follow the top plates' fall at the end of hold and as the top switches take them
-  from VDDA to the input, 0.24-0.25 V under vss against 1-2 um pull-downs (XDBP2N, XDBP2P);
-  topb is taken 0.25 V under vss at the sampling instant by the bottom plates' fall through
-  XMBP2's overlap and by t through XCT (XNTBP); the stack rides 0.2 V over VDDA in hold, lifted
-  by C_l, so the top switches with their gates on vss see 2.07 V at tt and 2.12 V at ff_hot
-  (XMSAP), and the follower's NMOS gate overshoots VDDA (row junction_forward); the extracted
-  comparators' latch nodes reach 0.13 V over VDDA at ff_hot (2.09 V), and a series node of the
-  stage encoder sits 0.19 V under vss at ff_hot (2.08 V). Rows device_vgs, device_vgd and
-  device_vds stay pending.
+  rails. Fixed in part: the hold-gate pull-down XIH3N (L 1 W 1) put its channel charge on the
+  lightly loaded holdg as hold fell, 0.23-0.31 V under vss; at L 0.42 W 0.42 (the same W/L)
+  holdg stays within 0.06-0.10 V. The DAC slice plates, bottom plates of C_d, follow the top
+  plates' fall at the end of hold against their pull-downs: 0.25 V under vss at 1 um, 0.16 V at
+  2 um (XDBP2N); the holdb-gated slice switch at 2 um moved sap by 1 mV and stays at 1 um. topb
+  is taken 0.23 V under vss at the sampling instant (XNTBP), by the bottom plates' fall through
+  XMBP2's overlap and t's through XCT; a smaller XNTBN (L 0.25 W 0.5, a quarter of the channel)
+  took 20 mV of it. Not fixed: the stack rides 0.2 V over VDDA in hold, lifted by C_l, so the
+  top switches with their gates on vss see 2.07 V at tt and 2.11 V at ff_hot (XMSAP), and the
+  follower's NMOS gate overshoots VDDA (row junction_forward); the extracted comparators' latch
+  nodes reach 0.13 V over VDDA at ff_hot (2.09 V); a series node of the stage encoder sits
+  0.19 V under vss at ff_hot (2.08 V). Rows device_vgs, device_vgd and device_vds stay
+  pending.
