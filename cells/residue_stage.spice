@@ -11,14 +11,14 @@ XNTN1 top psb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58
 XNTN2 top pr vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XNTP1 ntm psb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XNTP2 top pr ntm vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XNTBN topb top vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ weak, W/L 2: with XCT and the bottom-plate switches on it, topb falls about 0.2 ns after top, once the tie and top gates are up; at L 0.5 W 1 it put four times the channel charge on topb as top falls
+XNTBN topb top vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ long: with XCT and the bottom-plate switches on it, topb falls about 0.2 ns after top, once the tie and top gates are up
 XNTBP topb top vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ weak: topb rises once the ties are open, so its step on t through XCT lands after the sampling instant
 * hold on ph: the 0.25 ns phase gap covers the top-switch turn-off
 XIH1N holdb ph vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: 40 fF of hold-switch gates in 50 ps
 XIH1P holdb ph vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XIH2N hold holdb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: two lift capacitors
 XIH2P hold holdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XIH3N holdg hold vss vss sky130_fd_pr__nfet_01v8 L=0.42 W=0.42 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ weak, W/L 1: holdg falls 0.25 ns after holdb, once the stack is lifted; at L 1 W 1 its channel charge took holdg 0.23-0.31 V under vss as hold fell (0.06-0.10 V now at tt and ff_hot)
+XIH3N holdg hold vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ long: holdg falls 0.25 ns after holdb, once the stack is lifted
 XIH3P holdg hold vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: gate switches off within 50 ps of hold falling
 
 * top-plate switches and bottom-plate ties, one boot capacitor a side, bootstrapped on the stage input:
@@ -114,7 +114,7 @@ XDAPP1 dapm holdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=
 XDAPP2 sap dap dapm vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XDBP1N danb dan vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ small: 3 fF on dan
 XDBP1P danb dan vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XDBP2N sbp danb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 2 um: slice, held within 0.16 V of vss as the top plates fall (0.25 V at 1 um)
+XDBP2N sbp danb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1 um: slice
 XDBP2P sbp danb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XDANN1 san holdb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as P side
 XDANN2 san dan vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -122,7 +122,7 @@ XDANP1 danm holdb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=
 XDANP2 san dan danm vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XDBN1N dapb dap vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XDBN1P dapb dap vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XDBN2N sbn dapb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XDBN2N sbn dapb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XDBN2P sbn dapb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * gate precharge and level shift
