@@ -949,19 +949,24 @@ unless another corner is named.
   ss_cold, still 1.98 V at ff_hot, but cost stage 2 a further 0.3-0.5% of gain in `stage_gain`
   (1.6823 at ff_hot); XNTBN at 2 um beside the 8 um hold let topb fall early, and the boot
   devices reached 2.02 V at tt and 2.10 V at ss_cold.
-- **Edges past the rails outside the boot switch (partly fixed).** With the boot switch repaired,
-  the largest voltages in stages 1 and 2 were 2.08 V at tt, 2.07 V at ss_cold, 1.99 V at ss_hot
+- **Not fixed: edges past the rails outside the boot switch.** With the boot switch repaired,
+  the largest voltages in stages 1 and 2 are 2.08 V at tt, 2.07 V at ss_cold, 1.99 V at ss_hot
   and 2.14 V at ff_hot (commit 0a77296), at switching edges, each from a node that leaves the
-  rails. Fixed in part: the hold-gate pull-down XIH3N (L 1 W 1) put its channel charge on the
-  lightly loaded holdg as hold fell, 0.23-0.31 V under vss; at L 0.42 W 0.42 (the same W/L)
-  holdg stays within 0.06-0.10 V. The DAC slice plates, bottom plates of C_d, follow the top
-  plates' fall at the end of hold against their pull-downs: 0.25 V under vss at 1 um, 0.16 V at
-  2 um (XDBP2N); the holdb-gated slice switch at 2 um moved sap by 1 mV and stays at 1 um. topb
-  is taken 0.23 V under vss at the sampling instant (XNTBP), by the bottom plates' fall through
-  XMBP2's overlap and t's through XCT; a smaller XNTBN (L 0.25 W 0.5, a quarter of the channel)
-  took 20 mV of it. Not fixed: the stack rides 0.2 V over VDDA in hold, lifted by C_l, so the
-  top switches with their gates on vss see 2.07 V at tt and 2.11 V at ff_hot (XMSAP), and the
-  follower's NMOS gate overshoots VDDA (row junction_forward); the extracted comparators' latch
-  nodes reach 0.13 V over VDDA at ff_hot (2.09 V); a series node of the stage encoder sits
-  0.19 V under vss at ff_hot (2.08 V). Rows device_vgs, device_vgd and device_vds stay
-  pending.
+  rails: the hold-gate pull-down XIH3N (L 1 W 1) puts its channel charge on the lightly loaded
+  holdg as hold falls, 0.23-0.31 V under vss (XIH3P, XMH3P); the DAC slice plates, bottom plates
+  of C_d, follow the top plates' fall at the end of hold against their 1 um pull-downs, 0.25 V
+  under vss (XDBP2N, XDBP2P); topb is taken 0.25 V under vss at the sampling instant (XNTBP) by
+  the bottom plates' fall through XMBP2's overlap and t's through XCT; the stack rides 0.2 V
+  over VDDA in hold, lifted by C_l, so the top switches with their gates on vss see 2.07 V at tt
+  and 2.11 V at ff_hot (XMSAP), and the follower's NMOS gate overshoots VDDA (row
+  junction_forward); the extracted comparators' latch nodes reach 0.13 V over VDDA at ff_hot
+  (2.09 V); a series node of the stage encoder sits 0.19 V under vss at ff_hot (2.08 V). Tried
+  and not adopted (`signoff sim`, commits 3f65165 and its revert): XIH3N at L 0.42 W 0.42 (the
+  same W/L) kept holdg within 0.06-0.10 V, XDBP2N at 2 um the slice plates within 0.16 V, and
+  XNTBN at L 0.25 W 0.5 took 20 mV off topb's dip; together they took V_DS to 2.03 V at tt and
+  2.12 V at ff_hot, and met the block rows, but the converter's `adc` bench at ff_hot stopped
+  (stage 7 saw code +1 twice and -1 eight times in the calibration record, too few to fit its
+  kick-back terms). With the holdb-gated slice switch at 2 um as well, it ran, but stages 5 and
+  6 fell to 1.696 and 1.693 against 1.70; XIH3N with XNTBN, and the slices alone, each kept
+  stages 2-6 at 1.703-1.711 in that bench. Rows
+  device_vgs, device_vgd and device_vds stay pending.
