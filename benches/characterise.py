@@ -472,6 +472,7 @@ def print_stages(corner, stages, trips):
         if "kick_plus" in fit:
             print(f"kick{k}_plus_mv = {fit['kick_plus'] * 1e3:.3f}")
             print(f"kick{k}_minus_mv = {fit['kick_minus'] * 1e3:.3f}")
+            print(f"kick{k}_left_out = {fit['kicks_left_out']}")
         print(f"plain_gain{k} = {stage['gain']:.4f}")
         print(f"plain_misfit{k}_mv = {stage['misfit'] * 1e3:.3f}")
         print(f"holdcm{k}_mv = {(stage['hold_cm'] - corner.vcm) * 1e3:.2f}")

@@ -51,16 +51,37 @@ def fit_stage(inputs, residues, codes, k, next_codes=None):
         raise ValueError(f"stage {k} saw too few of some code in the calibration: {counts}")
     up, down = (codes == 1).astype(float), (codes == -1).astype(float)
     columns = [inputs, -up, down, np.ones_like(inputs)]
+    kicks = {}
     if next_codes is not None:
-        columns += kick_columns(codes, next_codes, k, 3, "calibration")
+        kicks = dict(zip(("kick_plus", "kick_minus"), kick_columns(codes, next_codes, k, 3, "calibration")))
+        kicks = separable_kicks(columns, kicks, codes)
+        columns += list(kicks.values())
     matrix = np.column_stack(columns).astype(float)
     solution, *_ = np.linalg.lstsq(matrix, residues, rcond=None)
     gain, dplus, dminus, offset = map(float, solution[:4])
     misfit = float(np.max(np.abs(matrix @ solution - residues)))
     fit = {"gain": gain, "dplus": dplus, "dminus": dminus, "offset": offset, "misfit": misfit}
     if next_codes is not None:
-        fit["kick_plus"], fit["kick_minus"] = map(float, solution[4:])
+        fit["kick_plus"], fit["kick_minus"] = 0.0, 0.0
+        fit.update(zip(kicks, map(float, solution[4:])))
+        fit["kicks_left_out"] = 2 - len(kicks)
     return fit
+
+
+def separable_kicks(columns, kicks, codes, least=3):
+    """The kick-back columns that the record can tell from this stage's own terms. A column that
+    follows this stage's codes, within `least` conversions of being a function of them (in a
+    record where each code -1 was followed by +1 and no other, say), has no step of its own to
+    fit: least squares would split this stage's DAC step with it. Such a column is left out, its
+    step stays in the DAC step as in the plain fit; so is the pair if together they leave the
+    terms dependent."""
+    classes = [(codes == code) for code in (-1, 0, 1)]
+    unions = [sum(c for c, keep in zip(classes, mask) if keep) for mask in np.ndindex(2, 2, 2)]
+    kept = {name: column for name, column in kicks.items()
+            if min(int(np.sum(column != union)) for union in unions) >= least}
+    if kept and np.linalg.matrix_rank(np.column_stack(columns + list(kept.values()))) < len(columns) + len(kept):
+        return {}
+    return kept
 
 
 def fit_dynamics(inputs, residues, codes, previous, k, next_codes=None):

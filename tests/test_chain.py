@@ -48,6 +48,22 @@ def test_fit_stage_takes_the_next_stage_kick_back_in_both_orders():
         assert chain.fit_stage(v, kicked, codes, 1)["misfit"] > 1e-3
 
 
+def test_fit_stage_leaves_out_a_kick_step_that_follows_its_own_codes():
+    # each code -1 of this stage was followed by +1 and nothing else was: the kick column equals
+    # this stage's DAC column, and a least-squares split would halve D- (136 mV for 273 mV)
+    v, r, codes = record(n=48)
+    for own, follower in ((-1, 1), (1, -1)):
+        next_codes = np.where(codes == own, follower, np.tile([0, -follower], 24))
+        fit = chain.fit_stage(v, r, codes, 5, next_codes)
+        assert (fit["dplus"], fit["dminus"]) == pytest.approx((0.30, 0.28))
+        assert fit["gain"] == pytest.approx(1.8)
+        assert fit["kicks_left_out"] == 1
+        assert fit["kick_plus" if follower == 1 else "kick_minus"] == 0.0
+    # a record that tells the kick apart keeps both terms
+    next_codes = np.tile([1, 0, -1, 1, -1, 0], 8)
+    assert chain.fit_stage(v, r, codes, 5, next_codes)["kicks_left_out"] == 0
+
+
 def test_fit_stage_refuses_garbled_next_codes():
     v, r, codes = record(n=48)
     with pytest.raises(ValueError, match="next-stage codes"):

@@ -897,6 +897,18 @@ record of the attempts on gain (L3), hold common mode (L2) and follower current 
   memory deck; the converter-like figure is printed by the `adc` bench at every corner
   (`eps{k}_pct`).
 
+- **A kick-back term the record could not tell from a DAC step (conversion at ss_hot).** In the
+  clean-clone CI run of commit 887a502 (the 8 um bottom-plate hold) the conversion read 33.5 dB
+  at ss_hot against 38. Cause: in that corner's calibration record every conversion that left
+  stage 5 at -1 left stage 6 at +1 and no other did, so the kick-back column [d_6 = +1] equalled
+  stage 5's DAC column, and least squares split the step between them: D- of stage 5 273.2 ->
+  136.6 mV, stage 6's +1 weight 0.20 LSB for 1.96. Fix: the fit leaves out a kick-back column
+  that lies within three conversions of a function of the stage's own codes, or that leaves the
+  terms dependent, and its step stays in the DAC step as in the plain fit (`kicks_left_out`
+  counts them). Refitted so, the same run's records give 42.15 dB at ss_hot and the same
+  43.30, 42.51 and 42.61 dB at tt, ss_cold and ff_hot (stage 5 at ss_cold also leaves one
+  out).
+
 ## Boot switches and the devices' voltage range
 
 The kit models its 1.8 V devices to 1.95 V between any two terminals. `device_voltage` (stage 1

@@ -31,7 +31,7 @@ printed by them under the name given.
 | parameter | printed as | deck | how |
 |---|---|---|---|
 | G, D+, D-, o of stage k | `gain{k}`, `dplus{k}_mv`, `dminus{k}_mv`, `offset{k}_mv` | `calibrate`: 32 levels over +-0.9 of full scale through the whole converter | least squares of r = G v - D+ [d = +1] + D- [d = -1] + o + e+ [d_next = +1] + e- [d_next = -1] on each stage's residue at the end of its hold, its input being the previous stage's residue |
-| next stage's kick-back step | `kick{k}_plus_mv`, `kick{k}_minus_mv` | `calibrate` | e+ and e- of the same fit; the plain fit without them is printed as `plain_gain{k}` |
+| next stage's kick-back step | `kick{k}_plus_mv`, `kick{k}_minus_mv`, `kick{k}_left_out` | `calibrate` | e+ and e- of the same fit; a term whose column the record cannot tell from the stage's own codes is left out (printed as 0, counted in `kick{k}_left_out`) and its step stays in the DAC step; the plain fit without them is printed as `plain_gain{k}` |
 | code-0 hold common mode | `holdcm{k}_mv` | `calibrate` | mean of (r+ + r-)/2 over the code-0 conversions, against VCM |
 | 21 trip points | `trip_t{k}u_mv`, `trip_t{k}l_mv`, `trip_f{i}_mv` | `trip_points`: each comparator alone on a slow ramp with a strobe staircase, on the ladder's taps | the input at the first strobe that latches the other way |
 | h3 | `h3_{k}_per_v2` | `dynamics_odd`, `dynamics_even`: each stage driven alone from a source like the previous follower (stage 1 from the pin), loaded by a copy of the next stage with its comparators (stage 7 by the flash), on the real clock generator, bias generator and ladder; 20 levels at the run's rate | the cubic term of r = u + h3 u^3 + eps r_prev + o + e+ [d_next = +1] + e- [d_next = -1], u = G v - D(d) |
