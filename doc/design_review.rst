@@ -3,7 +3,7 @@ Design review
 
 Cases found by reviewing the architecture before design (R1-R12), by a second reading of the
 plan and the specification (S1-S4), by the review of the first landing (L1-L8), by the review
-of the second landing (M1), and by the project's own runs since (P1-P3). Each row names the run or test that covers it; a case whose
+of the second landing (M1), and by the project's own runs since (P1-P4). Each row names the run or test that covers it; a case whose
 part is not built yet says so and stands in ``signoff/pending``.
 
 .. list-table::
@@ -229,3 +229,10 @@ part is not built yet says so and stands in ``signoff/pending``.
      - ``device_voltage``: row ``boot_device_v`` (boot devices only), fault
        ``boot_lift_gate_on_vss.patch``; rows ``device_vgs``, ``device_vgd``, ``device_vds``
        (every device, pending).
+   * - P4
+     - The kick-aware stage fit split a DAC step with a kick-back term when the calibration
+       record's next codes followed the stage's own (stage 5 at ss_hot: D- halved, 33.5 dB).
+     - breaks a conversion row
+     - A kick-back term the record cannot tell from the stage's codes is left out and counted.
+     - ``tests/test_chain.py`` (a record whose next codes follow the stage's, both signs);
+       ``adc`` row ``conversion`` at ss_hot.
