@@ -57,8 +57,8 @@ read_slang, Magic and netgen (for the sign-off's DRC, LVS and extraction), the s
 
 ## Results
 
-Figures from the clean-clone CI run of `signoff run` on both configurations on commit b529226
-(exit 0, 3,440 s; `adc.toml` SIGNOFF OPEN with every failure on the pending list,
+Figures from the clean-clone CI run of `signoff run` on both configurations on commit 33b92a7
+(exit 0, 1,905 s; `adc.toml` SIGNOFF OPEN with every failure on the pending list,
 `first_stage.toml` SIGNOFF PASS). The comparator is simulated from its extracted layout in every
 bench; every other block is a schematic with estimated wire loads. No figure here comes from the
 model, which is not built yet. Worst corner unless a corner is named; the per-corner tables are
@@ -68,22 +68,23 @@ in `doc/datasheet.md`.
 |---|---|---|---|
 | comparator offset sigma, 30 seeds | <= 12 mV | 5.30 mV (tt; 7.7 mV on the schematic) | `comparator_offset`, extracted comparator |
 | comparator decision at 10 mV | <= 1.5 ns | 1.09 ns (ss_cold) | `comparator_decision`, extracted comparator |
-| first-stage settling to 0.5%, decision included | <= 5 ns | 3.82 ns (ss_hot) | `residue_settling`, schematic stage, extracted comparators |
-| first-stage residue HD3 | <= -50 dBc | -60.3 dBc (ff_hot) | `residue_hd3`, schematic |
+| first-stage settling to 0.5%, decision included | <= 5 ns | 3.84 ns (ss_hot) | `residue_settling`, schematic stage, extracted comparators |
+| first-stage residue HD3 | <= -50 dBc | -64.9 dBc (ff_hot) | `residue_hd3`, schematic |
 | bias start-up after a 10 us ramp | <= 5 us | 1.38 us (ss_cold) | `bias_startup`, schematic |
 | phase margin of every loop | >= 45 deg | 62.1 deg (ff_hot) | `loop_stability`, schematic |
-| SNDR at tt, 80 MS/s, foreground weights | >= 40 dB | 43.36 dB (tt) | `adc`, extracted comparators |
-| SNDR at every corner | >= 38 dB | 41.10 dB (ss_hot) | `adc`, extracted comparators |
-| power at tt, 80 MS/s (analog supply) | <= 7 mW | 3.93 mW (tt) | `adc`, extracted comparators |
-| SNDR at 100 MS/s (stretch) | >= 40 dB | 41.96 dB (tt) | `adc100`, extracted comparators |
+| SNDR at tt, 80 MS/s, foreground weights | >= 40 dB | 43.30 dB (tt) | `adc`, extracted comparators |
+| SNDR at every corner | >= 38 dB | 42.15 dB (ss_hot) | `adc`, extracted comparators |
+| power at tt, 80 MS/s (analog supply) | <= 7 mW | 3.95 mW (tt) | `adc`, extracted comparators |
+| SNDR at 100 MS/s (stretch) | >= 40 dB | 41.94 dB (tt) | `adc100`, extracted comparators |
 | drawn comparator, decision alone | <= 1.5 ns | 1.09 ns (ss_cold) | `first_stage`, extracted |
-| drawn stage1_residue, HD3 alone | <= -50 dBc | -65.2 dBc (ff_hot) | `first_stage`, extracted |
+| drawn stage1_residue, HD3 alone | <= -50 dBc | -65.4 dBc (ss_cold) | `first_stage`, extracted |
 | largest voltage between two terminals of any device of stages 1 and 2 (project row, the kit's model range) | <= 1.95 V | 2.14 V (ff_hot), not met | `device_voltage`, schematic stages, extracted comparators |
+| the same, of the boot switches' devices (project row) | <= 1.95 V | 1.949 V (ff_hot) | `device_voltage`, schematic stages |
 | model SNDR, DNL, missing codes, agreement | | not built yet | pending |
 
 Areas of the drawn cells: comparator.area_um2 = 880, stage1_residue.area_um2 = 15,269. The
 drawn first residue stage, placed by function, passes DRC and LVS, keeps its follower gate nets
-under 2 fF and meets its HD3 row at every corner, but its extracted residue is 0.78-0.85 of the
+under 2 fF and meets its HD3 row at every corner, but its extracted residue is 0.79-0.84 of the
 schematic's (gain 1.45 at tt in the converter's stage deck); the converter keeps its schematic.
 A second cut of it (C_b sampled against the other side's input) holds the gain extracted but is
 not adopted yet: it lowers the first follower's current at ff_hot (`doc/failures.md`). The drawn
@@ -96,9 +97,12 @@ capacitor's bottom plate, never to VSSA, and lifts the tie and top gates togethe
 has ended; its top-gate pull-down has a VDDA-gated cascode. Before this repair the lift devices
 held 2.45-2.64 V for every sampling phase (design review M1). `device_voltage` prints the largest
 voltage between two terminals of every device of stages 1 and 2 over fourteen full-swing
-conversions with the real clock generator: 1.99-2.14 V over the four corners in the CI run
-above, from edges past the rails at switching instants (DAC slice plates, the hold-gate node, the
-follower gates and the boot capacitor's bottom plate), so the rows stay in `signoff/pending`.
+conversions with the real clock generator: on the boot switches' own devices 1.79-1.95 V over
+the four corners in the CI run above (1.949 V at ff_hot), with an 8 um switch holding the boot
+capacitor's bottom plate as the gates lift; on every device 1.99-2.14 V, from edges past the
+rails at switching instants outside the boot switch (the hold-gate node, the DAC slice plates,
+topb, the stack lifted over VDDA in hold, the follower gates, and at ff_hot the comparators'
+latch nodes), so those rows stay in `signoff/pending`.
 
 The weights of the transistor runs come from a foreground trim: a 32-level calibration record
 through the same converter at the same corner, fitted stage by stage, with the step that each
@@ -108,5 +112,5 @@ term, memory, settling error and follower headroom from decks that drive the sta
 (at tt their gain and DAC steps agree with the converter's within 1.3%; `doc/model.md` says
 which deck makes each figure). The production trim
 (sign-data LMS on the model) replaces it once built. Open items, among them stage 1's gain at
-ff_hot (1.676 against the project's 1.70), the hold levels of stages 2-7 at tt and the ss corners
+ff_hot (1.686 against the project's 1.70), the hold levels of stages 2-7 at tt and the ss corners
 and the device voltages, are listed in `signoff/pending`.

@@ -51,6 +51,25 @@ the whole-ADC bench prints them (`NAME_points`, `NAME_seconds` for each of its d
   48 minutes a corner. `device_voltage` took 7.8 minutes at tt in this run (deck and post
   script) and writes a 170 MB rawfile a corner, which its post script reads.
 
+- Commit 33b92a7 (the 8 um bottom-plate hold, the boot row and its fault, the stage fit that
+  leaves out a kick-back term it cannot tell apart): exit 0 after 1,905 s (32 minutes) from the
+  start of .ci/run on a clean clone with an empty HOME, `signoff/adc.toml`'s spec check 1,732 s
+  of it and its faults 162 s (three faults, `device_voltage` among them). Every deck ran in
+  about half the seconds of the run before, with the same decks and cells but for the bottom
+  plate's hold; the machine's load from outside the run was not recorded. Seconds of each deck
+  of the whole-ADC bench:
+
+| bench | corner | calibrate | trip_points | dynamics_odd | dynamics_even | convert_a | convert_b |
+|---|---|---|---|---|---|---|---|
+| `adc` | tt | 1,116 | 287 | 502 | 356 | 1,167 | 1,089 |
+| `adc` | ss_cold | 1,075 | 276 | 518 | 353 | 1,145 | 1,056 |
+| `adc` | ss_hot | 1,014 | 266 | 512 | 381 | 1,052 | 975 |
+| `adc` | ff_hot | 1,072 | 261 | 495 | 368 | 1,106 | 1,020 |
+| `adc100` | tt | 1,026 | 269 | | | 1,124 | 1,022 |
+
+  The longest path of an `adc` bench, the calibration and then the odd dynamics deck, was about
+  27 minutes a corner here.
+
 ## Whole-ADC bench with the characterisation decks
 
 Six ngspice decks: the four characterisation decks (the calibration record, the 21 trip

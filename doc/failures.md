@@ -970,7 +970,7 @@ unless another corner is named.
   under vss (XDBP2N, XDBP2P); topb is taken 0.25 V under vss at the sampling instant (XNTBP) by
   the bottom plates' fall through XMBP2's overlap and t's through XCT; the stack rides 0.2 V
   over VDDA in hold, lifted by C_l, so the top switches with their gates on vss see 2.07 V at tt
-  and 2.11 V at ff_hot (XMSAP), and the follower's NMOS gate overshoots VDDA (row
+  and 2.12 V at ff_hot (XMSAP), and the follower's NMOS gate overshoots VDDA (row
   junction_forward); the extracted comparators' latch nodes reach 0.13 V over VDDA at ff_hot
   (2.09 V); a series node of the stage encoder sits 0.19 V under vss at ff_hot (2.08 V). Tried
   and not adopted (`signoff sim`, commits 3f65165 and its revert): XIH3N at L 0.42 W 0.42 (the
