@@ -70,6 +70,22 @@ the whole-ADC bench prints them (`NAME_points`, `NAME_seconds` for each of its d
   The longest path of an `adc` bench, the calibration and then the odd dynamics deck, was about
   27 minutes a corner here.
 
+- Commit 59237d7 (documents only since 33b92a7; the same figures): exit 0 after 2,256 s (38
+  minutes), `signoff/adc.toml`'s spec check 2,066 s of it and its faults 179 s. Seconds of each
+  deck of the whole-ADC bench (one thread each, so CPU seconds too; 8 cores shared by the five
+  whole-ADC benches and the block decks):
+
+| bench | corner | calibrate | trip_points | dynamics_odd | dynamics_even | convert_a | convert_b |
+|---|---|---|---|---|---|---|---|
+| `adc` | tt | 1,424 | 309 | 523 | 384 | 1,508 | 1,392 |
+| `adc` | ss_cold | 1,420 | 323 | 522 | 368 | 1,474 | 1,338 |
+| `adc` | ss_hot | 1,269 | 293 | 590 | 399 | 1,401 | 1,295 |
+| `adc` | ff_hot | 1,382 | 326 | 515 | 389 | 1,438 | 1,322 |
+| `adc100` | tt | 1,336 | 319 | | | 1,441 | 1,299 |
+
+  The longest path of an `adc` bench, the calibration and then the odd dynamics deck, was about
+  32 minutes a corner in this run.
+
 ## Whole-ADC bench with the characterisation decks
 
 Six ngspice decks: the four characterisation decks (the calibration record, the 21 trip
