@@ -3,7 +3,7 @@ Design review
 
 Cases found by reviewing the architecture before design (R1-R12), by a second reading of the
 plan and the specification (S1-S4), by the review of the first landing (L1-L8), by the review
-of the second landing (M1), and by the project's own runs since (P1-P4). Each row names the run or test that covers it; a case whose
+of the second landing and of its documents (M1, M2), and by the project's own runs since (P1-P4). Each row names the run or test that covers it; a case whose
 part is not built yet says so and stands in ``signoff/pending``.
 
 .. list-table::
@@ -229,6 +229,12 @@ part is not built yet says so and stands in ``signoff/pending``.
      - ``device_voltage``: row ``boot_device_v`` (boot devices only), fault
        ``boot_lift_gate_on_vss.patch``; rows ``device_vgs``, ``device_vgd``, ``device_vds``
        (every device, pending).
+   * - M2
+     - Documents left out that residue_settling omits stage 2's kick-back, what 0.5% is of, and
+       that the drawn stage 1 fails the conversion rows and, at ss, settling.
+     - misleads the datasheet
+     - Documents say so.
+     - none (documents); ``signoff/pending`` stage1_residue_extracted.
    * - P4
      - The kick-aware stage fit split a DAC step with a kick-back term when the calibration
        record's next codes followed the stage's own (stage 5 at ss_hot: D- halved, 33.5 dB).

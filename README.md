@@ -68,7 +68,7 @@ in `doc/datasheet.md`.
 |---|---|---|---|
 | comparator offset sigma, 30 seeds | <= 12 mV | 5.30 mV (tt; 7.7 mV on the schematic) | `comparator_offset`, extracted comparator |
 | comparator decision at 10 mV | <= 1.5 ns | 1.09 ns (ss_cold) | `comparator_decision`, extracted comparator |
-| first-stage settling to 0.5%, decision included | <= 5 ns | 3.84 ns (ss_hot) | `residue_settling`, schematic stage, extracted comparators |
+| first-stage settling to 0.5% of the full residue swing, decision included | <= 5 ns | 3.84 ns (ss_hot), stage 2's comparators as their input capacitance (their kick-back not in it); the drawn stage, extracted, fails the row at ss_cold and ss_hot | `residue_settling`, schematic stage, extracted comparators |
 | first-stage residue HD3 | <= -50 dBc | -64.9 dBc (ff_hot) | `residue_hd3`, schematic |
 | bias start-up after a 10 us ramp | <= 5 us | 1.38 us (ss_cold) | `bias_startup`, schematic |
 | phase margin of every loop | >= 45 deg | 62.1 deg (ff_hot) | `loop_stability`, schematic |
@@ -85,7 +85,11 @@ in `doc/datasheet.md`.
 Areas of the drawn cells: comparator.area_um2 = 880, stage1_residue.area_um2 = 15,269. The
 drawn first residue stage, placed by function, passes DRC and LVS, keeps its follower gate nets
 under 2 fF and meets its HD3 row at every corner, but its extracted residue is 0.79-0.84 of the
-schematic's (gain 1.45 at tt in the converter's stage deck); the converter keeps its schematic.
+schematic's (with the old boot switch, gain 1.45 at tt in the converter's stage deck and a
+code-0 hold level 0.26-0.27 V under VCM, which moves stage 2's thresholds). Put back into the
+converter, the drawn stage1_residue makes the converter fail both conversion rows at every
+corner, which is why the converter keeps its schematic; with the real stage 2 as its load it
+also fails the settling row at ss_cold and ss_hot, where its negative residues settle slowest.
 A second cut of it (C_b sampled against the other side's input) holds the gain extracted but is
 not adopted yet: it lowers the first follower's current at ff_hot (`doc/failures.md`). The drawn
 cell carries the boot-switch repair below with 330 fF boot capacitors for its wiring; with it

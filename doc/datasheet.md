@@ -5,8 +5,9 @@ open-loop source-follower residue amplifiers and a 3-bit flash; digital stage we
 Every figure below is a simulation and names its run. The comparator is drawn, and every
 bench of the converter simulates its extracted layout; every other block is simulated as a
 schematic with estimated wire loads. The first residue stage is drawn too; its extracted cell
-meets the residue HD3 row at every corner but gives 0.79-0.84 of the schematic's residue, so the
-converter keeps its schematic; it carries the repaired boot switch. No figure comes from the model, which is not built yet.
+meets the residue HD3 row at every corner but gives 0.79-0.84 of the schematic's residue, and
+put back into the converter it makes the converter fail both conversion rows at every corner,
+so the converter keeps its schematic; it carries the repaired boot switch. No figure comes from the model, which is not built yet.
 
 ## Conditions
 
@@ -30,8 +31,13 @@ other row is on schematics. The table was made by `python3 doc/datasheet_tables.
 ROW...` from that run's `spec/values.csv`; a range is the least and greatest value printed at
 one corner (one a loop for the phase margin), and the offset is the sigma of 30 mismatch seeds.
 The sign-off labels a run "schematic" while any block in it is not drawn, so its netlist column
-says schematic here for the comparator's rows too. The settling figure is 0.5% of the full
-residue swing.
+says schematic here for the comparator's rows too. residue_settling is the time to settle
+within 0.5% of the full residue swing (2 x 0.975 of the reference peak-to-peak, 3.1 mV at
+1.8 V), decision included. Its deck loads the schematic stage 1 with stage 2's residue network
+at code 0, on ideal phases, and represents stage 2's comparators by their input capacitance
+(10 fF each), so the kick-back of those comparators, which strobe during stage 1's hold in the
+converter, is not in the figure. The drawn stage 1, extracted, with the real stage 2 as its
+load, fails the settling row at ss_cold and ss_hot.
 
 | row | unit | netlist | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -147,7 +153,7 @@ clean-clone CI run of commit 626a880); `doc/plot_loops.py` draws it from that be
 | cell | area (um2) | DRC | LVS | extracted |
 |---|---|---|---|---|
 | comparator | 880 | zero errors | match | meets its rows at every corner |
-| stage1_residue | 15,269 | zero errors | match (against its drawn-structure netlist) | residue HD3 met at every corner; residue 0.79-0.84 of the schematic's |
+| stage1_residue | 15,269 | zero errors | match (against its drawn-structure netlist) | residue HD3 met at every corner; residue 0.79-0.84 of the schematic's; in the converter, the conversion rows fail at every corner and the settling row at ss_cold and ss_hot |
 
 From the clean-clone CI run of `signoff run signoff/first_stage.toml` (commit 33b92a7; SIGNOFF
 PASS), each drawn cell alone on its extracted layout, loaded by the schematic stage 2:
@@ -169,9 +175,13 @@ It meets the residue HD3 row at every corner on extraction, but its extracted re
 0.228-0.252 V where the schematic's is 0.30 V (0.235-0.256 V with the old boot switch): with the
 old boot switch, the drawn stage 1 in the converter's `stage_gain` deck gave a gain of 1.45 at tt and its hold level 0.27 V low, from the capacitor
 array's own plate metal on the stack's nodes (`signoff sim` runs of the extracted cell;
-`doc/failures.md`, residue stage layout). The converter keeps the schematic of this cell. A
-second cut, with C_b sampled against the other side's input and t pulled down by a capacitor of
-its own, held gain 1.725-1.885 extracted over the four corners, but on its schematic with the
+`doc/failures.md`, residue stage layout); a residue common mode that low moves stage 2's
+thresholds (design review R2). Put back into the converter (the whole `adc` cell with this cell
+and the comparators extracted), it makes the converter fail both conversion rows at every
+corner, which is why the converter keeps the schematic of this cell. With the real stage 2 as
+its load it fails the settling row at ss_cold and ss_hot, its negative residues the slow ones,
+and meets it at tt and ff_hot. A second cut, with C_b sampled against the other side's input
+and t pulled down by a capacitor of its own, held gain 1.725-1.885 extracted over the four corners, but on its schematic with the
 drawn wiring it lowered stage 1's follower current to 0.76 of the replica's at ff_hot and left
 40 mV of output offset at code 0; it is not adopted (`doc/failures.md`). The drawn cell carries the
 repaired boot switch with 330 fF boot capacitors, since about 29 fF a side of wiring on the lifted
