@@ -3,8 +3,9 @@ Design review
 
 Cases found by reviewing the architecture before design (R1-R12), by a second reading of the
 plan and the specification (S1-S4), by the review of the first landing (L1-L8), by the review
-of the second landing and of its documents (M1, M2), and by the project's own runs since (P1-P4). Each row names the run or test that covers it; a case whose
-part is not built yet says so and stands in ``signoff/pending``.
+of the second landing and of its documents (M1, M2), and by the project's own runs since
+(P1-P4). Each row names the run or test that covers it; a case whose part is not built yet says
+so and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

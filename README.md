@@ -88,8 +88,7 @@ under 2 fF and meets its HD3 row at every corner, but its extracted residue is 0
 schematic's (with the old boot switch, gain 1.45 at tt in the converter's stage deck and a
 code-0 hold level 0.26-0.27 V under VCM, which moves stage 2's thresholds). Put back into the
 converter, the drawn stage1_residue makes the converter fail both conversion rows at every
-corner, which is why the converter keeps its schematic; with the real stage 2 as its load it
-also fails the settling row at ss_cold and ss_hot, where its negative residues settle slowest.
+corner, which is why the converter keeps its schematic (its settling is in the table above).
 A second cut of it (C_b sampled against the other side's input) holds the gain extracted but is
 not adopted yet: it lowers the first follower's current at ff_hot (`doc/failures.md`). The drawn
 cell carries the boot-switch repair below with 330 fF boot capacitors for its wiring; with it

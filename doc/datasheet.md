@@ -37,7 +37,8 @@ within 0.5% of the full residue swing (2 x 0.975 of the reference peak-to-peak, 
 at code 0, on ideal phases, and represents stage 2's comparators by their input capacitance
 (10 fF each), so the kick-back of those comparators, which strobe during stage 1's hold in the
 converter, is not in the figure. The drawn stage 1, extracted, with the real stage 2 as its
-load, fails the settling row at ss_cold and ss_hot.
+load, fails the settling row at ss_cold and ss_hot, its negative residues the slow ones, and
+meets it at tt and ff_hot.
 
 | row | unit | netlist | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -153,7 +154,7 @@ clean-clone CI run of commit 626a880); `doc/plot_loops.py` draws it from that be
 | cell | area (um2) | DRC | LVS | extracted |
 |---|---|---|---|---|
 | comparator | 880 | zero errors | match | meets its rows at every corner |
-| stage1_residue | 15,269 | zero errors | match (against its drawn-structure netlist) | residue HD3 met at every corner; residue 0.79-0.84 of the schematic's; in the converter, the conversion rows fail at every corner and the settling row at ss_cold and ss_hot |
+| stage1_residue | 15,269 | zero errors | match (against its drawn-structure netlist) | residue HD3 met at every corner; residue 0.79-0.84 of the schematic's |
 
 From the clean-clone CI run of `signoff run signoff/first_stage.toml` (commit 33b92a7; SIGNOFF
 PASS), each drawn cell alone on its extracted layout, loaded by the schematic stage 2:
@@ -178,10 +179,10 @@ array's own plate metal on the stack's nodes (`signoff sim` runs of the extracte
 `doc/failures.md`, residue stage layout); a residue common mode that low moves stage 2's
 thresholds (design review R2). Put back into the converter (the whole `adc` cell with this cell
 and the comparators extracted), it makes the converter fail both conversion rows at every
-corner, which is why the converter keeps the schematic of this cell. With the real stage 2 as
-its load it fails the settling row at ss_cold and ss_hot, its negative residues the slow ones,
-and meets it at tt and ff_hot. A second cut, with C_b sampled against the other side's input
-and t pulled down by a capacitor of its own, held gain 1.725-1.885 extracted over the four corners, but on its schematic with the
+corner, which is why the converter keeps the schematic of this cell; its settling is under
+the block figures above. A second cut, with C_b sampled against the other side's input and t
+pulled down by a capacitor of its own, held gain 1.725-1.885 extracted over the four corners,
+but on its schematic with the
 drawn wiring it lowered stage 1's follower current to 0.76 of the replica's at ff_hot and left
 40 mV of output offset at code 0; it is not adopted (`doc/failures.md`). The drawn cell carries the
 repaired boot switch with 330 fF boot capacitors, since about 29 fF a side of wiring on the lifted
